@@ -1,0 +1,1 @@
+"""Prindel measurement code"""

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who read only the requirements and the plan, and a second set of cases was read against the plan later. Each finding below is a failing case worked through the plan, with its severity, the fix, the test or run that covers it and its status in this version. Figures are from the schematic, at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - With a1 = 0.5, int1 swings +-0.54 V a side and leaves the inverters' high-gain range; the loop then reads 61 to 64 dB.
+     - Serious
+     - a1 = 0.25 (Cf1 = 2 pF), int2's DAC on its own Cd2 = Cs2/2, outputs centred at 0.9 V.
+     - amp_dc gain_swing_db at every corner (own row amp_gain_swing_db, at least 30 dB); mod_sine at tt.
+     - Built. Lowest 45.4 dB (ff_hot).
+   * - R2
+     - Cs2 samples y1 at VB1's common mode against 0.9 V references; the common-mode path then drives int2 about 1 V off.
+     - Serious
+     - Ccm output plates reset to vrefp and vrefn, Cs2 plates shorted in phi2, Cd2 plates shorted in phi1.
+     - cm bench, int1 driving int2, +-25 mV input common mode (own row cm_shift_mv, +-100 mV).
+     - Built. At tt int1 moves -99 and +96 mV, int2 +15 mV; little margin on int1.
+   * - R3
+     - Pseudo-resistors across the inverter see the full swing; their sinh current at ff_hot distorts the integrator.
+     - Serious
+     - Pairs from each summing node to VB.
+     - leak bench (own row leak_na, at most 1.1 nA).
+     - Built. 0.057 nA at ff_hot.
+   * - R4
+     - 30 um2 per device with the kit's A_VT gives 4.1 to 5.7 mV at mean + 3 sigma.
+     - Serious
+     - amp1 main inverters at 200 um2 (pfet) and 75 um2 (lvt nfet) of gate.
+     - offset row, 30 samples at tt.
+     - Built. -2.06 to +2.00 mV on the schematic; the extracted figure waits for the layout.
+   * - R5
+     - An open integrator with its input shorted clips before it can show 4 mV at ss_cold.
+     - Serious
+     - Reset for one cycle, then the change of y1 over four integration phases divided by 4 a1.
+     - tests/test_offset_known.py: a +-3.0 mV source in series with the p input reads +-3.0 mV within 0.1 mV; in series with inverter A's gates it reads -1.25 times the source (the Ccm top plates add a quarter to Cs1).
+     - Built, tt only.
+   * - R6
+     - The plan's own rates put a 2048-cycle mod_sine at about 29 minutes.
+     - Serious
+     - Cost per cycle measured first, default tolerances with KLU for the modulator decks, phase delays from a few devices, mod_sine first in the locked rows.
+     - The README's run-time record; mod_sine prints its cycles.
+     - Built.
+   * - R7
+     - Static benches would find the summing node's DC point through gmin, 0.25 V off.
+     - Serious
+     - amp_dc and loop_pm search the summing-node level that gives 0.9 V out and hold it with a source or a 1 GH inductor.
+     - amp_dc prints x_op_mv, loop_pm prints y_op_mv.
+     - Built. loop_pm output within 0.11 mV of 0.9 V at every corner.
+   * - M1
+     - Phase windows narrower than the kit cells' spread over corners.
+     - Minor
+     - Gap 4 to 15 ns, lead 1.5 to 6 ns; delays from long-channel devices, which spread less than gates.
+     - phases bench at every corner, 49 and 51 % duty (own rows phases_gap_ns, phases_lead_ns).
+     - Built. Gap 6.5 to 8.2 ns, lead 3.0 to 3.9 ns.
+   * - M2
+     - Noise budget missing the second Ccm and the folded wideband noise.
+     - Minor
+     - Model noise from Cs and Ccm kT/C and the amplifier's .noise, in-band and folded.
+     - Model parameter run.
+     - Not built yet (signoff/pending).
+   * - M3
+     - No slewing term in the settling budget.
+     - Minor
+     - Settle bench uses the largest full-scale step (u = +1 against v = -1).
+     - settle row at ss_cold.
+     - Built. 241 ns at ss_cold.
+   * - M4
+     - A 2048-point record reads the ideal loop anywhere from 72 to 77 dB.
+     - Minor
+     - mod_sine's post script prints the ideal loop's figure for the same record and tone. With a periodic Hann window the ideal loop reads 74.9 to 89 dB at 2048 points; the tone is bin 3 at 45 degrees, 78.8 dB ideal.
+     - mod_sine prints sndr_ideal_db.
+     - Built.
+   * - M5
+     - A 32-bit over-range window flags inside full scale.
+     - Minor
+     - 128-bit window, flag at 124 or more ones or 4 or fewer.
+     - Controller bench.
+     - Not built yet (signoff/pending).
+   * - M6
+     - ready could count from a reset other than the core's.
+     - Minor
+     - One reset drives both.
+     - Controller bench, reset released mid-stream.
+     - Not built yet (signoff/pending).
+   * - M7
+     - Transmission-gate resistance at ss_cold, 1.62 V not shown.
+     - Minor
+     - Input switches doubled; Cs1's sampling error held as a row at every corner.
+     - sample bench (own row sample_err_pct); the resistance sweep over 0.5 to 1.3 V is part of the crossing runs.
+     - sample built: 0.014 % at ss_cold. Resistance sweep not run yet.
+   * - S1
+     - The settle bench ends the phase at phi2e, so a slow integrator measured against its own end value passes while it misses 0.1 % by 124 ns.
+     - Serious
+     - The settle bench stretches the measured phi2 to 3 us and takes the output there as the final value; it also prints the error left at the normal phi2e close for the model.
+     - settle row at ss_cold; settle prints settle_window_ppm.
+     - Built. 241 ns at ss_cold; -248 ppm left at the normal window.
+   * - S2
+     - No row sees Cs1 keeping part of the previous reference when slow and cold; density still passes.
+     - Serious
+     - Two input gates a side; Cs1's held charge against the driven input, after either reference, over the input range, at every corner.
+     - sample bench (own row sample_err_pct, at most 0.1 %).
+     - Built. One gate read 0.64 % at ss_cold; two read 0.014 %.

@@ -1,0 +1,69 @@
+* Prindel first integrator
+
+.subckt prindel_int1 vinp vinn vrefp vrefn botp botn yp yn phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
++ rst rstb vdd vss
+
+* amplifier
+xamp xp xn yp yn vb vdd vss prindel_amp1
+
+* sampling capacitors, 0.5 pF, top plate on the amplifier side
+* sized for kT/C at 125 C with margin on the 75 dB noise budget
+xcsp tsp botp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsn tsn botn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* input switches on the late phase, two gates a side
+* one gate leaves 0.64 % of the last reference on Cs at 0.9 V, ss_cold; two leave 0.014 %
+xsip1 vinp botp phi1 phi1b vdd vss prindel_tg
+xsip2 vinp botp phi1 phi1b vdd vss prindel_tg
+xsin1 vinn botn phi1 phi1b vdd vss prindel_tg
+xsin2 vinn botn phi1 phi1b vdd vss prindel_tg
+
+* top-plate switches on the early phases
+xstp1 tsp vb phi1e phi1eb vdd vss prindel_tg
+xstp2 tsp xp phi2e phi2eb vdd vss prindel_tg
+xstn1 tsn vb phi1e phi1eb vdd vss prindel_tg
+xstn2 tsn xn phi2e phi2eb vdd vss prindel_tg
+
+* feedback capacitors, 2 pF, a1 = 0.25
+xcfp xp yp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcfn xn yn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+* reset across each feedback capacitor
+xrsp xp yp rst rstb vdd vss prindel_tg
+xrsn xn yn rst rstb vdd vss prindel_tg
+
+* common-mode path, Ccm = Cs/4 = 125 fF, four capacitors
+* Cs/8 moved the output common mode 103 mV for 25 mV at the input (cm, ss_cold)
+* each summing node takes one capacitor charged to vrefp and one to vrefn, so only
+* the output common mode against (vrefp + vrefn)/2 moves charge
+xcpa tpa bpa sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xspa1 tpa vb phi1e phi1eb vdd vss prindel_tg
+xspa2 tpa xp phi2e phi2eb vdd vss prindel_tg
+xspa3 bpa vrefp phi1 phi1b vdd vss prindel_tg
+xspa4 bpa yp phi2 phi2b vdd vss prindel_tg
+xcpb tpb bpb sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xspb1 tpb vb phi1e phi1eb vdd vss prindel_tg
+xspb2 tpb xp phi2e phi2eb vdd vss prindel_tg
+xspb3 bpb vrefn phi1 phi1b vdd vss prindel_tg
+xspb4 bpb yn phi2 phi2b vdd vss prindel_tg
+xcna tna bna sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xsna1 tna vb phi1e phi1eb vdd vss prindel_tg
+xsna2 tna xn phi2e phi2eb vdd vss prindel_tg
+xsna3 bna vrefn phi1 phi1b vdd vss prindel_tg
+xsna4 bna yn phi2 phi2b vdd vss prindel_tg
+xcnb tnb bnb sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xsnb1 tnb vb phi1e phi1eb vdd vss prindel_tg
+xsnb2 tnb xn phi2e phi2eb vdd vss prindel_tg
+xsnb3 bnb vrefp phi1 phi1b vdd vss prindel_tg
+xsnb4 bnb yp phi2 phi2b vdd vss prindel_tg
+
+* wire loads
+cwxp xp vss 5f
+cwxn xn vss 5f
+cwyp yp vss 8f
+cwyn yn vss 8f
+cwbp botp vss 10f
+cwbn botn vss 10f
+cwtp tsp vss 3f
+cwtn tsn vss 3f
+.ends

@@ -1,0 +1,29 @@
+# Design notes
+
+Each entry is a failure met while designing: what failed, the figure, the cause and the fix. Figures name the bench and corner that made them, all on the schematic.
+
+## First-integrator amplifier starved at ss_cold
+
+The first sizing (pfet_01v8 W/L 16/4, nfet_01v8_lvt 8/4, as an inverter between the self-bias pair) drew 3 uA per inverter at tt but only 0.11 uA at ss_cold, from a probe of the amplifier alone. The trip point sits near 0.49 V at ss_cold, where both devices are deep in weak inversion, so the current spreads 90 times from ss_cold to ff_hot. That gives about 8 uS of transconductance against the 55 uS that settling needs. The inverters were made wider and shorter (80/2.5 and 30/2.5), which keeps more than 60 um2 of gate per device, gives 0.7 uA at ss_cold, 12.5 uA at tt, and still 46 dB of gain (amp_dc, tt).
+
+## Settling limited by the self-bias pair
+
+settle at ss_cold read 477 ns against the 290 ns limit, with 3 % of the step still missing when phi2e closed. The DAC step kicks the summing node 210 mV, and the class-AB inverters then need far more than their quiescent current, but M1 (W/L 60/1) and M2 (30/1) have only VB (0.5 V at ss_cold) on their gates and acted as current limits: VL rose by 0.15 V and VH fell by 0.07 V during the step. M1 and M2 were widened to 240/0.5 and 120/0.5, so they stay in triode through the step. settle then read 241 ns at ss_cold, 25 ns at tt and 15 ns at ff_hot.
+
+## Input switch too weak at mid-rail, slow and cold
+
+sample at ss_cold read 0.64 % of full scale against 0.1 %, from one transmission gate (lvt nfet W 2, pfet W 4) a side. At 0.9 V and 1.62 V the pfet is below its threshold and the nfet has about 0.2 V of overdrive with body effect, so Cs1 keeps part of the previous reference: the error changes sign with the previous decision. Two gates in parallel a side read 0.014 % at ss_cold (four read 0.0006 %, at the cost of more charge injection and phase load), so two were kept.
+
+The first version of this bench read the held charge as the plate difference at the phi1 edge. That instant already includes the input switch's own turn-off, which swings the floating bottom plate by hundreds of millivolts and moves the plate difference (through the top plate's parasitic) without changing the charge held. It read 0.36 % at ff_hot for a settled input. The bench now reads the plates halfway between the phi1e and phi1 edges.
+
+## Offset of a gate source reads 1.25 times larger at the input
+
+The offset bench reads a 3.0 mV source in series with inverter A's gates as -3.81 mV at tt (tests/test_offset_known.py), not 3.0 mV. Both Cs1 and the two Ccm top plates of that input move from VB to the summing node in phi2, so a trip-point shift sends (Cs1 + 2 Ccm)/Cs1 = 1.25 times its charge, and the sign is that of a negative input. This is the budget's own factor of 1.25 for the common-mode path. The known-answer tests hold the gate case to -1.25 times the source within 0.1 mV, and add a source in series with the p input, read back as 3.0 mV within 0.1 mV in both signs.
+
+## Simulation speed of the whole modulator
+
+With reltol = 1e-4 for every bench, the whole modulator took more than 1.2 s a clock cycle, which puts a 2048-cycle record well past the 25 minutes allowed. With ngspice's default tolerances it took 0.43 s a cycle (mod_dc at tt, 290 cycles in 128 s on a loaded machine), and KLU cut a 40-cycle run from 20.4 s to 14.9 s. The modulator decks use KLU and the default tolerances. Benches that need fine charge accuracy (offset, settle, sample) set their own tolerances.
+
+## Quantizer decisions against its input
+
+The first mod_sine at tt read 24.2 dB. Its bitstream followed the sine, but the comparator decided against y2 in about 1 cycle of 8, for |y2| up to 90 mV, and its output sometimes changed at the falling clock edge. The comparator's own bench alternated the input sign every decision, which hid this.
