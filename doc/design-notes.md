@@ -26,4 +26,8 @@ With reltol = 1e-4 for every bench, the whole modulator took more than 1.2 s a c
 
 ## Quantizer decisions against its input
 
-The first mod_sine at tt read 24.2 dB. Its bitstream followed the sine, but the comparator decided against y2 in about 1 cycle of 8, for |y2| up to 90 mV, and its output sometimes changed at the falling clock edge. The comparator's own bench alternated the input sign every decision, which hid this.
+The first mod_sine at tt read 24.2 dB. Its bitstream followed the sine, but the comparator decided against y2 in about 1 cycle of 8 (5 of 34 at tt, 1.6 to 26 mV; 4 of 34 at ff_hot, up to 155 mV), and its output sometimes changed at the falling clock edge. The StrongARM regenerated with a 43 ps time constant at ff_hot (135 ps at ss_cold), while the modulator decks take 0.5 to 1.3 ns steps through the decision. With a step of more than twice the time constant, the integration flips the sign of the small difference, so the latch settled into either state. With trtol = 1 the same deck decided every cycle right. A 72 fF MIM capacitor on each StrongARM output sets the time constant to 0.6 ns at ff_hot and 1.7 ns at ss_cold, and 1 mV still resolves in 13 ns at ss_cold (comp). 32 fF was not enough (9 errors at ff_hot in the comp bench's coarse pass). The next mod_sine at tt read 77.6 dB against the ideal loop's 78.8 dB.
+
+The comparator bench alternated the input sign every decision, which hid the fault. It now runs the same 26 decisions (same-sign runs, small inputs after large opposite ones) twice, at a 0.05 ns step and at the modulator decks' 50 ns step, and flags any output change outside 20 ns after the rising clock edge. The original comparator gives 8 errors at tt and 21 at ff_hot there.
+
+Driving a NAND latch directly from the StrongARM outputs was tried and dropped: its input load depends on the stored state and gave a few millivolts of hysteresis (1 mV decided wrong after -500 mV).
