@@ -22,9 +22,9 @@ The plan was reviewed before design work by reviewers who read only the requirem
    * - R2
      - Cs2 samples y1 at VB1's common mode against 0.9 V references; the common-mode path then drives int2 about 1 V off.
      - Serious
-     - Ccm output plates reset to vrefp and vrefn, Cs2 plates shorted in phi2, Cd2 plates shorted in phi1.
+     - Ccm output plates reset to vrefp and vrefn, Cs2 plates shorted in phi2, Cd2 plates shorted in phi1. Int1's Ccm raised from Cs/8 to Cs/4, because Cs/8 moved int1's output 103 mV at ss_cold.
      - cm bench, int1 driving int2, +-25 mV input common mode (own row cm_shift_mv, +-100 mV).
-     - Built. At tt int1 moves -99 and +96 mV, int2 +15 mV; little margin on int1.
+     - Built. Int1 moves -52 to +48 mV over the corners.
    * - R3
      - Pseudo-resistors across the inverter see the full swing; their sinh current at ff_hot distorts the integrator.
      - Serious
@@ -36,12 +36,12 @@ The plan was reviewed before design work by reviewers who read only the requirem
      - Serious
      - amp1 main inverters at 200 um2 (pfet) and 75 um2 (lvt nfet) of gate.
      - offset row, 30 samples at tt.
-     - Built. -2.06 to +2.00 mV on the schematic; the extracted figure waits for the layout.
+     - Built. Judged on the schematic (figure in the README); the extracted figure waits for the layout.
    * - R5
      - An open integrator with its input shorted clips before it can show 4 mV at ss_cold.
      - Serious
      - Reset for one cycle, then the change of y1 over four integration phases divided by 4 a1.
-     - tests/test_offset_known.py: a +-3.0 mV source in series with the p input reads +-3.0 mV within 0.1 mV; in series with inverter A's gates it reads -1.25 times the source (the Ccm top plates add a quarter to Cs1).
+     - tests/test_offset_known.py: a +-3.0 mV source in series with the p input reads +-3.0 mV within 0.1 mV; in series with inverter A's gates it reads -1.5 times the source, because the two Ccm top plates (Cs1/4 each) carry the trip-point shift too.
      - Built, tt only.
    * - R6
      - The plan's own rates put a 2048-cycle mod_sine at about 29 minutes.

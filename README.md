@@ -50,3 +50,30 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 While designing, run one bench at one corner, for example `signoff sim signoff/prindel.toml settle --corner ss_cold`.
 
 ## Results
+
+All figures below are from the schematic (no block is drawn yet), from one `signoff run signoff/prindel.toml -j 8` of this version on an 8-core machine, which took 17 minutes. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V) and ff_hot (ff, 125 C, 1.98 V). Rows marked (own) are the project's own rows; the others are the specification's.
+
+| Figure | Limit | Result | Where |
+|---|---|---|---|
+| SNDR, -6 dBFS sine, 2048 cycles, whole modulator (mod_sine) | at least 68 dB | 77.6 dB (ideal loop on the same record: 78.8 dB) | tt |
+| Density, DC input +0.25 of full scale, 256 cycles (mod_dc) | 0.605 to 0.645 | 0.625 at every corner | tt, ss_cold, ff_hot |
+| Power from vdd, phase generator included (mod_dc) | at most 500 uW | 204.9 uW (11.6 uW at ss_cold, 832.6 uW at ff_hot, not judged) | tt |
+| First-integrator offset, mean +- 3 sigma of 30 samples (offset) | +-4 mV | -2.46 to +2.39 mV (stretch +-2 mV missed) | tt |
+| First-integrator settling to 0.1 %, largest step (settle) | at most 290 ns | 284 ns | ss_cold |
+| Amplifier DC gain at 0.9 V out (amp_dc) | at least 30 dB | 46.0 to 48.1 dB | every corner |
+| Lowest gain over 0.9 +- 0.3 V out (amp_dc, own) | at least 30 dB | 43.6 dB | ff_hot |
+| Integrator loop phase margin, differential and common mode (loop_pm) | at least 60 deg | 79.7 deg | tt |
+| Amplifier start-up from a dead supply (startup) | at most 20 us | 8.8 us | ss_cold |
+| Non-overlap gap (phases, own) | 4 to 15 ns | 6.5 to 8.2 ns | every corner |
+| Early-phase lead (phases, own) | 1.5 to 6 ns | 3.0 to 3.9 ns | every corner |
+| Output common-mode shift, +-25 mV input common mode (cm, own) | +-100 mV | -51.7 to +48.6 mV | every corner |
+| Summing-node leak over 0.9 +- 0.35 V out (leak, own) | at most 1.1 nA | 0.057 nA | ff_hot |
+| Cs1 sampling error after either reference (sample, own) | at most 0.1 % | 0.013 % | ss_cold |
+| Quantizer wrong decisions (comp, own) | 0 | 0 | every corner |
+| Quantizer decision time, 1 mV (comp, own) | at most 20 ns | 13.1 ns | ss_cold |
+
+The settling figure leaves 2 % of margin at ss_cold, which the drawn layout's parasitics will use up; it is the first figure to watch when the first integrator is extracted. The real-number model, the controller and its flow, the drawn first integrator and the planted faults are not built yet, and their rows stand in signoff/pending.
+
+Simulation cost: the whole modulator takes about 0.5 s a clock cycle in ngspice under a full 8-core sign-off run (mod_sine: 2112 cycles in 17 minutes; mod_dc: 290 cycles in 2.6 minutes), and about 0.3 s a cycle alone (a 40-cycle run: 20.4 s with default options, 14.9 s with KLU, each with about 4 s of model loading). The modulator decks use KLU. mod_sine is the longest run and sets the sign-off's wall time.
+
+The measurement code is checked by `python3 -m pytest -q tests`: spectrum, density and bitstream reading against known answers, the post scripts on synthetic bitstreams, and the offset bench against planted sources (tests/test_offset_known.py, about 90 s of ngspice). With a periodic Hann window, a 2048-point record of the ideal loop reads between 74.9 and 89 dB depending on the tone's bin and phase; mod_sine uses bin 3 (2343.75 Hz) at 45 degrees, whose ideal figure (78.8 dB) lies near the middle of its phase sweep.

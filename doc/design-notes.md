@@ -16,9 +16,13 @@ sample at ss_cold read 0.64 % of full scale against 0.1 %, from one transmission
 
 The first version of this bench read the held charge as the plate difference at the phi1 edge. That instant already includes the input switch's own turn-off, which swings the floating bottom plate by hundreds of millivolts and moves the plate difference (through the top plate's parasitic) without changing the charge held. It read 0.36 % at ff_hot for a settled input. The bench now reads the plates halfway between the phi1e and phi1 edges.
 
-## Offset of a gate source reads 1.25 times larger at the input
+## Offset of a gate source reads larger at the input
 
-The offset bench reads a 3.0 mV source in series with inverter A's gates as -3.81 mV at tt (tests/test_offset_known.py), not 3.0 mV. Both Cs1 and the two Ccm top plates of that input move from VB to the summing node in phi2, so a trip-point shift sends (Cs1 + 2 Ccm)/Cs1 = 1.25 times its charge, and the sign is that of a negative input. This is the budget's own factor of 1.25 for the common-mode path. The known-answer tests hold the gate case to -1.25 times the source within 0.1 mV, and add a source in series with the p input, read back as 3.0 mV within 0.1 mV in both signs.
+The offset bench reads a 3.0 mV source in series with inverter A's gates as -3.81 mV at tt (tests/test_offset_known.py, Ccm = Cs1/8), not 3.0 mV. Both Cs1 and the two Ccm top plates of that input move from VB to the summing node in phi2, so a trip-point shift sends (Cs1 + 2 Ccm)/Cs1 times its charge, and the sign is that of a negative input. This is the budget's own factor for the common-mode path, 1.25 with Ccm = Cs1/8 and 1.5 with Cs1/4. The known-answer tests hold the gate case to -1.5 times the source within 0.1 mV, and add a source in series with the p input, read back as 3.0 mV within 0.1 mV in both signs.
+
+## Int1's output common mode at the edge of its budget
+
+cm at ss_cold read -103 mV against +-100 mV for a 25 mV offset between the input and reference common modes. With Ccm = Cs1/8 the path settles where 2 Ccm (ycm - 0.9 V) cancels Cs1 times the offset, so the shift is four times the offset by design, with no margin. Int1's Ccm was raised to Cs1/4 (125 fF), which halves the shift (-52 to +48 mV over the corners) and speeds the common-mode settling from about 16 cycles to 8. It adds 50 % instead of 25 % to Cs1's kT/C noise (80.8 dB instead of 82.6 dB at 125 C) and raises the offset factor of the trip points from 1.25 to 1.5.
 
 ## Simulation speed of the whole modulator
 
