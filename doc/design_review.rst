@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who read only the requirements and the plan, and a second set of cases was read against the plan later. Each finding below is a failing case worked through the plan, with its severity, the fix, the test or run that covers it and its status in this version. Figures are from the schematic, at the corner named.
+The plan was reviewed against the requirements before design work, and a second set of cases was worked through it later. Each finding below is a failing case worked through the plan, with its severity, the fix, the test or run that covers it and its status in this version. Figures are from the schematic, at the corner named.
 
 .. list-table::
    :header-rows: 1

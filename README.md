@@ -74,6 +74,6 @@ All figures below are from the schematic (no block is drawn yet), from one `sign
 
 The settling figure leaves 2 % of margin at ss_cold, which the drawn layout's parasitics will use up; it is the first figure to watch when the first integrator is extracted. The real-number model, the controller and its flow, the drawn first integrator and the planted faults are not built yet, and their rows stand in signoff/pending.
 
-Simulation cost: the whole modulator takes about 0.5 s a clock cycle in ngspice under a full 8-core sign-off run (mod_sine: 2112 cycles in 17 minutes; mod_dc: 290 cycles in 2.6 minutes), and about 0.3 s a cycle alone (a 40-cycle run: 20.4 s with default options, 14.9 s with KLU, each with about 4 s of model loading). The modulator decks use KLU. mod_sine is the longest run and sets the sign-off's wall time.
+Simulation cost: the whole modulator takes about 0.5 s a clock cycle in ngspice under a full 8-core sign-off run (mod_sine: 2112 cycles in 17 minutes; mod_dc: 290 cycles in 2.6 minutes), and about 0.3 s a cycle alone (a 40-cycle run: 20.4 s with default options, 14.9 s with KLU, each with about 4 s of model loading). The modulator decks use KLU. mod_sine is the longest run and sets the sign-off's wall time. `.ci/run` on a fresh clone with an empty HOME took 19.5 minutes on 8 cores, 1.5 of them for the unit tests, and gave the same figures.
 
 The measurement code is checked by `python3 -m pytest -q tests`: spectrum, density and bitstream reading against known answers, the post scripts on synthetic bitstreams, and the offset bench against planted sources (tests/test_offset_known.py, about 90 s of ngspice). With a periodic Hann window, a 2048-point record of the ideal loop reads between 74.9 and 89 dB depending on the tone's bin and phase; mod_sine uses bin 3 (2343.75 Hz) at 45 degrees, whose ideal figure (78.8 dB) lies near the middle of its phase sweep.
