@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/prindel.toml
 DRAWN := signoff/int1.toml
 
-.PHONY: all sim test unit layout signoff pending diagram clean crossings
+.PHONY: all sim test unit layout signoff pending diagram clean crossings sweep plots
 
 all: test
 
@@ -49,6 +49,15 @@ crossings:
 	for corner in ss_cold tt ff_hot; do run tg_ron.$$corner crossings/prindel_crossings.toml tg_ron --corner $$corner; done; \
 	for corner in ss_cold ff_hot; do run offset.$$corner.30 $(CONFIG) offset --samples 30 --corner $$corner; done; \
 	if [ -n "$$failed" ]; then echo "crossings: missed or failed:$$failed"; exit 1; fi
+
+# model sweeps over input level and DC input at typical, recorded in doc/model-sweep.md
+sweep:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PYTHON) model/sweep.py
+
+# datasheet plots from the sweeps and the last agree (tt) and settle (ss_cold) runs
+plots:
+	$(PYTHON) doc/plots.py
 
 # block diagram for the README
 diagram: doc/block_diagram.png

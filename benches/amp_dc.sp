@@ -46,6 +46,13 @@ foreach amp 1 2
         let gain_swing_db = 20*log10(abs(slope_flat))
         let x_op_mv = 1000*(x_op - $vbias)
         print gain_db gain_swing_db x_op_mv
+
+        * gain at each output level, for the model
+        foreach level 0.6 0.7 0.8 0.9 1.0 1.1 1.2
+          meas dc slope_level find slope when v(y$side$amp)=$level
+          let gain_curve_db = 20*log10(abs(slope_level))
+          print gain_curve_db
+        end
       end
     end
   end

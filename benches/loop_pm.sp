@@ -152,5 +152,11 @@ foreach k 1 2
     print f_unity pm_deg
   end
 end
+
+* first integrator's output noise in the closed loop, for the model
+alter vip1 ac = 1
+noise v(yp1,yn1) vip1 dec 20 1k 1g
+let loop_noise_uv = 1e6*onoise_total
+print loop_noise_uv
 .endc
 .end

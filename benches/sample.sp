@@ -43,6 +43,15 @@ foreach edge 3 4 5 6 7 8 9 10 11 12
   meas tran miss_edge find miss at=$&t_held
   let sample_err_pct = 100*abs(miss_edge)/0.8
   print sample_err_pct
+
+  * signed error, level and previous reference, for the model
+  meas tran level_edge find driven at=$&t_held
+  let t_previous = t_top - 468.75n
+  meas tran after_edge find v(b1p) at=$&t_previous
+  let sample_after_v = after_edge
+  let sample_miss_pct = 100*miss_edge/0.8
+  let sample_level = level_edge/0.8
+  print sample_miss_pct sample_level sample_after_v
 end
 .endc
 .end

@@ -23,4 +23,12 @@ print settle_ns
 meas tran y1_window find y1 at=$&t_window
 let settle_window_ppm = 1e6*(y1_window - y1_final)/(y1_final - y1_start)
 print settle_window_ppm
+
+* settled step, for the model's first-integrator gain
+let settle_step_v = y1_final - y1_start
+print settle_step_v
+
+* waveform for the datasheet plot
+set numdgt=8
+wrdata settle_wave.txt y1 v(phi2e)
 .endc

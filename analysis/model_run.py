@@ -1,0 +1,89 @@
+"""Model runs at a corner: block simulations, parameters, Icarus"""
+
+import os
+import subprocess
+from pathlib import Path
+
+from analysis import capacitors, model_params, spice_run
+
+ROOT = Path(__file__).resolve().parent.parent
+
+BLOCKS = {
+    "amp_dc": ["gain_curve_db", "gain_db"],
+    "settle": ["settle_window_ppm", "settle_step_v"],
+    "sample": ["sample_miss_pct", "sample_level", "sample_after_v"],
+    "leak": ["leak_na"],
+    "offset": ["offset_mv"],
+    "loop_pm": ["loop_noise_uv"],
+    "amp_noise": ["noise_inband_uv", "noise_white_nv"],
+}
+
+
+class ModelError(RuntimeError):
+    """A model run that failed or wrote too little."""
+
+
+def environment():
+    """Return the run folder, header, netlist and temperature that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise ModelError(f"{missing} is not set; run the bench through signoff") from None
+
+
+def simulate_blocks(folder, header, netlist):
+    """Run each block deck at this corner and return its printed values by deck."""
+    return {name: spice_run.run(ROOT / "benches" / f"{name}.sp", Path(folder) / name, header, netlist, required)
+            for name, required in BLOCKS.items()}
+
+
+def parameters(results, temp):
+    """Return the model's parameters and its noise terms (V^2) from the capacitors and the block runs."""
+    first = capacitors.first_integrator(ROOT / "spice" / "prindel_int1.spice")
+    params = {"node1": first["node1"]}
+    params.update(capacitors.second_integrator(ROOT / "spice" / "prindel_int2.spice"))
+    params.update(model_params.gain_tables(results["amp_dc"]))
+    params.update(model_params.sample_tables(results["sample"]))
+    params["settle1"] = model_params.settle_error(results["settle"])
+    params["a1"] = model_params.integrator_gain(results["settle"], 10.0 ** (model_params.first(
+        results["amp_dc"], "gain_db")[0] / 20.0), first["node1"])
+    params["leak1"] = model_params.leak_per_cycle(results["leak"], first["cf1"])
+    params["offset1"] = model_params.offset_fs(results["offset"])
+
+    # noise of the first integrator, amp1 in its integration-phase loop
+    noise, loop = results["amp_noise"], results["loop_pm"]
+    terms = model_params.noise_terms(
+        temp,
+        model_params.first(noise, "noise_inband_uv")[0] * 1e-6,
+        model_params.first(loop, "loop_noise_uv")[0] * 1e-6,
+        first["cs1"], first["ccm1"], first["a1"],
+    )
+    params["noise1"] = model_params.noise_fs(terms)
+    params["seed"] = 1
+    return params, terms
+
+
+def run_model(folder, params, cycles, first, **plusargs):
+    """Run the model in Icarus and return its bits (0 or 1) and, with states, its (y1, y2) rows."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    model_params.write(params, folder / "params.txt")
+    sources = [str(ROOT / "model" / "prindel_model.sv"), str(ROOT / "tb" / "model_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", *sources], cwd=folder, check=True)
+    arguments = ["+params=params.txt", f"+cycles={cycles}", f"+first={first}", "+bits=bits.txt"]
+    arguments += [f"+{name}={value}" for name, value in plusargs.items()]
+    print(f"model_run: model over {cycles} cycles in {folder}", flush=True)
+    subprocess.run(["vvp", "-n", "model.vvp", *arguments], cwd=folder, check=True)
+
+    # read what it wrote
+    bits = [int(field) for field in (folder / "bits.txt").read_text().split()]
+    if len(bits) != cycles or any(bit not in (0, 1) for bit in bits):
+        raise ModelError(f"model wrote {len(bits)} bits of 0 and 1, {cycles} expected")
+    states = None
+    if "states" in plusargs:
+        states = [tuple(float(field) for field in line.split())
+                  for line in (folder / plusargs["states"]).read_text().splitlines() if line.strip()]
+        if len(states) != cycles or any(len(row) != 2 for row in states):
+            raise ModelError(f"model wrote {len(states)} state rows, {cycles} expected")
+    return bits, states
