@@ -1,5 +1,6 @@
 # Prindel
 
+SHELL := bash
 SIGNOFF ?= signoff
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -7,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/prindel.toml
 DRAWN := signoff/int1.toml
 
-.PHONY: all sim test unit layout signoff pending diagram clean crossings sweep plots
+.PHONY: all sim test unit layout signoff pending diagram clean crossings sweep plots porting
 
 all: test
 
@@ -16,12 +17,21 @@ sim:
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt
 	$(SIGNOFF) sim $(CONFIG) mod_sine --corner tt
 
-# unit tests, layout, sign-off of every configuration, open items
-test: unit layout signoff pending
-
-# drawn cells into build/gds
-layout:
-	$(KLAYOUT_PYTHON) layout/prindel_layout.py
+# open items, unit tests beside the sign-off of every configuration
+# The unit tests run in the background on one core while signoff/int1.toml and then
+# signoff/prindel.toml run. Their log is printed after the runs, a failure fails the
+# target, and the last line repeats the verdict of signoff/prindel.toml.
+test: layout
+	@mkdir -p build; rm -f build/unit.log build/prindel.log
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+	@$(PYTHON) -m pytest -q -p no:cacheprovider tests > build/unit.log 2>&1 & unit=$$!; \
+	status=0; \
+	$(SIGNOFF) run $(DRAWN) -j 2 || status=1; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) | tee build/prindel.log; [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	wait $$unit || { echo "unit tests failed"; status=1; }; \
+	echo "Unit tests (build/unit.log):"; cat build/unit.log; \
+	tail -n 1 build/prindel.log; \
+	exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -49,6 +59,27 @@ crossings:
 	for corner in ss_cold tt ff_hot; do run tg_ron.$$corner crossings/prindel_crossings.toml tg_ron --corner $$corner; done; \
 	for corner in ss_cold ff_hot; do run offset.$$corner.30 $(CONFIG) offset --samples 30 --corner $$corner; done; \
 	if [ -n "$$failed" ]; then echo "crossings: missed or failed:$$failed"; exit 1; fi
+
+# porting variants on a copy, schematic, logs in build/porting
+# Each variant undoes one change from the published design, and the bench that forced
+# the change runs on it beside the unchanged design. A variant may miss its row; only a
+# run that prints no figure fails the target.
+porting:
+	@mkdir -p build/porting; failed=""; \
+	run() { name=$$1; patch=$$2; bench=$$3; corners=$$4; copy=build/porting/$$name; \
+	  echo "porting: $$name"; rm -rf $$copy; mkdir -p $$copy; \
+	  git ls-files | tar -cf - -T - | tar -xf - -C $$copy; \
+	  if [ -n "$$patch" ]; then patch -s -d $$copy -p1 < porting/$$patch.patch || { failed="$$failed $$name"; return; }; fi; \
+	  (cd $$copy && $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corners --schematic -j 1 --out build/run) \
+	    > build/porting/$$name.log 2>&1; \
+	  for corner in $${corners//,/ }; do \
+	    grep -q "^$$bench $$corner: " build/porting/$$name.log || failed="$$failed $$name.$$corner"; done; \
+	  grep -v "^Not a sign-off" build/porting/$$name.log; }; \
+	run cm_published no_ccm_path cm ss_cold,ff_hot; \
+	run cm_prindel "" cm ss_cold,ff_hot; \
+	run leak_published pseudo_across leak ff_hot; \
+	run leak_prindel "" leak ff_hot; \
+	if [ -n "$$failed" ]; then echo "porting: failed:$$failed"; exit 1; fi
 
 # model sweeps over input level and DC input at typical, recorded in doc/model-sweep.md
 sweep:

@@ -65,8 +65,8 @@ The plan was reviewed against the requirements before design work, and a second 
      - Noise budget missing the second Ccm and the folded wideband noise.
      - Minor
      - Model noise from Cs and Ccm kT/C and the amplifier's .noise, in-band and folded.
-     - Model parameter run.
-     - Not built yet (signoff/pending).
+     - model bench at every corner: noise_ktc_uv, noise_amp_inband_uv, noise_amp_wideband_uv and noise_snr_estimate_db, each printed as an estimate from .noise and kT/C.
+     - Built. The estimate reads 71.1 dB at ff_hot, 73.5 dB at tt and 75.9 dB at ss_cold (model, extracted first integrator and amplifiers), below the plan's 75 dB at ff_hot, and the model's SNDR still reads 71.5 dB there. The folded wideband noise of the integration-phase loop dominates (76.4 uV in band at ff_hot against 18.2 uV of kT/C).
    * - M3
      - No slewing term in the settling budget.
      - Minor
@@ -84,13 +84,13 @@ The plan was reviewed against the requirements before design work, and a second 
      - Minor
      - 128-bit window, flag at 124 or more ones or 4 or fewer.
      - Controller bench.
-     - Not built yet (signoff/pending).
+     - Built. prindel_ctrl uses a 128-bit window and the logic bench's dc_plus_0p9 and dc_minus_0p9 cases (121 to 122 and 6 to 8 ones) never raise over (logic, 0 failures).
    * - M6
      - ready could count from a reset other than the core's.
      - Minor
      - One reset drives both.
-     - Controller bench, reset released mid-stream.
-     - Not built yet (signoff/pending).
+     - logic bench: rerun_before_ready, rerun_after_ready and rerun_in_overload reset the core model and the controller together mid-stream.
+     - Built. ready rises at cycle 64 after every release (logic, 0 failures).
    * - M7
      - Transmission-gate resistance at ss_cold, 1.62 V not shown.
      - Minor
@@ -131,11 +131,11 @@ The plan was reviewed against the requirements before design work, and a second 
      - A 256-cycle density cannot tell a model with wrong parameters from a right one.
      - Serious
      - The circuit fault that must move a model figure is aimed at the model's SNDR row, and an own row compares the model's integrator states with the transistors' on the same bitstream.
-     - Model bench and state-agreement row.
-     - Not built yet (signoff/pending).
+     - model bench (row sndr_db, every corner); agree bench (own rows agree_state_y1_pct and agree_state_y2_pct, tt); planted fault int2_cd2_ratio aimed at sndr_db.
+     - Built. The model reads 71.5 dB at ff_hot, 72.9 dB at tt and 74.5 dB at ss_cold (model). Started from the transistors' states and decision every cycle, the model's next y1 differs by 0.030 % and y2 by 0.655 % of the reference, RMS over 256 cycles (agree, tt, extracted first integrator and amplifiers). Cd2 at w = l = 5.44 instead of 7.76 (b2 = 0.25) reads 53.8 dB at tt in the model (model, on a patched copy), and the fault run fails sndr_db.
    * - D5
      - A window reset to zeros reads as under-range, so the over flag rises at every reset.
      - Serious
      - Reset presets the window to alternating bits, and over stays low until 128 bits have entered after release.
-     - Controller bench: over low through reset at 0 and +-0.9 of full scale, high by cycle 130 at 1.05 of full scale.
-     - Not built yet (signoff/pending).
+     - logic bench (row logic_failures): dc_zero, dc_plus_0p9 and dc_minus_0p9 through reset and start-up, dc_plus_1p05 and dc_minus_1p05, a -1 dBFS sine; Icarus reset test; planted fault ctrl_leaving_tap.
+     - Built. over stays low through reset and start-up at 0 and +-0.9 of full scale and at the -1 dBFS sine, and rises by cycle 130 at +-1.05 of full scale (logic, 0 failures). With the count subtracting the bit one stage before the window's end (planted fault ctrl_leaving_tap), the ramp cases give 485 failures (logic, on a patched copy), and the fault run fails logic_failures.

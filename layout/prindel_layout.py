@@ -295,7 +295,8 @@ def amplifier(layout, name, main_p, main_n, bias_p, bias_n, pseudo):
 
     # Draw the inverter rows, a pfet over an nfet in every column
     pitch = 2 * SD + length + DIFF_SPACE
-    start = pseudo_right + 500
+    well_taps = [pseudo_right + 500]
+    start = well_taps[0] + TAP + DIFF_SPACE
     for index, kind in enumerate(pattern):
         x = start + index * pitch
         prow = mos_row(canvas, x, 0, p_width, length, 1, below=-pgate_y + 165, above=ENDCAP)
@@ -326,7 +327,8 @@ def amplifier(layout, name, main_p, main_n, bias_p, bias_n, pseudo):
     row_end = start + len(pattern) * pitch - DIFF_SPACE
 
     # Draw M1 over M2, their gate bars joined through the gap
-    bias_x = row_end + 500
+    well_taps.append(row_end + DIFF_SPACE)
+    bias_x = well_taps[-1] + TAP + DIFF_SPACE
     m1 = mos_row(canvas, bias_x, 0, bias_p.finger_width, bias_p.length, bias_p.fingers, below=-pgate_y + 165)
     m2_width = bias_n.finger_width
     m2 = mos_row(canvas, bias_x, n_top - m2_width, m2_width, bias_n.length, bias_n.fingers, above=ngate_y + 165 - n_top)
@@ -357,7 +359,12 @@ def amplifier(layout, name, main_p, main_n, bias_p, bias_n, pseudo):
 
     # Draw the well, implants and threshold adjust
     canvas.box("nwell", 0, nwell_y, width, top)
-    canvas.box("psdm", pseudo_left - IMPLANT, -IMPLANT, bias_end + IMPLANT, p_width + IMPLANT)
+    edges = [pseudo_left - IMPLANT]
+    for x in well_taps:
+        edges += [x - DIFF_SPACE // 2, x + TAP + DIFF_SPACE // 2]
+    edges.append(bias_end + IMPLANT)
+    for x1, x2 in zip(edges[::2], edges[1::2]):
+        canvas.box("psdm", x1, -IMPLANT, x2, p_width + IMPLANT)
     canvas.box("nsdm", start - IMPLANT, n_bottom - IMPLANT, bias_end + IMPLANT, n_top + IMPLANT)
     canvas.box("lvtn", start - 180, n_bottom - 180, bias_end + 180, n_top + 180)
 
@@ -370,6 +377,15 @@ def amplifier(layout, name, main_p, main_n, bias_p, bias_n, pseudo):
     canvas.box("psdm", 0, bottom, width, n_bottom - 300 + IMPLANT)
     tap_strip(canvas, "n", side, width - side, ntap_y)
     tap_strip(canvas, "p", side, width - side, ptap_y)
+
+    # Tap the well beside the inverter row and beside M1 as well
+    # Tall pfet fingers would otherwise lie more than 15 um from an n-tap (LU.3).
+    for x in well_taps:
+        canvas.box("tap", x, ntap_y, x + TAP, p_width + 300 + TAP)
+        canvas.box("nsdm", x - DIFF_SPACE // 2, ntap_y, x + TAP + DIFF_SPACE // 2, p_width + 300)
+        for y in fit(ntap_y + TAP + 120, p_width + 180, CUT, LICON_PITCH):
+            canvas.box("licon", x + 120, y, x + 120 + CUT, y + CUT)
+        canvas.box("li", x + 120, ntap_y + 120, x + 120 + CUT, p_width + 300 + 120 + CUT)
     for x in (side, width - side - 300):
         for y in (ntap_y, ptap_y):
             canvas.box("li", x, y + 120, x + 300, y + 290)
@@ -391,15 +407,15 @@ def amplifier(layout, name, main_p, main_n, bias_p, bias_n, pseudo):
 
 def amp1(layout):
     return amplifier(layout, "prindel_amp1",
-                     main_p=Device(100000, 2000, 4), main_n=Device(37500, 2000, 4),
-                     bias_p=Device(240000, 500, 10), bias_n=Device(120000, 500, 16),
+                     main_p=Device(100000, 2000, 2), main_n=Device(37500, 2000, 2),
+                     bias_p=Device(240000, 500, 5), bias_n=Device(120000, 500, 8),
                      pseudo=Device(420, 4000))
 
 
 def amp2(layout):
     return amplifier(layout, "prindel_amp2",
-                     main_p=Device(40000, 2500, 4), main_n=Device(15000, 2500, 4),
-                     bias_p=Device(30000, 1000, 4), bias_n=Device(15000, 1000, 4),
+                     main_p=Device(40000, 2500, 2), main_n=Device(15000, 2500, 2),
+                     bias_p=Device(30000, 1000, 2), bias_n=Device(15000, 1000, 2),
                      pseudo=Device(420, 4000))
 
 
@@ -752,6 +768,7 @@ CHANNEL_PITCH = 800
 RISER_PITCH = 700
 RISER_OFFSET = 690
 COLUMN_GAP = 420
+COLUMN_CLEARANCE = 400
 DROP_OFFSET = 520
 
 
@@ -871,12 +888,18 @@ def integrator(layout, gate, amplifier):
     vdd_line = (amp_bottom - 2250, amp_bottom - 250)
     landing = {name: vdd_line[0] - 400 - CHANNEL_PITCH * k for k, name in enumerate(CHANNEL)}
     width = gate.bbox().height()
-    risers = {"yp": amp_left - RISER_OFFSET, "yn": amp_left - RISER_OFFSET - RISER_PITCH,
-              "vb": amp_left - RISER_OFFSET - 2 * RISER_PITCH}
-    inner_right = risers["vb"] - WIRE - bus_reach(INNER_COLUMN)
-    inner_left = inner_right - width
-    outer_right = inner_left - bus_reach(INNER_COLUMN) - COLUMN_GAP - bus_reach(OUTER_COLUMN)
+
+    # Stack the columns out from the outermost bottom-plate lane and the risers beside them
+    # The columns keep their place under the array's drops whatever the amplifier's width,
+    # and the risers reach a narrower amplifier on longer met2 stubs.
+    outer_right = end["bpa"].left - COLUMN_CLEARANCE
     outer_left = outer_right - width
+    inner_left = outer_right + bus_reach(OUTER_COLUMN) + COLUMN_GAP + bus_reach(INNER_COLUMN)
+    inner_right = inner_left + width
+    riser = inner_right + bus_reach(INNER_COLUMN) + WIRE
+    risers = {"vb": riser, "yn": riser + RISER_PITCH, "yp": riser + 2 * RISER_PITCH}
+    if risers["yp"] + RISER_OFFSET > amp_left:
+        raise ValueError("the amplifier is too wide for the switch columns beside it")
     references = {"vrefp": outer_left - bus_reach(OUTER_COLUMN) - DROP_OFFSET}
     references["vrefn"] = references["vrefp"] - RISER_PITCH
     edge = references["vrefn"] - RISER_PITCH
@@ -1015,7 +1038,7 @@ def integrator(layout, gate, amplifier):
     left_landings, right_landings = [], []
     side(left, lambda name: name, left_landings)
     side(right, lambda name: MIRROR.get(name, name), right_landings)
-    left.label("met4", "vb", (inner_right + amp_left) // 2 - RISER_PITCH, level[LEVEL["vb"]])
+    left.label("met4", "vb", (inner_right + risers["vb"]) // 2, level[LEVEL["vb"]])
 
     # Draw the channel under the amplifier and label it
     spans = {}

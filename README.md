@@ -34,7 +34,7 @@ Power spreads widely over the corners because the self-biased inverters run in w
 
 ![Drawn first integrator](doc/int1_layout.png)
 
-The drawn first integrator measures 119.0 x 168.7 um (doc/int1_layout.png, rendered from build/gds/prindel_int1.gds by `python3 layout/render.py build/gds/prindel_int1.gds doc/int1_layout.png 700`). Its 44 unit capacitors of 125 fF sit in a common-centroid array with a ring of dummy units, the amplifier below it, and the 26 switches in columns beside the amplifier. The amplifier's inverter rows read dummy, C C, A B B A A B B A, C C, dummy, one pfet row over one nfet row.
+The drawn first integrator measures 119.0 x 203.1 um (doc/int1_layout.png, rendered from build/gds/prindel_int1.gds by `python3 layout/render.py build/gds/prindel_int1.gds doc/int1_layout.png 700`). Its 44 unit capacitors of 125 fF sit in a common-centroid array with a ring of dummy units, the amplifier below it, and the 26 switches in columns beside the amplifier. The amplifier's inverter rows read dummy, C, A B B A, C, dummy, one pfet row over one nfet row, with two fingers to each inverter. N-taps stand beside the inverter row and beside M1, because the 50 um pfet fingers would otherwise lie more than 15 um from a tap.
 
 ## Loop
 
@@ -45,6 +45,12 @@ Both integrators delay, and one reference pair serves both DACs:
     v[n]    = sign(y2[n])
 
 Full scale is +-0.8 V differential (vrefp = 1.3 V, vrefn = 0.5 V). Each integrator carries a common-mode-only switched-capacitor path (Ccm) that centres its outputs at 0.9 V.
+
+## Model
+
+model/prindel_model.sv is a real-number model of the core with one update a clock cycle. Each integrator applies its capacitor ratios and its amplifier's gain against output level, and the first integrator adds the error left at the end of phi2e, Cs1's sampling error against input level, the summing-node leak, the offset and one Gaussian noise draw a cycle with a fixed seed. The comparator decides on the sign of y2, and the DAC feeds back the same reference to both integrators. The model bench (benches/model_bench.py) runs amp_dc, settle, sample, leak, offset, loop_pm and amp_noise at its corner on the same netlists as the rows, reads the capacitors from the integrators' schematics, and runs the model in Icarus over 65536 cycles at -6 dBFS. a1 comes from the settle bench's settled full-scale step, because the amplifier's overlap and the wiring add capacitance across Cf1. The noise is an estimate from .noise and kT/C: the sampling-phase kT/C of Cs1 and both Ccm of an input, the amplifier's in-band input noise, and the first integrator's output noise in its integration-phase loop, referred back by a1.
+
+The agree bench (benches/agree_bench.py) runs the whole modulator on transistors at DC inputs of -0.5, 0 and +0.5 of full scale for 288 cycles at tt, and compares the 256-cycle density with the model's. A density that close to (1 + u)/2 says little about the model's parameters, so the bench also restarts both model integrators from the transistors' y1 and y2 every cycle, applies the transistors' decision, and compares the step that follows with the transistors' next states.
 
 ## Pins
 
@@ -65,20 +71,28 @@ Full scale is +-0.8 V differential (vrefp = 1.3 V, vrefn = 0.5 V). Each integrat
 | spice/ | one block a file: prindel_amp1, prindel_amp2, prindel_tg, prindel_int1, prindel_int2, prindel_dac, prindel_comp, prindel_phases, prindel_core |
 | layout/ | prindel_layout.py, the klayout.db script that draws prindel_tg, prindel_amp1, prindel_amp2 and prindel_int1 into build/gds, and render.py for the layout picture |
 | crossings/ | the configuration and the switch-resistance deck of the runs outside the sign-off corners (`make crossings`) |
-| benches/ | ngspice decks, one per figure, their fixtures and the post scripts of the modulator benches |
-| analysis/ | bitstream reading, spectrum and density, the ideal loop |
-| tests/ | pytest tests of analysis/ and of the offset bench (tests/cases/ holds its known-answer deck), and the planted faults in tests/faults/ |
+| benches/ | ngspice decks, one per figure, their fixtures, the post scripts of the modulator benches, and the model and agree command benches |
+| model/ | prindel_model.sv, the real-number model of the core, and sweep.py for the level and DC sweeps |
+| rtl/ | prindel_ctrl.sv, the controller |
+| tb/ | the model's record bench, the controller's self-checking bench around the model, its Icarus reset test, and run_logic.py that runs both |
+| flow/ | the controller's OpenROAD-flow-scripts configuration (sky130hd), its constraints and run_flow.sh |
+| analysis/ | bitstream reading, spectrum and density, the ideal loop, block runs for the command benches, model parameters and capacitor ratios, the agreement figures, the flow's report reader |
+| tests/ | pytest tests of analysis/, the post scripts, the logic bench's reader and the offset bench (tests/cases/ holds its known-answer deck), and the planted faults in tests/faults/ |
 | signoff/ | prindel.toml (every row of the specification), int1.toml (the drawn cells: DRC, LVS, extraction and one row on the first integrator alone), the locked prindel.limits.toml and the open items in pending |
-| doc/ | design review, design notes, crossing runs, block diagram, layout picture |
+| porting/ | two patches that put back the published design's common-mode and pseudo-resistor choices, for `make porting` |
+| doc/ | datasheet, design review, design notes, crossing runs, model sweeps, block diagram, layout picture, plots and plots.py |
 
 ## Running
 
-You need `signoff`, the project's sign-off tool, with ngspice 45, Magic, Netgen and KLayout, Python 3 with NumPy, pytest and the klayout module, and the SKY130 kit under $PDK_ROOT.
+You need `signoff`, the project's sign-off tool, with ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy, pytest and the klayout module, and the SKY130 kit under $PDK_ROOT.
 
     make layout     # draw the cells into build/gds
     make sim        # the modulator at typical: density, power and SNDR
     make test       # unit tests, layout, signoff run on signoff/prindel.toml and signoff/int1.toml, then the open items
     make crossings  # single runs outside the sign-off corners, about two hours, logs in build/crossings
+    make sweep      # model SNDR against input level and density against DC input at tt, into doc/model-sweep.md
+    make plots      # the datasheet's curves, from the sweeps and the last agree and settle runs
+    make porting    # the published design's common-mode and pseudo-resistor choices on a patched copy, logs in build/porting
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending, which `make test` prints at the end. `.ci/run` installs what it uses and calls `make test`.
 
@@ -90,6 +104,13 @@ With the extracted first integrator and amplifiers the whole modulator takes abo
 
 ## Tests and planted faults
 
-The measurement code is checked by `python3 -m pytest -q tests`: spectrum, density and bitstream reading against known answers, the post scripts on synthetic bitstreams, and the offset bench against planted sources (tests/test_offset_known.py, about 90 s of ngspice). With a periodic Hann window, a 2048-point record of the ideal loop reads between 74.9 and 89 dB depending on the tone's bin and phase; mod_sine uses bin 3 (2343.75 Hz) at 45 degrees, whose ideal figure (78.8 dB) lies near the middle of its phase sweep.
+The measurement code is checked by `python3 -m pytest -q tests`: spectrum, density and bitstream reading against known answers, the post scripts on synthetic bitstreams, the offset bench against planted sources (tests/test_offset_known.py, about 90 s of ngspice), the model's parameter reduction, capacitor ratios and agreement figures, the ngspice run helper's parser, and the readers of the logic bench and the flow's reports, each against garbled and missing input too. `make test` runs them in the background beside the sign-off and prints their log at the end. With a periodic Hann window, a 2048-point record of the ideal loop reads between 74.9 and 89 dB depending on the tone's bin and phase; mod_sine uses bin 3 (2343.75 Hz) at 45 degrees, whose ideal figure (78.8 dB) lies near the middle of its phase sweep.
 
-The sign-off plants two faults, each a patch applied to a copy of the project. tests/faults/int2_ccm_reference.patch resets a common-mode capacitor of the second integrator to vrefp instead of vrefn, and the cm row must fail. tests/faults/int1_cf_unit_missing.patch types one feedback unit of the first integrator as a dummy in the array map, and LVS in signoff/int1.toml must fail.
+The sign-off plants four faults, each a patch applied to a copy of the project, and each must turn a passing check into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/int2_ccm_reference.patch | a common-mode capacitor of the second integrator reset to vrefp instead of vrefn | cm_shift_mv (cm, every corner) |
+| tests/faults/int1_cf_unit_missing.patch | one feedback unit of the first integrator typed as a dummy in the array map | LVS in signoff/int1.toml |
+| tests/faults/int2_cd2_ratio.patch | the second integrator's DAC capacitors sized for b2 = 0.25 instead of 0.5 | sndr_db (model, every corner): 53.8 dB at tt on a patched copy |
+| tests/faults/ctrl_leaving_tap.patch | the controller's window count subtracts the bit one stage before the window's end | logic_failures (logic): 485 failures in the ramp cases on a patched copy |

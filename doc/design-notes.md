@@ -55,3 +55,15 @@ The first routing of the integrator put 7.7 fF between the Ccm top plate tpa and
 ## Capacitor array unbalanced between p and n
 
 With p and n rows in plain alternation the p lanes ran one pitch longer and lay nearer the dummy ring, which gave 12 % more wiring capacitance on one side. The Cf rows now follow ABBABAAB upwards, every lane runs as far as its partner's, and each row's bottom plates take the lane that gives yp and yn (and botp and botn) the same neighbours. The extracted array reads within 3 % between sides, and the drawn integrator within 2 % (xp 161.6 fF against xn 162.8 fF).
+
+## Model states drift from the transistors' on a replayed bitstream
+
+With the transistors' bitstream replayed into the model from reset, the model's y1 differed from the transistors' by 4.7 % of the reference (RMS over 256 cycles) and y2 by 220 %, at u = -0.5 (agree, tt, extracted first integrator). The decisions no longer close the loop around the model, so every small difference in y1 integrates without bound, and y2 integrates y1's. The agree bench now restarts both model integrators from the transistors' states every cycle, takes the transistors' decision, and compares the one step that follows. That read 0.41 % for y1 and 0.62 % for y2 with the capacitor ratios alone.
+
+## First-integrator gain below its capacitor ratio
+
+With a1 = Cs1/Cf1 = 0.25 from the capacitors, the one-step y1 difference was 0.41 % (agree, tt). The settle bench's settled full-scale step reads 0.3898 V against 0.4 V for u - v = 2 (tt, extracted). Finite gain explains 0.65 % of the shortfall, and the rest is capacitance that the amplifier's gate-drain overlap and the wiring add across Cf1. The model now takes a1 from that step (0.2452 at tt) and applies the finite gain itself, and the one-step y1 difference fell to 0.031 %. The second integrator's gain is still taken from its capacitors, and its one-step difference (0.70 % at most) is mostly that gain, which the 1-bit quantizer ignores.
+
+## Sign-off run too long for the model's fault
+
+The clean-clone `.ci/run` took 27 to 30 minutes on 8 cores, 25 of them in mod_sine (2112 cycles at about 0.7 s a cycle). The model bench's planted fault reruns the model bench at every corner after the rows, about 3 minutes more, which would have put the run past 30 minutes. The extracted amplifiers carried each inverter in four fingers (amp1 pfet 4 x 25 um), and every finger is a transistor that ngspice evaluates at each time point. With two fingers to each inverter, and M1 and M2 in half as many fingers, the extracted netlists of mod_dc hold 243 transistors instead of 282, and mod_dc at tt took 158 s instead of 180 s (290 cycles, both runs side by side on the same machine). The ABBA order of the main inverters and the dummies at both ends stay as they were. The pfet fingers are now 50 um tall, so n-taps stand beside the inverter row and beside M1. settle at ss_cold reads 262.4 ns (was 262.0 ns). The offset at tt reads -3.09 to +2.85 mV at 3 sigma of 30 samples (sigma 0.99 mV), against -2.50 to +2.41 mV before (offset, tt). Each finger draws its own mismatch, so the samples are new draws, and 30 samples fix sigma only to about 13 %. The plan's budget was about 1.0 mV. The unit tests now run beside the sign-off instead of before it.

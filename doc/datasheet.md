@@ -1,0 +1,148 @@
+# Prindel datasheet
+
+Prindel is a second-order, 1-bit switched-capacitor delta-sigma modulator for SKY130 at 1.8 V. You feed it a differential input of up to ±0.8 V and a 1.6 MHz clock, and it returns a bitstream whose density of ones carries the input over an 8 kHz band (oversampling ratio 100). It is meant for the phase-current and vibration channels of a motor-drive controller, where offset and matching matter most. A small controller registers the bitstream for your SoC and flags when it is ready and when the input is over range.
+
+Both integrators are built on the self-biased digital inverter amplifier. Two main inverters and one biasing inverter, all equal, sit between rails VH and VL that a pfet and nfet feedback pair (M1, M2) set from the biasing inverter's trip point VB. Anti-parallel pfet pseudo-resistors hold each summing node at VB when the clock is stopped, and a common-mode-only switched-capacitor path (Ccm) centres each integrator's outputs at 0.9 V. The loop is Boser-Wooley with both integrators delaying:
+
+    y1[n+1] = y1[n] + a1 (u[n] - v[n])         a1 = Cs1/Cf1 = 0.25
+    y2[n+1] = y2[n] + a2 (y1[n] - b2 v[n])     a2 = Cs2/Cf2 = 0.5, b2 = Cd2/Cs2 = 0.5
+    v[n]    = sign(y2[n])
+
+![Block diagram](block_diagram.png)
+
+## Pins
+
+| Pin | Block | Direction | Level or function |
+|---|---|---|---|
+| vdd, vss | core | supply | 1.8 V (1.62 to 1.98 V) |
+| vdda1, vdda2 | core | supply | 1.8 V for the first and second amplifiers; tie both to vdd |
+| vinp, vinn | core | analog in | common mode 0.9 V, ±0.4 V a side at full scale |
+| vrefp, vrefn | core | analog in | 1.3 V and 0.5 V from an off-IP reference |
+| clk | core, controller | digital in | 1.6 MHz, duty 50 ± 1 % |
+| rst | core, controller | digital in | high: integrators held in reset, controller cleared |
+| bit | core | digital out | 1 for v = +1, valid from 20 ns after the rising clk edge to the next rising edge |
+| bitstream | controller | digital in | connect to the core's bit |
+| dout, ready, over | controller | digital out | see Controller |
+
+The core and the controller must share one rst, so that ready counts from the integrators' release.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply vdd, vdda1, vdda2 | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| Clock | 1.6 MHz, duty 49 to 51 %, edges as from a sky130_fd_sc_hd__buf_2 |
+| Input common mode | 0.9 V, within ±25 mV of the references' mean |
+| Input source | up to 1 kOhm a side |
+| Reference source | up to 200 Ohm a side |
+| bit load | one sky130_fd_sc_hd__dfxtp_1 input and its wire |
+
+## Electrical characteristics
+
+Every figure below was simulated in ngspice on the SKY130 kit, at the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, res and cap high) and ff_hot (ff, 125 C, 1.98 V, res and cap low). The Source column says whether a figure comes from the real-number model, the schematic, or the extracted layout of the drawn cells (the first integrator with its amplifier and switches, and the second amplifier). Benches that also hold an undrawn block (the phase generator, the comparator, the DACs and the second integrator's capacitors) simulate those on their schematics. The Run column names the bench of `signoff run signoff/prindel.toml` that made the figure.
+
+RESULTS_TABLE
+
+The noise in the model is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model adds one Gaussian draw a cycle at the first integrator's input, with a fixed seed. Its variance is the sampling-phase kT/C of Cs1 and both Ccm of an input, the amplifier's input noise over 24 Hz to 8 kHz from .noise (flicker included, times (Cs1 + 2 Ccm)/Cs1), and the first integrator's output noise over 1 kHz to 1 GHz from .noise of its integration-phase loop, referred back by a1.
+
+## Timing
+
+The phase generator turns clk into two non-overlapping phases with early twins. phi1 follows clk high and phi2 clk low, with a gap of 4 to 15 ns between them (6.5 to 8.3 ns over the corners), and each early phase (phi1e, phi2e) falls 1.5 to 6 ns ahead of its late twin (3.0 to 3.9 ns), so the summing-node switches open first. The comparator decides at the start of phi1 on y2, which is held during phi1, and the SR latch keeps the decision through phi2.
+
+| Signal | Timing |
+|---|---|
+| bit | valid from 20 ns after the rising clk edge to the next rising edge (decision in 13.1 ns for 1 mV at ss_cold) |
+| dout | registered on the falling clk edge, about 1.6 ns later at the slow corner, held for one period |
+| ready | rises on the 64th rising clk edge after rst is released, low at once when rst rises |
+| over | held low until 128 bits have entered after the release, then high while the last 128 bits hold 124 or more ones or 4 or fewer |
+
+## Power
+
+Power is drawn from vdd, vdda1 and vdda2 together, phase generator included, with the modulator running at u = +0.25 (mod_dc, extracted first integrator and amplifiers). The specification judges it at tt only.
+
+POWER_TABLE
+
+The spread follows the self-biased inverters, which run in weak inversion when slow and cold and in strong inversion when fast and hot.
+
+## Controller
+
+prindel_ctrl (rtl/prindel_ctrl.sv, sky130_fd_sc_hd) is clocked by clk and reset by rst, which it applies at once and releases through a two-stage synchroniser. It never drives the core.
+
+| Port | Direction | Width | Reset value | Meaning |
+|---|---|---|---|---|
+| clk | in | 1 | | modulator clock, 1.6 MHz |
+| rst | in | 1 | | SoC reset, active high, shared with the core |
+| bitstream | in | 1 | | the core's bit |
+| dout | out | 1 | 0 | bitstream registered on the falling clk edge |
+| ready | out | 1 | 0 | high from the 64th rising edge after the release |
+| over | out | 1 | 0 | over-range of the last 128 bits, as in Timing |
+
+| Register | Width | Reset value | Contents |
+|---|---|---|---|
+| window | 128 | alternating 0 and 1 (64 ones) | the last 128 values of dout |
+| ones | 8 | 64 | ones in window |
+| entered | 8 | 0 | bits entered since the release, held at 128 |
+| sync | 2 | 11 | reset synchroniser |
+
+The window is preset to alternating bits because a window of zeros reads as under-range, which would raise over at every reset. Every output is known from the first clock edge of reset.
+
+The controller was taken through the kit's stock OpenROAD flow (sky130hd, flow/run_flow.sh) and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate.
+
+| Figure | Result | Run |
+|---|---|---|
+| Cells after synthesis | 215, 4354 um2 | flow |
+| Die at 40 % utilisation | 106.3 x 106.3 um | flow |
+| Routing, DRC and antenna violations | 0 | flow |
+| Worst setup slack, 625 ns period | 19.778 ns | flow |
+| Worst hold slack | 0.084 ns | flow |
+| Failures of the self-checking bench and the reset test | 0 | logic |
+
+The self-checking bench drives the controller from the real-number model at 0 and ±0.9 of full scale, at ±1.05 of full scale, with a -1 dBFS sine and with slow ramps, and resets both in the middle of a stream. The reset test applies 400 random resets to the controller alone in Icarus and fails on any unknown output.
+
+## Layout
+
+![Drawn first integrator](int1_layout.png)
+
+The first integrator is drawn (layout/prindel_layout.py, a klayout.db script) and passes the kit's DRC and LVS in `signoff run signoff/int1.toml`, which also extracts it and runs its settling bench on the extracted netlist.
+
+| Cell | Size | Contents |
+|---|---|---|
+| prindel_int1 | 119.0 x 203.1 um | capacitor array, amp1 and 26 switches |
+| prindel_amp1 | 36.7 x 73.0 um | the first amplifier |
+| prindel_amp2 | 37.0 x 31.8 um | the second amplifier, drawn so that its gain is judged extracted |
+| prindel_tg | 1.7 x 9.1 um | the transmission gate that every switch repeats |
+
+The 44 unit capacitors of 125 fF (Cs1, Cf1 and the four Ccm of both sides) sit in a common-centroid array of 8 x 10 units with a ring of dummy units, so that the ratios a1 and Ccm/Cs1 hold across the array. The Cf rows follow ABBABAAB upwards, and every lane runs as far as its partner's, so the p and n sides carry nearly equal wiring capacitance in the extracted integrator (154.6 fF on xp against 155.4 fF on xn, 219.0 fF on yp against 217.3 fF on yn, summed from the extracted netlist of the settle run). In the amplifier the two main inverters are interdigitated A B B A between the biasing inverter's halves and a dummy at each end, one pfet row over one nfet row, with two fingers to each inverter. The phase generator, the comparator, the DACs and the second integrator's capacitors are not drawn yet, so you must treat the core's area as that of the drawn integrator plus an allowance for them.
+
+## Main curves
+
+![Model spectrum](model_spectrum.png)
+
+![SNDR against input level](model_sndr_level.png)
+
+![Density against DC input](density_dc.png)
+
+![Settling at ss_cold](settle_ss_cold.png)
+
+The curves come from doc/plots.py (`make plots`), which reads the model sweeps of `make sweep` (doc/model-sweep.md) and the run folders of the agree bench at tt and the settle bench at ss_cold.
+
+## Porting from the published 0.5 V design
+
+Prindel starts from "A 0.5-V 17-µW Second-Order Delta-Sigma Modulator Based on a Self-Biased Digital Inverter in 0.13µm CMOS" (Sections 2 and 3), which runs at 0.5 V with standard-threshold devices, NMOS-only switches on a 0.7 V clock, 100 pF sampling capacitors and pseudo-resistors across each inverter. Each change below was forced by an ngspice figure on SKY130 at 1.8 V, except where the table says otherwise. `make porting` reruns the two published choices on a patched copy (porting/) beside the design as it is.
+
+| Change | Published design | Prindel | Figure that forced it |
+|---|---|---|---|
+| Inverter devices | standard devices at 0.5 V | pfet_01v8 100/2 and nfet_01v8_lvt 37.5/2 in each inverter | a first sizing of 16/4 and 8/4 drew 0.11 uA an inverter at ss_cold, about 8 uS against the 55 uS that settling needs (a probe of the amplifier alone, schematic); 80/2.5 and 30/2.5 then settled in 284 ns at ss_cold against 290 ns (settle, schematic) |
+| Self-bias pair | sized for 0.5 V | M1 240/0.5, M2 120/0.5 | settle read 477 ns at ss_cold with M1 60/1 and M2 30/1, because the pair limited the current of the step (settle, schematic) |
+| Switches | nfet only, on a 0.7 V clock | transmission gates on the 1.8 V phases, two in parallel at each input | one gate a side left 0.64 % of the last reference on Cs1 at ss_cold against 0.1 % (sample, schematic) |
+| Integrator gains | Cs 100 pF, Cf1 0.8 pF and Cf2 0.6 pF | a1 = 0.25 (Cs1 0.5 pF, Cf1 2 pF), a2 = 0.5, b2 = 0.5 on its own Cd2 | with a1 = 0.5 the first integrator swings ±0.54 V a side, out of the inverters' high-gain range, and the loop reads 61 to 64 dB (design review R1); Cs1 is sized for kT/C at 125 C, 18.2 uV in band at ff_hot (model) |
+| Common mode | pseudo-resistors across each inverter balance the common modes | a common-mode-only switched-capacitor path (Ccm = Cs1/4 in the first integrator) | without the path the integrators' output common mode moves -838 to +455 mV for ±25 mV at the input, against ±100 mV, and -53.9 to +46.5 mV with it (cm at ss_cold and ff_hot, schematic, `make porting`); Cs1/8 moved it 103 mV at ss_cold (cm, schematic) |
+| Pseudo-resistors | across each inverter | from each inverter input to VB | no figure forced it. Across the inverter the pairs leak 0.086 nA at ff_hot, and to VB 0.057 nA, both under the 1.1 nA row (leak, schematic, `make porting`). The pairs to VB hold the inputs at the trip point at power-up and never carry the integrator's state |
+| Quantizer | a 1-bit quantizer, its circuit not given | StrongARM with 72 fF on each output, SR latch | the first whole-modulator run read 24.2 dB, because the latch regenerated faster than the transient's time step and decided against y2 in about 1 cycle of 8 (mod_sine at tt and comp, schematic) |
+
+The clock (1.6 MHz), the band (8 kHz), the loop (second order, both integrators delaying, 1-bit) and the amplifier's structure (three equal inverters between rails set by the self-bias pair) are the published design's.
+
+## Sign-off
+
+`signoff` is the sign-off tool that this IP needs. `make test` runs the unit tests, draws the layout and runs `signoff run` on signoff/prindel.toml and signoff/int1.toml. Only a run whose last line reads SIGNOFF PASS is signed off.
