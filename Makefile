@@ -33,6 +33,10 @@ test: layout
 	tail -n 1 build/prindel.log; \
 	exit $$status
 
+# drawn cells into build/gds
+layout:
+	$(KLAYOUT_PYTHON) layout/prindel_layout.py
+
 unit:
 	$(PYTHON) -m pytest -q tests
 

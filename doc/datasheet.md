@@ -53,7 +53,7 @@ The phase generator turns clk into two non-overlapping phases with early twins. 
 | Signal | Timing |
 |---|---|
 | bit | valid from 20 ns after the rising clk edge to the next rising edge (decision in 13.1 ns for 1 mV at ss_cold) |
-| dout | registered on the falling clk edge, about 1.6 ns later at the slow corner, held for one period |
+| dout | registered on the falling clk edge, held for one period |
 | ready | rises on the 64th rising clk edge after rst is released, low at once when rst rises |
 | over | held low until 128 bits have entered after the release, then high while the last 128 bits hold 124 or more ones or 4 or fewer |
 
