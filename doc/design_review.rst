@@ -24,7 +24,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - Ccm output plates reset to vrefp and vrefn, Cs2 plates shorted in phi2, Cd2 plates shorted in phi1. Int1's Ccm raised from Cs/8 to Cs/4, because Cs/8 moved int1's output 103 mV at ss_cold.
      - cm bench, int1 driving int2, +-25 mV input common mode (own row cm_shift_mv, +-100 mV).
-     - Built. The two integrators move -54.5 to +47.4 mV over the corners (cm, extracted first integrator and amplifiers).
+     - Built. The two integrators move -54.6 to +47.9 mV over the corners (cm, extracted first integrator and amplifiers).
    * - R3
      - Pseudo-resistors across the inverter see the full swing; their sinh current at ff_hot distorts the integrator.
      - Serious
@@ -36,7 +36,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - amp1 main inverters at 200 um2 (pfet) and 75 um2 (lvt nfet) of gate.
      - offset row, 30 samples at tt.
-     - Built. -2.50 to +2.41 mV (offset, 30 samples at tt, extracted first integrator); -2.46 to +2.32 mV at ss_cold (schematic, doc/crossings.md).
+     - Built. -3.09 to +2.85 mV (offset, 30 samples at tt, extracted first integrator); -2.46 to +2.32 mV at ss_cold (schematic, doc/crossings.md).
    * - R5
      - An open integrator with its input shorted clips before it can show 4 mV at ss_cold.
      - Serious
@@ -54,7 +54,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - amp_dc and loop_pm search the summing-node level that gives 0.9 V out and hold it with a source or a 1 GH inductor.
      - amp_dc prints x_op_mv, loop_pm prints y_op_mv.
-     - Built. loop_pm's output lies within 0.04 mV of 0.9 V at every corner (extracted amplifiers).
+     - Built. loop_pm's output lies within 0.11 mV of 0.9 V at every corner (extracted amplifiers).
    * - M1
      - Phase windows narrower than the kit cells' spread over corners.
      - Minor
@@ -72,7 +72,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Minor
      - Settle bench uses the largest full-scale step (u = +1 against v = -1).
      - settle row at ss_cold.
-     - Built. 262 ns at ss_cold (settle, extracted first integrator).
+     - Built. 262.4 ns at ss_cold (settle, extracted first integrator).
    * - M4
      - A 2048-point record reads the ideal loop anywhere from 72 to 77 dB.
      - Minor
@@ -102,7 +102,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - The settle bench stretches the measured phi2 to 3 us and takes the output there as the final value; it also prints the error left at the normal phi2e close for the model.
      - settle row at ss_cold; settle prints settle_window_ppm.
-     - Built. 262 ns at ss_cold; -527 ppm left at the normal window (settle, extracted first integrator).
+     - Built. 262.4 ns at ss_cold; -537 ppm left at the normal window (settle, extracted first integrator).
    * - S2
      - No row sees Cs1 keeping part of the previous reference when slow and cold; density still passes.
      - Serious
@@ -114,7 +114,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - signoff/int1.toml lists every cell that its settle bench uses, the undrawn phase generator with an empty layout.
      - signoff/int1.toml run in CI (drc, lvs, pex and its row int1_settle_ns).
-     - Built. drc, lvs and pex pass for prindel_tg, prindel_amp1, prindel_amp2 and prindel_int1; int1_settle_ns reads 261.8 ns at ss_cold. The bench drives the phases from kit buffers, because the phase generator is not drawn.
+     - Built. drc, lvs and pex pass for prindel_tg, prindel_amp1, prindel_amp2 and prindel_int1; int1_settle_ns reads 262.2 ns at ss_cold. The bench drives the phases from kit buffers, because the phase generator is not drawn.
    * - D2
      - The start-up bench read the self-bias pfet's current by its device name, which an extracted netlist no longer has.
      - Serious

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -44,6 +46,16 @@ def read_csv(path):
     return [[float(value) for value in row] for row in rows]
 
 
+def finish(figure, axis, xlabel, ylabel, title, path):
+    """Label, grid and save one plot."""
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main():
     plt = pyplot()
     doc = ROOT / "doc"
@@ -53,7 +65,6 @@ def main():
     params = {line.split()[0]: float(line.split()[1]) for line in params_path.read_text().splitlines()}
     print(f"plots: spectrum from {params_path}", flush=True)
     bits, _ = model_run.run_model(ROOT / "build" / "plots" / "spectrum", params, CYCLES, 64, bin=TONE_BIN, amplitude=0.5)
-    import numpy as np
     x = np.array(bits, float) * 2 - 1
     window = spectrum.hann(len(x))
     power = np.abs(np.fft.rfft(x * window)) ** 2
@@ -62,23 +73,16 @@ def main():
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=80)
     axis.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-20), linewidth=0.6)
     axis.axvline(8000, color="grey", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("power (dB, tone = 0)")
-    axis.set_title("Model spectrum, -6 dBFS at 1.0 kHz, typical (65536 points, Hann)")
     axis.set_ylim(-160, 5)
-    figure.tight_layout()
-    figure.savefig(doc / "model_spectrum.png")
+    finish(figure, axis, "frequency (Hz)", "power (dB, tone = 0)",
+           "Model spectrum, -6 dBFS at 1.0 kHz, typical (65536 points, Hann)", doc / "model_spectrum.png")
 
     # SNDR against input level
     rows = read_csv(ROOT / "build" / "sweep" / "level.csv")
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=80)
     axis.plot([row[0] for row in rows], [row[1] for row in rows], marker="o", markersize=3)
-    axis.set_xlabel("input level (dBFS)")
-    axis.set_ylabel("SNDR (dB), 8 kHz band")
-    axis.set_title("Model SNDR against input level, typical")
-    axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(doc / "model_sndr_level.png")
+    finish(figure, axis, "input level (dBFS)", "SNDR (dB), 8 kHz band", "Model SNDR against input level, typical",
+           doc / "model_sndr_level.png")
 
     # density against DC input, model line and transistor points
     rows = read_csv(ROOT / "build" / "sweep" / "dc.csv")
@@ -91,13 +95,9 @@ def main():
         bits = bitstream.read_bits(folder / "bits.txt", 32.5 * PERIOD, PERIOD, 256, 1.8)
         points.append((u, float((bits > 0).mean())))
     axis.plot([p[0] for p in points], [p[1] for p in points], "o", label="transistors (agree bench)")
-    axis.set_xlabel("DC input (full scale)")
-    axis.set_ylabel("density of ones")
-    axis.set_title("Bitstream density against DC input, typical")
-    axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(doc / "density_dc.png")
+    finish(figure, axis, "DC input (full scale)", "density of ones", "Bitstream density against DC input, typical",
+           doc / "density_dc.png")
 
     # settling at ss_cold
     wave = newest("build/signoff/*/spec/settle/ss_cold/settle_wave.txt")
@@ -108,12 +108,8 @@ def main():
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=80)
     axis.plot((time[keep] - start) * 1e9, y1[keep], linewidth=0.8)
     axis.axvline(290, color="grey", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("time from phi2e rise (ns)")
-    axis.set_ylabel("y1 differential (V)")
-    axis.set_title("First-integrator settling, full-scale step, ss_cold (extracted)")
-    axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(doc / "settle_ss_cold.png")
+    finish(figure, axis, "time from phi2e rise (ns)", "y1 differential (V)",
+           "First-integrator settling, full-scale step, ss_cold (extracted)", doc / "settle_ss_cold.png")
     print("plots: doc/model_spectrum.png, doc/model_sndr_level.png, doc/density_dc.png, doc/settle_ss_cold.png")
 
 

@@ -40,9 +40,31 @@ The core and the controller must share one rst, so that ready counts from the in
 
 ## Electrical characteristics
 
-Every figure below was simulated in ngspice on the SKY130 kit, at the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, res and cap high) and ff_hot (ff, 125 C, 1.98 V, res and cap low). The Source column says whether a figure comes from the real-number model, the schematic, or the extracted layout of the drawn cells (the first integrator with its amplifier and switches, and the second amplifier). Benches that also hold an undrawn block (the phase generator, the comparator, the DACs and the second integrator's capacitors) simulate those on their schematics. The Run column names the bench of `signoff run signoff/prindel.toml` that made the figure.
+Every figure below was simulated in ngspice on the SKY130 kit, at the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, res and cap high) and ff_hot (ff, 125 C, 1.98 V, res and cap low). The Source column says whether a figure comes from the real-number model, the schematic, or the extracted layout of the drawn cells (the first integrator with its amplifier and switches, and the second amplifier). Benches that also hold an undrawn block (the phase generator, the comparator, the DACs and the second integrator's capacitors) simulate those on their schematics. The Run column names the bench of signoff/prindel.toml that made the figure.
 
-RESULTS_TABLE
+| Parameter | Conditions | Result | Limit | Corner | Source | Run |
+|---|---|---|---|---|---|---|
+| SNDR | -6 dBFS, 1 kHz, 8 kHz band, 65536 cycles | 71.5 dB (72.9 at tt, 74.5 at ss_cold) | at least 68 dB | ff_hot | model, parameters from the extracted first integrator and amplifiers | model |
+| Peak SNDR | -2 dBFS, as above | 75.8 dB | none | tt | model | `make sweep` |
+| SNDR of 0 dB | as above | at about -79.5 dBFS | none | tt | model | `make sweep` |
+| Noise, SNR at -6 dBFS | kT/C of Cs1 and both Ccm, amplifier in-band and folded wideband noise | 71.1 dB (73.5 at tt, 75.9 at ss_cold), an estimate from .noise and kT/C | none | ff_hot | .noise on the extracted amplifiers, kT/C | model |
+| SNDR, whole modulator | -6 dBFS, 2343.75 Hz, 2048 cycles, noiseless transient | 85.2 dB (the ideal loop reads 78.8 dB on the same record) | at least 68 dB | tt | extracted first integrator and amplifiers | mod_sine |
+| Bitstream density | DC input +0.25 of full scale, 256 cycles | 0.625 | 0.605 to 0.645 | every corner | extracted | mod_dc |
+| Model against transistors | 256-cycle density at u = -0.5, 0, +0.5 | 0.78 % of full-scale range | at most 2 % | tt | model and extracted | agree |
+| Model's next y1 from the transistors' states | RMS over 256 cycles, 3 inputs | 0.030 % of the reference | at most 0.1 % | tt | model and extracted | agree |
+| Model's next y2 from the transistors' states | as above | 0.655 % of the reference | at most 1 % | tt | model and extracted | agree |
+| Input offset, untrimmed | mean ± 3 sigma of 30 mismatch samples | -3.09 to +2.85 mV | ±4 mV | tt | extracted first integrator | offset |
+| First-integrator settling to 0.1 % | full-scale step, from the start of phi2 | 262.4 ns | at most 290 ns | ss_cold | extracted | settle |
+| Amplifier DC gain | 0.9 V out | 44.5 to 48.1 dB | at least 30 dB | every corner | extracted amplifiers | amp_dc |
+| Lowest amplifier gain | 0.9 ± 0.3 V out | 42.0 dB | at least 30 dB | ff_hot | extracted amplifiers | amp_dc |
+| Integrator loop phase margin | integration phase, differential and common mode | 81.1 deg | at least 60 deg | tt | extracted amplifiers | loop_pm |
+| Amplifier start-up | from a dead supply to a bias within 5 % of final | 7.6 us | at most 20 us | ss_cold | extracted | startup |
+| Output common-mode shift | input common mode ±25 mV from the references' | -54.6 to +47.9 mV | ±100 mV | every corner | extracted | cm |
+| Summing-node leak | clock stopped, output 0.9 ± 0.35 V | 0.057 nA | at most 1.1 nA | ff_hot | extracted | leak |
+| Cs1 sampling error | after either reference, over the input range | 0.031 % of full scale | at most 0.1 % | ss_cold | extracted | sample |
+| Quantizer decision time | 1 mV input, clock edge to output | COMP_NS | at most 20 ns | ss_cold | schematic | comp |
+
+Each figure was taken from a single run of its bench at each corner on this version, with `signoff sim signoff/prindel.toml BENCH --corner CORNER`. The worst corner is given, and the other corners where they help. The specification also sets a stretch SNDR of 76 dB, which the model misses at every corner (74.5 dB at best, ss_cold), and a stretch offset of ±2 mV, which the first integrator misses (-3.09 to +2.85 mV at tt).
 
 The noise in the model is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model adds one Gaussian draw a cycle at the first integrator's input, with a fixed seed. Its variance is the sampling-phase kT/C of Cs1 and both Ccm of an input, the amplifier's input noise over 24 Hz to 8 kHz from .noise (flicker included, times (Cs1 + 2 Ccm)/Cs1), and the first integrator's output noise over 1 kHz to 1 GHz from .noise of its integration-phase loop, referred back by a1.
 
@@ -61,7 +83,11 @@ The phase generator turns clk into two non-overlapping phases with early twins. 
 
 Power is drawn from vdd, vdda1 and vdda2 together, phase generator included, with the modulator running at u = +0.25 (mod_dc, extracted first integrator and amplifiers). The specification judges it at tt only.
 
-POWER_TABLE
+| Corner | Power | Run |
+|---|---|---|
+| tt (27 C, 1.8 V) | 271.7 uW, limit 500 uW | mod_dc |
+| ss_cold (-40 C, 1.62 V) | 16.1 uW | mod_dc |
+| ff_hot (125 C, 1.98 V) | 1111.7 uW | mod_dc |
 
 The spread follows the self-biased inverters, which run in weak inversion when slow and cold and in strong inversion when fast and hot.
 
@@ -87,15 +113,15 @@ prindel_ctrl (rtl/prindel_ctrl.sv, sky130_fd_sc_hd) is clocked by clk and reset 
 
 The window is preset to alternating bits because a window of zeros reads as under-range, which would raise over at every reset. Every output is known from the first clock edge of reset.
 
-The controller was taken through the kit's stock OpenROAD flow (sky130hd, flow/run_flow.sh) and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate.
+The controller was taken through the kit's stock OpenROAD flow (sky130hd, flow/run_flow.sh) and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate. The constraints (flow/constraint.sdc) take a 625 ns period, bit arriving up to 20 ns after the rising edge, the outputs required 100 ns before the next rising edge, and the reset port bounded at 20 ns.
 
 | Figure | Result | Run |
 |---|---|---|
 | Cells after synthesis | 215, 4354 um2 | flow |
 | Die at 40 % utilisation | 106.3 x 106.3 um | flow |
 | Routing, DRC and antenna violations | 0 | flow |
-| Worst setup slack, 625 ns period | 19.778 ns | flow |
-| Worst hold slack | 0.084 ns | flow |
+| Worst setup slack | 19.778 ns (slow) | flow |
+| Worst hold slack | 0.084 ns (fast) | flow |
 | Failures of the self-checking bench and the reset test | 0 | logic |
 
 The self-checking bench drives the controller from the real-number model at 0 and ±0.9 of full scale, at ±1.05 of full scale, with a -1 dBFS sine and with slow ramps, and resets both in the middle of a stream. The reset test applies 400 random resets to the controller alone in Icarus and fails on any unknown output.
