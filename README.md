@@ -35,8 +35,8 @@ The table gives each row's figure from single runs of this version, one bench at
 | Output common-mode shift, +-25 mV input common mode (cm, own) | +-100 mV | -54.6 to +47.9 mV | every corner | int1, amp1, amp2 extracted |
 | Summing-node leak over 0.9 +- 0.35 V out (leak, own) | at most 1.1 nA | 0.057 nA | ff_hot | int1 extracted |
 | Cs1 sampling error after either reference (sample, own) | at most 0.1 % | 0.031 % | ss_cold | int1 extracted |
-| Quantizer wrong decisions (comp, own) | 0 | COMP_ERRORS | every corner | schematic |
-| Quantizer decision time, 1 mV (comp, own) | at most 20 ns | COMP_NS | ss_cold | schematic |
+| Quantizer wrong decisions (comp, own) | 0 | 0 | every corner | schematic |
+| Quantizer decision time, 1 mV (comp, own) | at most 20 ns | 13.1 ns | ss_cold | schematic |
 
 Power spreads widely over the corners because the self-biased inverters run in weak inversion when slow and cold and in strong inversion when fast and hot. The specification judges power at typical only. The model's stretch row of 76 dB is missed at every corner: the folded wideband noise of the first integrator's loop dominates the noise estimate (57.7 uV in band at tt against 15.8 uV of kT/C), and no attempt to lower it has been made yet. The model reaches 75.8 dB at -2 dBFS at tt (doc/model-sweep.md, `make sweep`). doc/crossings.md records the single runs outside the sign-off corners and the offset over mismatch at ss_cold and ff_hot. doc/datasheet.md gives the figures for a user of the block.
 

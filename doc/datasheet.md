@@ -62,7 +62,7 @@ Every figure below was simulated in ngspice on the SKY130 kit, at the corners tt
 | Output common-mode shift | input common mode ±25 mV from the references' | -54.6 to +47.9 mV | ±100 mV | every corner | extracted | cm |
 | Summing-node leak | clock stopped, output 0.9 ± 0.35 V | 0.057 nA | at most 1.1 nA | ff_hot | extracted | leak |
 | Cs1 sampling error | after either reference, over the input range | 0.031 % of full scale | at most 0.1 % | ss_cold | extracted | sample |
-| Quantizer decision time | 1 mV input, clock edge to output | COMP_NS | at most 20 ns | ss_cold | schematic | comp |
+| Quantizer decision time | 1 mV input, clock edge to output | 13.1 ns | at most 20 ns | ss_cold | schematic | comp |
 
 Each figure was taken from a single run of its bench at each corner on this version, with `signoff sim signoff/prindel.toml BENCH --corner CORNER`. The worst corner is given, and the other corners where they help. The specification also sets a stretch SNDR of 76 dB, which the model misses at every corner (74.5 dB at best, ss_cold), and a stretch offset of ±2 mV, which the first integrator misses (-3.09 to +2.85 mV at tt).
 
