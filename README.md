@@ -8,7 +8,7 @@ doc/block_diagram.png is generated from doc/block_diagram.dot by `make diagram`.
 
 ## Results
 
-The table gives each row's figure from single runs of this version, one bench at one corner (`signoff sim signoff/prindel.toml BENCH --corner CORNER`), with its corner and the netlist it was simulated on. The first integrator (prindel_int1 with prindel_amp1 and its switches) and prindel_amp2 are drawn, so benches that hold them simulate their extracted netlists, while the phase generator, comparator, DACs and the second integrator's own capacitors stay schematic. signoff prints "met on the schematic" for every bench that still holds an undrawn cell, even where the first integrator in it is extracted. The model takes its parameters from block runs on the same netlists. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V) and ff_hot (ff, 125 C, 1.98 V). Rows marked (own) are the project's own rows, and the others are the specification's.
+The table gives each row's figure from single runs of this version, one bench at one corner (`signoff sim signoff/prindel.toml BENCH --corner CORNER`), with its corner and the netlist it was simulated on. A clean-clone `.ci/run` of the same design read every figure again to the last printed digit. The first integrator (prindel_int1 with prindel_amp1 and its switches) and prindel_amp2 are drawn, so benches that hold them simulate their extracted netlists, while the phase generator, comparator, DACs and the second integrator's own capacitors stay schematic. signoff prints "met on the schematic" for every bench that still holds an undrawn cell, even where the first integrator in it is extracted. The model takes its parameters from block runs on the same netlists. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V) and ff_hot (ff, 125 C, 1.98 V). Rows marked (own) are the project's own rows, and the others are the specification's.
 
 | Figure | Limit | Result | Corner | Netlist |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ Full scale is +-0.8 V differential (vrefp = 1.3 V, vrefn = 0.5 V). Each integrat
 
 model/prindel_model.sv is a real-number model of the core with one update a clock cycle. Each integrator applies its capacitor ratios and its amplifier's gain against output level, and the first integrator adds the error left at the end of phi2e, Cs1's sampling error against input level, the summing-node leak, the offset and one Gaussian noise draw a cycle with a fixed seed. The comparator decides on the sign of y2, and the DAC feeds back the same reference to both integrators. The model bench (benches/model_bench.py) runs amp_dc, settle, sample, leak, offset, loop_pm and amp_noise at its corner on the same netlists as the rows, reads the capacitors from the integrators' schematics, and runs the model in Icarus over 65536 cycles at -6 dBFS. a1 comes from the settle bench's settled full-scale step, because the amplifier's overlap and the wiring add capacitance across Cf1. The noise is an estimate from .noise and kT/C: the sampling-phase kT/C of Cs1 and both Ccm of an input, the amplifier's in-band input noise, and the first integrator's output noise in its integration-phase loop, referred back by a1.
 
-The agree bench (benches/agree_bench.py) runs the whole modulator on transistors at DC inputs of -0.5, 0 and +0.5 of full scale for 288 cycles at tt, and compares the 256-cycle density with the model's. A density that close to (1 + u)/2 says little about the model's parameters, so the bench also restarts both model integrators from the transistors' y1 and y2 every cycle, applies the transistors' decision, and compares the step that follows with the transistors' next states.
+The agree bench (benches/agree_bench.py) runs the whole modulator on transistors at DC inputs of -0.5, 0 and +0.5 of full scale for 290 cycles at tt, and compares the 256-cycle density with the model's. A density that close to (1 + u)/2 says little about the model's parameters, so the bench also restarts both model integrators from the transistors' y1 and y2 every cycle, applies the transistors' decision, and compares the step that follows with the transistors' next states.
 
 ## Pins
 
@@ -96,19 +96,19 @@ You need `signoff`, the project's sign-off tool, with ngspice 45, Magic, Netgen,
 
     make layout     # draw the cells into build/gds
     make sim        # the modulator at typical: density, power and SNDR
-    make test       # unit tests, layout, signoff run on signoff/prindel.toml and signoff/int1.toml, then the open items
+    make test       # layout, the open items, then the unit tests beside signoff run on signoff/int1.toml and signoff/prindel.toml
     make crossings  # single runs outside the sign-off corners, about two hours, logs in build/crossings
     make sweep      # model SNDR against input level and density against DC input at tt, into doc/model-sweep.md
     make plots      # the datasheet's curves, from the sweeps and the last agree and settle runs
     make porting    # the published design's common-mode and pseudo-resistor choices on a patched copy, logs in build/porting
 
-Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending, which `make test` prints at the end. `.ci/run` installs what it uses and calls `make test`.
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending, which `make test` prints before the runs. `make test` ends with the verdict line of signoff/prindel.toml. `.ci/run` installs what it uses and calls `make test`.
 
 While designing, run one bench at one corner, for example `signoff sim signoff/prindel.toml settle --corner ss_cold`.
 
 ## Simulation cost
 
-With the extracted first integrator and amplifiers the whole modulator takes about 0.56 s a clock cycle in ngspice (mod_dc at tt, 290 cycles in 163 s beside five other runs on 8 cores). The extracted first integrator holds 421 wiring capacitors and 85 transistors of its own, and the extracted amp2 24 transistors, where the amplifiers' schematics have 12 each. The modulator decks use KLU. mod_sine is the longest run and sets the sign-off's wall time: its single run at tt took 18.6 minutes for 2112 cycles, within the 30 minutes its bench is allowed. The model bench takes 2 to 3 minutes a corner and the agree bench about 10 minutes.
+With the extracted first integrator and amplifiers the whole modulator takes about 0.56 s a clock cycle in ngspice (mod_dc at tt, 290 cycles in 163 s beside five other runs on 8 cores). The extracted first integrator holds 421 wiring capacitors and 85 transistors of its own, and the extracted amp2 24 transistors, where the amplifiers' schematics have 12 each. The modulator decks use KLU. mod_sine is the longest run and sets the sign-off's wall time: its single run at tt took 18.6 minutes for 2112 cycles, within the 30 minutes its bench is allowed. The model bench takes 2 to 3 minutes a corner and the agree bench about 10 minutes. `.ci/run` on a fresh clone with an empty HOME took 23.3 minutes on 8 cores: 18.6 minutes for the rows of signoff/prindel.toml, 4.4 minutes for its three planted faults and under a minute for signoff/int1.toml, with the unit tests (1.8 minutes) running beside them.
 
 ## Tests and planted faults
 
