@@ -3,8 +3,7 @@
 import numpy as np
 
 from analysis import bitstream
-
-REFERENCE_V = 0.8
+from analysis.model_params import REFERENCE_V
 
 
 def read_states(path, t0, period, count):

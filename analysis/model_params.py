@@ -127,3 +127,18 @@ def write(params, path):
     with open(path, "w") as out:
         for name in sorted(params):
             out.write(f"{name} {params[name]:.12e}\n")
+
+
+def read(path):
+    """Return the parameters that write() put in a file; raise on any other line."""
+    params = {}
+    for number, line in enumerate(open(path).read().splitlines(), start=1):
+        fields = line.split()
+        try:
+            name, value = fields
+            params[name] = float(value)
+        except ValueError:
+            raise ParameterError(f"{path}:{number}: not a 'name value' line") from None
+    if not params:
+        raise ParameterError(f"{path}: no parameters")
+    return params

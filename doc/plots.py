@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analysis import bitstream, model_run, spectrum  # noqa: E402
+from analysis import bitstream, model_params, model_run, spectrum  # noqa: E402
 
 FS = 1.6e6
 TONE_BIN = 41
@@ -62,7 +62,7 @@ def main():
 
     # spectrum of the model at -6 dBFS, typical
     params_path = newest("build/signoff/*/spec/model/tt/model/params.txt")
-    params = {line.split()[0]: float(line.split()[1]) for line in params_path.read_text().splitlines()}
+    params = model_params.read(params_path)
     print(f"plots: spectrum from {params_path}", flush=True)
     bits, _ = model_run.run_model(ROOT / "build" / "plots" / "spectrum", params, CYCLES, 64, bin=TONE_BIN, amplitude=0.5)
     x = np.array(bits, float) * 2 - 1

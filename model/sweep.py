@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analysis import model_run, spectrum  # noqa: E402
+from analysis import model_params, model_run, spectrum  # noqa: E402
 
 CYCLES = 65536
 TONE_BIN = 41
@@ -20,15 +20,6 @@ LEVELS_DBFS = list(range(-80, -5, 5)) + [-6, -3, -2, -1]
 DC_INPUTS = [round(-1.0 + 0.1 * k, 2) for k in range(21)]
 DC_FIRST = 32
 DC_COUNT = 256
-
-
-def read_params(path):
-    """Return the parameters of a model bench run from its params.txt."""
-    params = {}
-    for line in Path(path).read_text().splitlines():
-        name, value = line.split()
-        params[name] = float(value)
-    return params
 
 
 def main():
@@ -42,7 +33,7 @@ def main():
             sys.exit("sweep: no model bench run at tt under build/signoff; run `signoff sim signoff/prindel.toml model --corner tt`")
         args.params = found[-1]
     print(f"sweep: parameters from {args.params}", flush=True)
-    params = read_params(args.params)
+    params = model_params.read(args.params)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 

@@ -106,3 +106,17 @@ def test_integrator_gain_from_the_settled_step():
         0.39 / 1.6 * (1 + 1.375 / 200))
     with pytest.raises(model_params.ParameterError):
         model_params.integrator_gain({"settle_step_v": [-0.4]}, 200.0, 0.375)
+
+
+def test_parameters_read_back_as_written(tmp_path):
+    path = tmp_path / "params.txt"
+    model_params.write({"a1": 0.2452, "offset1": -2.5e-5}, path)
+    assert model_params.read(path) == pytest.approx({"a1": 0.2452, "offset1": -2.5e-5}, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["a1 0.25\noffset1\n", "a1 0.25 extra\n", "a1 quarter\n", ""])
+def test_garbled_or_empty_parameter_file_fails(tmp_path, text):
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    with pytest.raises(model_params.ParameterError):
+        model_params.read(path)
