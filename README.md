@@ -108,7 +108,7 @@ While designing, run one bench at one corner, for example `signoff sim signoff/p
 
 ## Simulation cost
 
-With the extracted first integrator and amplifiers the whole modulator takes about 0.56 s a clock cycle in ngspice (mod_dc at tt, 290 cycles in 163 s beside five other runs on 8 cores). The extracted first integrator holds 421 wiring capacitors and 85 transistors of its own, and the extracted amp2 24 transistors, where the amplifiers' schematics have 12 each. The modulator decks use KLU. mod_sine is the longest run and sets the sign-off's wall time: its single run at tt took 18.6 minutes for 2112 cycles, within the 30 minutes its bench is allowed. The model bench takes 2 to 3 minutes a corner and the agree bench about 10 minutes. `.ci/run` on a fresh clone with an empty HOME took 23.3 minutes on 8 cores: 18.6 minutes for the rows of signoff/prindel.toml, 4.4 minutes for its three planted faults and under a minute for signoff/int1.toml, with the unit tests (1.8 minutes) running beside them.
+With the extracted first integrator and amplifiers the whole modulator takes about 0.56 s a clock cycle in ngspice (mod_dc at tt, 290 cycles in 163 s beside five other runs on 8 cores). The extracted first integrator holds 421 wiring capacitors and 85 transistors of its own, and the extracted amp2 24 transistors, where the amplifiers' schematics have 12 each. The modulator decks use KLU. mod_sine is the longest run and sets the sign-off's wall time: its single run at tt took 18.6 minutes for 2112 cycles, within the 30 minutes its bench is allowed. The model bench takes 2 to 3 minutes a corner and the agree bench about 10 minutes. `.ci/run` on a fresh clone with an empty HOME took 23.3 and 25.2 minutes on 8 cores in two runs: 18.6 to 20.1 minutes for the rows of signoff/prindel.toml, 4.4 to 4.8 minutes for its three planted faults and under a minute for signoff/int1.toml, with the unit tests (about 1.5 minutes) running beside them.
 
 ## Tests and planted faults
 

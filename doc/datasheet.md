@@ -70,14 +70,14 @@ The noise in the model is an estimate. ngspice has no periodic noise analysis an
 
 ## Timing
 
-The phase generator turns clk into two non-overlapping phases with early twins. phi1 follows clk high and phi2 clk low, with a gap of 4 to 15 ns between them (6.5 to 8.3 ns over the corners), and each early phase (phi1e, phi2e) falls 1.5 to 6 ns ahead of its late twin (3.0 to 3.9 ns), so the summing-node switches open first. The comparator decides at the start of phi1 on y2, which is held during phi1, and the SR latch keeps the decision through phi2.
+The phase generator turns clk into two non-overlapping phases with early twins. phi1 follows clk high and phi2 clk low, with a gap of 4 to 15 ns between them (6.5 to 8.3 ns over the corners, phases, schematic), and each early phase (phi1e, phi2e) falls 1.5 to 6 ns ahead of its late twin (3.0 to 3.9 ns, phases, schematic), so the summing-node switches open first. The comparator decides at the start of phi1 on y2, which is held during phi1, and the SR latch keeps the decision through phi2.
 
 | Signal | Timing |
 |---|---|
-| bit | valid from 20 ns after the rising clk edge to the next rising edge (decision in 13.1 ns for 1 mV at ss_cold) |
+| bit | valid from 20 ns after the rising clk edge to the next rising edge (decision in 13.1 ns for 1 mV at ss_cold, comp, schematic) |
 | dout | registered on the falling clk edge, held for one period |
-| ready | rises on the 64th rising clk edge after rst is released, low at once when rst rises |
-| over | held low until 128 bits have entered after the release, then high while the last 128 bits hold 124 or more ones or 4 or fewer |
+| ready | rises on the 64th rising clk edge after rst is released, low at once when rst rises (logic) |
+| over | held low until 128 bits have entered after the release, then high while the last 128 bits hold 124 or more ones or 4 or fewer (logic) |
 
 ## Power
 
