@@ -13,7 +13,7 @@ DRAWN := signoff/int1.toml
 all: test
 
 # modulator at typical: density and SNDR
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt
 	$(SIGNOFF) sim $(CONFIG) mod_sine --corner tt
 
