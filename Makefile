@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/prindel.toml
 DRAWN := signoff/int1.toml
 
-.PHONY: all sim test unit layout signoff pending diagram clean crossings sweep plots porting
+.PHONY: all sim test unit layout signoff pending diagram clean crossings sweep plots porting noise-check
 
 all: test
 
@@ -84,6 +84,10 @@ porting:
 	run leak_published pseudo_across leak ff_hot; \
 	run leak_prindel "" leak ff_hot; \
 	if [ -n "$$failed" ]; then echo "porting: failed:$$failed"; exit 1; fi
+
+# stored noise of the first integrator from seeded gate sources, typical and fast-hot
+noise-check: layout
+	$(SIGNOFF) sim crossings/prindel_crossings.toml noise_check --corner tt,ff_hot -j 2 --out build/noise-check
 
 # model sweeps over input level and DC input at typical, recorded in doc/model-sweep.md
 sweep:
