@@ -67,3 +67,16 @@ With a1 = Cs1/Cf1 = 0.25 from the capacitors, the one-step y1 difference was 0.4
 ## Sign-off run too long for the model's fault
 
 The clean-clone `.ci/run` took 27 to 30 minutes on 8 cores, 25 of them in mod_sine (2112 cycles at about 0.7 s a cycle). The model bench's planted fault reruns the model bench at every corner after the rows, about 3 minutes more, which would have put the run past 30 minutes. The extracted amplifiers carried each inverter in four fingers (amp1 pfet 4 x 25 um), and every finger is a transistor that ngspice evaluates at each time point. With two fingers to each inverter, and M1 and M2 in half as many fingers, the extracted netlists of mod_dc hold 243 transistors instead of 282, and mod_dc at tt took 158 s instead of 180 s (290 cycles, both runs side by side on the same machine). The ABBA order of the main inverters and the dummies at both ends stay as they were. The pfet fingers are now 50 um tall, so n-taps stand beside the inverter row and beside M1. settle at ss_cold reads 262.4 ns (was 262.0 ns). The offset at tt reads -3.09 to +2.85 mV at 3 sigma of 30 samples (sigma 0.99 mV), against -2.50 to +2.41 mV before (offset, tt). Each finger draws its own mismatch, so the samples are new draws, and 30 samples fix sigma only to about 13 %. The plan's budget was about 1.0 mV. The unit tests now run beside the sign-off instead of before it.
+
+## Wideband noise referred from the wrong node
+
+The model's noise estimate took the first integrator's output noise in its integration-phase loop and referred it to the input by a1. That term read 57.7 uV in band at tt and dominated the estimate (model, extracted first integrator). Only the charge that Cs1 and the two Ccm top plates carry away when phi2e opens stays in the integrator, (Cs1 + 2 Ccm) times the summing node's noise, so the output's noise at that instant overstates what is stored. The model now takes the summing node's noise from loop_pm and refers it by (Cs1 + 2 Ccm)/Cs1.
+
+`make noise-check` checks the referral by transient (benches/noise_check.py, extracted first integrator with its main inverters' gates moved behind a controlled source). Seeded white Gaussian sources in series with the four gate fingers of each main inverter, active during phi2 only, carry the amplifier's input density from amp_noise (6.7 nV/rtHz differential, 75 uV a point a side at 2 ns points). A noiseless twin runs the same deck with the sources scaled by zero, and the change of y1 from one phi1 to the next, noisy less quiet, is the noise stored that cycle. Over 64 cycles, referred to the input by a1 (RMS a sample):
+
+| Corner | Stored (transient) | Summing node at phi2e's fall times (Cs1 + 2 Ccm)/Cs1 | Output at phi2e's fall over a1 (old referral) | Model's wideband term from .noise |
+|---|---|---|---|---|
+| tt | 94.4 uV | 88.8 uV | 308.1 uV | 114.8 uV |
+| ff_hot | 112.7 uV | 99.9 uV | 370.4 uV | 138.4 uV |
+
+The summing-node referral lies within 6 % (tt) and 11 % (ff_hot) of what is stored, while the old referral overstates it 3.3 times. The model's term is larger than the transient's, because .noise also counts the switches, the biasing inverter and the self-bias pair, which the gate sources leave out. The noise is still an estimate from .noise and kT/C. A behavioural voltage source in series with the gates stopped the noiseless twin with a timestep too small at ff_hot, so the check uses a linear controlled source there.
