@@ -33,6 +33,8 @@ BUS_PITCH = 600
 LINE = 260
 STRIP = 230
 SLACK = 20
+STRAP_CLEARANCE = 300
+STRAP_PIECE = 700
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -386,6 +388,22 @@ def amplifier(layout, name, main_p, main_n, bias_p, bias_n, pseudo):
         for y in fit(ntap_y + TAP + 120, p_width + 180, CUT, LICON_PITCH):
             canvas.box("licon", x + 120, y, x + 120 + CUT, y + CUT)
         canvas.box("li", x + 120, ntap_y + 120, x + 120 + CUT, p_width + 300 + 120 + CUT)
+
+    # Strap every tap strip with met1, so the taps do not hang on a long run of li
+    # The vertical n-taps run straight into the vdd rail. The gap strips are crossed by the
+    # gate bars, so their met1 is cut into pieces between the crossings.
+    for x in well_taps:
+        cuts(canvas, "mcon", x + 120, ntap_y + 120, x + 120 + CUT, p_width + 300 + 120 + CUT, MCON_PITCH)
+        canvas.box("met1", x + 60, ntap_y + 90, x + 350, p_width + 390)
+    taken = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["met1"]))).sized(STRAP_CLEARANCE)
+    for y in (ntap_y, ptap_y):
+        strap = db.Region(db.Box(side + 120, y + 90, width - side - 120, y + 320)) - taken
+        for piece in strap.each_merged():
+            piece = piece.bbox()
+            if piece.width() < STRAP_PIECE:
+                continue
+            canvas.box("met1", piece.left, piece.bottom, piece.right, piece.top)
+            cuts(canvas, "mcon", piece.left + 60, y + 120, piece.right - 60, y + 120 + CUT, MCON_PITCH)
     for x in (side, width - side - 300):
         for y in (ntap_y, ptap_y):
             canvas.box("li", x, y + 120, x + 300, y + 290)
@@ -445,13 +463,20 @@ JOIN = 800
 JOIN_PITCH = 1800
 JOIN_FIRST = 2100
 PIN_LENGTH = 1000
+ROW_LANE_WIDTH = ROW_LANE[1] - ROW_LANE[0]
+LANE_JOG = 400
+JOG = 440
+TRIM_LENGTH = 8000
+TRIM_SPREAD = 150
 
 # core placement, top row first: upper case p side, lower case n side,
 # F/f feedback, S/s sampling, A/B/a/b common mode, d dummy
 # Cf rows follow ABBABAAB upwards, so p and n match in first and second moments.
+# The common-mode quad reads A B over b a, so the pairs that set the offset (A with a,
+# B with b) share one centroid.
 CORE = [
-    "ffAaff",
-    "FFBbFF",
+    "ffABff",
+    "FFbaFF",
     "FFSSFF",
     "ffssff",
     "FFssFF",
@@ -477,14 +502,15 @@ NETS = {
 TOP_SIDE = [
     {"F": "L", "f": "R"},
     {"f": "L", "F": "R"},
-    {"S": "L", "A": "L", "s": "R", "B": "R"},
-    {"S": "L", "b": "L", "s": "R", "a": "R"},
+    {"S": "L", "A": "L", "s": "R", "b": "R"},
+    {"S": "L", "B": "L", "s": "R", "a": "R"},
     {"f": "L", "F": "R"},
     {"F": "L", "f": "R"},
 ]
 
 P_NETS = {net for letter in "FSAB" for net in NETS[letter]}
 UP_NETS = {NETS[letter][0] for letter in "ABab"}
+QUAD_NETS = {NETS[letter][1] for letter in "ABab"}
 PARTNER = {NETS[p][i]: NETS[p.lower()][i] for p in "FSAB" for i in (0, 1)}
 PARTNER.update({n: p for p, n in PARTNER.items()})
 
@@ -627,6 +653,7 @@ def draw_capacitor_array(layout, name="prindel_int1_caps", labels=True):
             low, high = reach.get(net, (rows_used[0], rows_used[0]))
             reach[net] = (min(low, *rows_used), max(high, *rows_used))
     bus_lanes = {}
+    top_lanes = {}
     stub_low = (UNIT - STUB) // 2
     for (channel, slot), nets in sorted(vertical.items()):
         edge = channel * PITCH + UNIT
@@ -655,6 +682,7 @@ def draw_capacitor_array(layout, name="prindel_int1_caps", labels=True):
                 bus_lanes.setdefault(net, []).append((x0, x1))
             segments.append((y0, y1, net))
             box(cell, layer["met4"], x0, y0, x1, y1)
+            top_lanes[net] = (x0, x1)
         check_lanes(segments, f"channel {channel}", "top-plate")
 
     # join the top plates on met3 below the ring, and close the stack with a ground line
@@ -675,15 +703,18 @@ def draw_capacitor_array(layout, name="prindel_int1_caps", labels=True):
     # draw the bottom-plate tabs and the met2 lanes out to the sides
     print("capacitor array: bottom-plate lanes")
     side_lanes = {}
+    middle_segments = {}
     for (m, side), nets in sorted(horizontal.items()):
         if side == "D":
             y0, y1 = m * PITCH - ROW_LANE[1], m * PITCH - ROW_LANE[0]
             tab = (m * PITCH - TAB, m * PITCH)
             row = (m * PITCH - CUT_ROW[1], m * PITCH - CUT_ROW[0])
+            gap_middle = m * PITCH - GAP // 2
         else:
             y0, y1 = m * PITCH + UNIT + ROW_LANE[0], m * PITCH + UNIT + ROW_LANE[1]
             tab = (m * PITCH + UNIT, m * PITCH + UNIT + TAB)
             row = (m * PITCH + UNIT + CUT_ROW[0], m * PITCH + UNIT + CUT_ROW[1])
+            gap_middle = m * PITCH + UNIT + GAP // 2
         segments = []
         for net, unit_columns in nets.items():
             for k in unit_columns:
@@ -702,18 +733,48 @@ def draw_capacitor_array(layout, name="prindel_int1_caps", labels=True):
                 ends = (UNIT // 2 - JOIN, right - UNIT // 2 + JOIN)
             else:
                 ends = (bus_x[net] - JOIN // 2, bus_x[net] + JOIN // 2)
+            overhang = 0 if net in QUAD_NETS else PLATE
             if leftward:
-                x0, x1 = ends[0], max(unit_columns) * PITCH + UNIT + PLATE
+                x0, x1 = ends[0], max(unit_columns) * PITCH + UNIT + overhang
                 end = x0
             else:
-                x0, x1 = min(unit_columns) * PITCH - PLATE, ends[1]
+                x0, x1 = min(unit_columns) * PITCH - overhang, ends[1]
                 end = x1 - JOIN
+
+            # pass a neighbour's unit on the gap's middle track, jogging in the channel beside it
+            # The quad puts both bottom plates of one side in one row, so the farther one must
+            # pass the nearer one's tab.
+            blocked = any(other != net and (min(unit_columns) > max(cols) if leftward else max(unit_columns) < min(cols))
+                          for other, cols in nets.items())
+            lane_y = (y0, y1)
+            if blocked:
+                if leftward:
+                    jog = (min(unit_columns) - 1) * PITCH + UNIT + GAP // 2 - JOG
+                    x0 = jog - LANE_JOG // 2
+                    middle = (ends[0], jog + LANE_JOG // 2)
+                else:
+                    jog = max(unit_columns) * PITCH + UNIT + GAP // 2 + JOG
+                    x1 = jog + LANE_JOG // 2
+                    middle = (jog - LANE_JOG // 2, ends[1])
+                lane_y = (gap_middle - ROW_LANE_WIDTH // 2, gap_middle + ROW_LANE_WIDTH // 2)
+                box(cell, layer["met2"], middle[0], lane_y[0], middle[1], lane_y[1])
+                box(cell, layer["met2"], jog - LANE_JOG // 2, min(y0, lane_y[0]), jog + LANE_JOG // 2, max(y1, lane_y[1]))
+                middle_segments.setdefault(gap_middle, []).append((middle[0], middle[1], net))
+
+                # run a trim finger under the passed unit's top-plate lane, away from the own row
+                # It balances what the switch columns load on the other Ccm of the side (design notes).
+                passed = next(letter for letter in "ABab" if NETS[letter][1] in nets and NETS[letter][1] != net)
+                finger = top_lanes[NETS[passed][0]]
+                reach = -TRIM_LENGTH if side == "D" else TRIM_LENGTH
+                box(cell, layer["met2"], finger[0] - TRIM_SPREAD, gap_middle, finger[1] + TRIM_SPREAD, gap_middle + reach)
             segments.append((x0, x1, net))
             box(cell, layer["met2"], x0, y0, x1, y1)
-            cut_row(cell, layer["via2"], end, y0, end + JOIN, y1, 400)
+            cut_row(cell, layer["via2"], end, lane_y[0], end + JOIN, lane_y[1], 400)
             if net != "vss":
-                side_lanes.setdefault(net, []).append(y1)
+                side_lanes.setdefault(net, []).append(lane_y[1])
         check_lanes(segments, f"row {m}", "bottom-plate")
+    for gap_middle, segments in middle_segments.items():
+        check_lanes(segments, f"the gap at {gap_middle / 1000:.2f} um", "bottom-plate")
 
     # join the bottom plates on met3 beside the ring, down to the pins
     for net, tops in side_lanes.items():
@@ -910,7 +971,7 @@ def integrator(layout, gate, amplifier):
     cell.insert(db.CellInstArray(amplifier.cell_index(), place))
     bus = {name: box.transformed(place).center().y for name, (metal, box) in pins(amplifier).items() if metal == "met2"}
 
-    def side(canvas, net, landings):
+    def side(canvas, net, landings, lift):
         rails = {"vss": vss_line[1], "vdd": vdd_line[0]}
         inner = switch_column(canvas, gate, INNER_COLUMN, inner_left, column_top, net, landing, rails, landings)
         outer = switch_column(canvas, gate, OUTER_COLUMN, outer_left, column_top, net, landing, rails, landings)
@@ -971,10 +1032,20 @@ def integrator(layout, gate, amplifier):
         via(canvas, shield, tie)
 
         # Bring tpa and tpb over the top of the array and down its side, 1 um apart
+        # tpb and tnb leave the quad on the far side of the axis, so the n side takes tnb one
+        # level higher and rises to it on met3 under tpb's run.
         for rank, name in enumerate(("tpa", "tpb")):
-            lane, high = end[name], frame.top + 500 + rank * LEVEL_PITCH
-            descent = shield - (rank + 1) * 1000
-            canvas.box("met4", lane.left, lane.top - 200, lane.right, high + WIRE // 2)
+            lane, descent = end[name], shield - (rank + 1) * 1000
+            lifted = name == "tpb" and lift
+            high = frame.top + 500 + (rank + lifted) * LEVEL_PITCH
+            if lifted:
+                rise = lane.top - 300
+                canvas.box("met4", x[name] - 200, rise - 200, x[name] + 200, lane.top)
+                cut(canvas, "via3", x[name], rise)
+                vwire(canvas, "met3", x[name], rise, high)
+                cut(canvas, "via3", x[name], high)
+            else:
+                canvas.box("met4", lane.left, lane.top - 200, lane.right, high + WIRE // 2)
             hwire(canvas, "met4", high, descent, x[name])
             cut(canvas, "via3", descent, high)
             vwire(canvas, "met3", descent, high, at[name])
@@ -1036,8 +1107,8 @@ def integrator(layout, gate, amplifier):
 
     left, right = Canvas(cell), Canvas(cell, mirror)
     left_landings, right_landings = [], []
-    side(left, lambda name: name, left_landings)
-    side(right, lambda name: MIRROR.get(name, name), right_landings)
+    side(left, lambda name: name, left_landings, False)
+    side(right, lambda name: MIRROR.get(name, name), right_landings, True)
     left.label("met4", "vb", (inner_right + risers["vb"]) // 2, level[LEVEL["vb"]])
 
     # Draw the channel under the amplifier and label it
