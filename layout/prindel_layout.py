@@ -389,27 +389,29 @@ def amplifier(layout, name, main_p, main_n, bias_p, bias_n, pseudo):
             canvas.box("licon", x + 120, y, x + 120 + CUT, y + CUT)
         canvas.box("li", x + 120, ntap_y + 120, x + 120 + CUT, p_width + 300 + 120 + CUT)
 
-    # Strap every tap strip with met1, so the taps do not hang on a long run of li
-    # The vertical n-taps run straight into the vdd rail. The gap strips are crossed by the
-    # gate bars, so their met1 is cut into pieces between the crossings.
-    for x in well_taps:
-        cuts(canvas, "mcon", x + 120, ntap_y + 120, x + 120 + CUT, p_width + 300 + 120 + CUT, MCON_PITCH)
-        canvas.box("met1", x + 60, ntap_y + 90, x + 350, p_width + 390)
-    taken = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["met1"]))).sized(STRAP_CLEARANCE)
-    for y in (ntap_y, ptap_y):
-        strap = db.Region(db.Box(side + 120, y + 90, width - side - 120, y + 320)) - taken
-        for piece in strap.each_merged():
-            piece = piece.bbox()
-            if piece.width() < STRAP_PIECE:
-                continue
-            canvas.box("met1", piece.left, piece.bottom, piece.right, piece.top)
-            cuts(canvas, "mcon", piece.left + 60, y + 120, piece.right - 60, y + 120 + CUT, MCON_PITCH)
     for x in (side, width - side - 300):
         for y in (ntap_y, ptap_y):
             canvas.box("li", x, y + 120, x + 300, y + 290)
             canvas.box("mcon", x + 65, y + 120, x + 235, y + 290)
         canvas.box("met1", x, ntap_y + 90, x + 300, p_width + 390)
         canvas.box("met1", x, n_bottom - 390, x + 300, ptap_y + 320)
+
+    # Strap every tap strip with met1, so the taps do not hang on a long run of li
+    # The vertical n-taps run straight into the vdd rail. The gap strips are crossed by the
+    # gate bars, so their met1 is cut into pieces between the crossings.
+    for x in well_taps:
+        cuts(canvas, "mcon", x + 120, ntap_y + 120, x + 120 + CUT, p_width + 180, MCON_PITCH)
+        canvas.box("met1", x + 60, ntap_y + 90, x + 350, p_width + 390)
+    taken = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["met1"]))).sized(STRAP_CLEARANCE)
+    for y in (ntap_y, ptap_y):
+        band = db.Box(side + 120, y + 90, width - side - 120, y + 320)
+        blocked = sorted((shape.bbox().left, shape.bbox().right) for shape in (taken & db.Region(band)).each_merged())
+        piece_left = band.left
+        for left, right in blocked + [(band.right, band.right)]:
+            if left - piece_left >= STRAP_PIECE:
+                canvas.box("met1", piece_left, band.bottom, left, band.top)
+                cuts(canvas, "mcon", piece_left + 60, y + 120, left - 60, y + 120 + CUT, MCON_PITCH)
+            piece_left = max(piece_left, right)
 
     # Run the buses on met2 and label the ports
     for net, y in buses.items():
