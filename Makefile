@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/prindel.toml
 DRAWN := signoff/int1.toml
 
-.PHONY: all sim test unit layout signoff pending diagram clean crossings sweep plots porting
+.PHONY: all sim test unit layout signoff pending diagram clean crossings sweep plots porting offset-mc
 
 all: test
 
@@ -63,6 +63,14 @@ crossings:
 	for corner in ss_cold tt ff_hot; do run tg_ron.$$corner crossings/prindel_crossings.toml tg_ron --corner $$corner; done; \
 	for corner in ss_cold ff_hot; do run offset.$$corner.30 $(CONFIG) offset --samples 30 --corner $$corner; done; \
 	if [ -n "$$failed" ]; then echo "crossings: missed or failed:$$failed"; exit 1; fi
+
+# first-integrator offset over 100 mismatch samples at tt, extracted, outside CI
+# Sample k draws with seed k from OFFSET_SEED on, so the first 30 are the offset row's own.
+OFFSET_SEED ?= 1
+offset-mc: layout
+	@mkdir -p build/offset-mc
+	$(SIGNOFF) sim $(CONFIG) offset --samples 100 --corner tt --seed $(OFFSET_SEED) -j $(JOBS) \
+	  --out build/offset-mc/run | tee build/offset-mc/offset.log; exit $${PIPESTATUS[0]}
 
 # porting variants on a copy, schematic, logs in build/porting
 # Each variant undoes one change from the published design, and the bench that forced
