@@ -65,7 +65,8 @@ crossings:
 	if [ -n "$$failed" ]; then echo "crossings: missed or failed:$$failed"; exit 1; fi
 
 # first-integrator offset over 100 mismatch samples at tt, extracted, outside CI
-# Sample k draws with seed k from OFFSET_SEED on, so the first 30 are the offset row's own.
+# With --seed the samples are a draw of their own (ngspice seeds 10001 to 10100 for
+# OFFSET_SEED = 1), apart from the offset row's 30 samples.
 OFFSET_SEED ?= 1
 offset-mc: layout
 	@mkdir -p build/offset-mc
