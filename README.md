@@ -42,7 +42,7 @@ Power spreads widely over the corners because the self-biased inverters run in w
 
 ![Drawn first integrator](doc/int1_layout.png)
 
-The drawn first integrator measures 119.0 x 203.1 um (doc/int1_layout.png, rendered from build/gds/prindel_int1.gds by `python3 layout/render.py build/gds/prindel_int1.gds doc/int1_layout.png 700`). Its 44 unit capacitors of 125 fF sit in a common-centroid array with a ring of dummy units, the amplifier below it, and the 26 switches in columns beside the amplifier. The amplifier's inverter rows read dummy, C, A B B A, C, dummy, one pfet row over one nfet row, with two fingers to each inverter. N-taps stand beside the inverter row and beside M1, because the 50 um pfet fingers would otherwise lie more than 15 um from a tap.
+The drawn first integrator measures 119.0 x 203.8 um (doc/int1_layout.png, rendered from build/gds/prindel_int1.gds by `python3 layout/render.py build/gds/prindel_int1.gds doc/int1_layout.png 700`). Its 44 unit capacitors of 125 fF sit in a common-centroid array with a ring of dummy units, the amplifier below it, and the 26 switches in columns beside the amplifier. The four common-mode capacitors form a common-centroid quad at the top of the array (xcpa and xcpb over xcnb and xcna), with top-plate lanes of equal reach. The amplifier's inverter rows read dummy, C, A B B A, C, dummy, one pfet row over one nfet row, with two fingers to each inverter. N-taps stand beside the inverter row and beside M1, because the 50 um pfet fingers would otherwise lie more than 15 um from a tap. Every tap strip of both amplifiers carries mcon and met1 along its length, so no tap hangs on a long run of local interconnect.
 
 ## Loop
 
