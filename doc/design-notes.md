@@ -67,3 +67,19 @@ With a1 = Cs1/Cf1 = 0.25 from the capacitors, the one-step y1 difference was 0.4
 ## Sign-off run too long for the model's fault
 
 The clean-clone `.ci/run` took 27 to 30 minutes on 8 cores, 25 of them in mod_sine (2112 cycles at about 0.7 s a cycle). The model bench's planted fault reruns the model bench at every corner after the rows, about 3 minutes more, which would have put the run past 30 minutes. The extracted amplifiers carried each inverter in four fingers (amp1 pfet 4 x 25 um), and every finger is a transistor that ngspice evaluates at each time point. With two fingers to each inverter, and M1 and M2 in half as many fingers, the extracted netlists of mod_dc hold 243 transistors instead of 282, and mod_dc at tt took 158 s instead of 180 s (290 cycles, both runs side by side on the same machine). The ABBA order of the main inverters and the dummies at both ends stay as they were. The pfet fingers are now 50 um tall, so n-taps stand beside the inverter row and beside M1. settle at ss_cold reads 262.4 ns (was 262.0 ns). The offset at tt reads -3.09 to +2.85 mV at 3 sigma of 30 samples (sigma 0.99 mV), against -2.50 to +2.41 mV before (offset, tt). Each finger draws its own mismatch, so the samples are new draws, and 30 samples fix sigma only to about 13 %. The plan's budget was about 1.0 mV. The unit tests now run beside the sign-off instead of before it.
+
+## Common-mode quad not common-centroid
+
+The four Ccm of the first integrator sat with xcpa and xcna in the top row of the array and xcpb and xcnb in the row below, and the top-plate lanes of xcpb and xcnb reached one row further than the others, past the neighbouring unit's bottom plate. The Ccm reference charge cancels at the input only when the path from vrefp into xp together with the path from vrefn into xn equals the two crossed paths (vrefp into xn, vrefn into xp). The input-referred offset from a difference of those two sums is about (vrefp - vrefn)/2 times the difference over Cs1 (0.4 V over 0.5 pF). Each sum is read from the extracted netlist by `python3 -m analysis.ccm_groups build/extracted/prindel_int1.spice`. For each Ccm bottom plate (bpa, bpb, bna, bnb) it adds every wiring capacitor from that plate to the nets that sit at vb in phi1 and on a summing node in phi2 (tpa, tpb, tsp and xp on the p side, tna, tnb, tsn and xn on the n side), its own top plate included. The MIM devices themselves are equal units and are only checked for size. The same script also gives the totals of the capacitors charged to vrefp (xcpa, xcnb) and to vrefn (xcpb, xcna), which set the output common mode rather than the offset.
+
+| Extraction (`signoff extract signoff/int1.toml prindel_int1`) | vrefp group | vrefn group | Straight paths | Crossed paths | Offset estimate |
+|---|---|---|---|---|---|
+| Rows A a over B b | 9.079 fF | 9.081 fF | 9.349 fF | 8.810 fF (0.539 fF apart) | 0.43 mV |
+| Quad A B over b a, equal lanes | 9.436 fF | 9.439 fF | 9.530 fF | 9.345 fF (0.185 fF apart) | 0.15 mV |
+| The same with the trim fingers | 9.538 fF | 9.547 fF | 9.542 fF | 9.543 fF (0.001 fF apart) | under 1 uV |
+
+The quad now reads xcpa and xcpb over xcnb and xcna, so each straight pair (xcpa with xcna, xcpb with xcnb) lies on a diagonal, and all four top-plate lanes run from the lower quad row to the top. Both bottom plates of one side now sit in one row, so the farther one (bpb, and bnb on the n side) jogs onto a third met2 track in the middle of the gap. The remaining 0.185 fF lies mostly in bpa to tpb (0.458 fF) against bpb to tpa (0.177 fF), and in the mirror pair on the n side. A met2 finger from each middle track runs 8 um under the lane of the other top plate of its side (bpb under tpa, bnb under tna), 150 nm wider than the lane on each side, and brings the two sums within 0.001 fF. The tpb and tnb lanes leave the quad on the far sides of the axis, so tnb rises on met3 to one level above tpb's run over the array, which adds 0.7 um to the integrator's height. Note that the offset bench ties both references to the common mode, so this term is invisible to the offset row.
+
+## Tap strips on local interconnect only
+
+The vertical n-taps beside the inverter row and beside M1 were tied to vdd only through their li strip, about 300 squares (about 3.8 kOhm) in amp1, and the n-tap and p-tap strips in the gap between the pfet and nfet rows reached their rails only through li at the cell's two sides. Each vertical tap now carries mcon and a met1 strap into the vdd rail. The gap strips are crossed by the gate bars and the pseudo-resistor lines, so their met1 is laid in pieces between those crossings, at least 0.3 um from any other met1. Both amplifiers pass DRC and LVS (`signoff run signoff/int1.toml -j 2`). The straps add about 1.3 fF of wiring to xp and to xn in the extracted integrator (154.6 to 156.0 fF on xp together with the quad change). With both changes, settling at ss_cold moved from 262.4 ns to 264.9 ns (settle, extracted int1) and int1_settle from 262.2 ns to 264.5 ns.
