@@ -388,7 +388,6 @@ def amplifier(layout, name, main_p, main_n, bias_p, bias_n, pseudo):
         for y in fit(ntap_y + TAP + 120, p_width + 180, CUT, LICON_PITCH):
             canvas.box("licon", x + 120, y, x + 120 + CUT, y + CUT)
         canvas.box("li", x + 120, ntap_y + 120, x + 120 + CUT, p_width + 300 + 120 + CUT)
-
     for x in (side, width - side - 300):
         for y in (ntap_y, ptap_y):
             canvas.box("li", x, y + 120, x + 300, y + 290)
@@ -764,7 +763,7 @@ def draw_capacitor_array(layout, name="prindel_int1_caps", labels=True):
                 middle_segments.setdefault(gap_middle, []).append((middle[0], middle[1], net))
 
                 # run a trim finger under the passed unit's top-plate lane, away from the own row
-                # It balances what the switch columns load on the other Ccm of the side (design notes).
+                # Without it the two offset sums of the Ccm stand 0.185 fF apart (design notes).
                 passed = next(letter for letter in "ABab" if NETS[letter][1] in nets and NETS[letter][1] != net)
                 finger = top_lanes[NETS[passed][0]]
                 reach = -TRIM_LENGTH if side == "D" else TRIM_LENGTH
