@@ -80,3 +80,19 @@ The model's noise estimate took the first integrator's output noise in its integ
 | ff_hot | 112.7 uV | 99.9 uV | 370.4 uV | 138.4 uV |
 
 The summing-node referral lies within 6 % (tt) and 11 % (ff_hot) of what is stored, while the old referral overstates it 3.3 times. The model's term is larger than the transient's, because .noise also counts the switches, the biasing inverter and the self-bias pair, which the gate sources leave out. The noise is still an estimate from .noise and kT/C. A behavioural voltage source in series with the gates stopped the noiseless twin with a timestep too small at ff_hot, so the check uses a linear controlled source there.
+
+## Common-mode quad not common-centroid
+
+The four Ccm of the first integrator sat with xcpa and xcna in the top row of the array and xcpb and xcnb in the row below, and the top-plate lanes of xcpb and xcnb reached one row further than the others, past the neighbouring unit's bottom plate. The Ccm reference charge cancels at the input only when the path from vrefp into xp together with the path from vrefn into xn equals the two crossed paths (vrefp into xn, vrefn into xp). The input-referred offset from a difference of those two sums is about (vrefp - vrefn)/2 times the difference over Cs1 (0.4 V over 0.5 pF). Each sum is read from the extracted netlist by `python3 -m analysis.ccm_groups build/extracted/prindel_int1.spice`. For each Ccm bottom plate (bpa, bpb, bna, bnb) it adds every wiring capacitor from that plate to the nets that sit at vb in phi1 and on a summing node in phi2 (tpa, tpb, tsp and xp on the p side, tna, tnb, tsn and xn on the n side), its own top plate included. The MIM devices themselves are equal units and are only checked for size. The same script also gives the totals of the capacitors charged to vrefp (xcpa, xcnb) and to vrefn (xcpb, xcna), which set the output common mode rather than the offset.
+
+| Extraction (`signoff extract signoff/int1.toml prindel_int1`) | vrefp group | vrefn group | Straight paths | Crossed paths | Offset estimate |
+|---|---|---|---|---|---|
+| Rows A a over B b | 9.079 fF | 9.081 fF | 9.349 fF | 8.810 fF (0.539 fF apart) | 0.43 mV |
+| Quad A B over b a, equal lanes | 9.436 fF | 9.439 fF | 9.530 fF | 9.345 fF (0.185 fF apart) | 0.15 mV |
+| The same with the trim fingers | 9.538 fF | 9.547 fF | 9.542 fF | 9.543 fF (0.001 fF apart) | under 1 uV |
+
+The quad now reads xcpa and xcpb over xcnb and xcna, so each straight pair (xcpa with xcna, xcpb with xcnb) lies on a diagonal, and all four top-plate lanes run from the lower quad row to the top. Both bottom plates of one side now sit in one row, so the farther one (bpb, and bnb on the n side) jogs onto a third met2 track in the middle of the gap. The remaining 0.185 fF lies mostly in bpa to tpb (0.458 fF) against bpb to tpa (0.177 fF), and in the mirror pair on the n side. A met2 finger from each middle track runs 8 um under the lane of the other top plate of its side (bpb under tpa, bnb under tna), 150 nm wider than the lane on each side, and brings the two sums within 0.001 fF. The tpb and tnb lanes leave the quad on the far sides of the axis, so tnb rises on met3 to one level above tpb's run over the array, which adds 0.7 um to the integrator's height. Note that the offset bench ties both references to the common mode, so this term is invisible to the offset row.
+
+## Tap strips on local interconnect only
+
+The vertical n-taps beside the inverter row and beside M1 were tied to vdd only through their li strip, about 300 squares (about 3.8 kOhm) in amp1, and the n-tap and p-tap strips in the gap between the pfet and nfet rows reached their rails only through li at the cell's two sides. Each vertical tap now carries mcon and a met1 strap into the vdd rail. The gap strips are crossed by the gate bars and the pseudo-resistor lines, so their met1 is laid in pieces between those crossings, at least 0.3 um from any other met1. Both amplifiers pass DRC and LVS (`signoff run signoff/int1.toml -j 2`). The straps add about 1.3 fF of wiring to xp and to xn in the extracted integrator (154.6 to 156.0 fF on xp together with the quad change). With both changes, settling at ss_cold moved from 262.4 ns to 264.9 ns (settle, extracted int1) and int1_settle from 262.2 ns to 264.5 ns.
