@@ -26,6 +26,8 @@ module prindel_model (
   real offset1;
   real noise1;
   integer seed;
+  int  chop_period;                           // cycles, 0 for no chopping
+  real chop_loss;                             // share of y1 lost at each chop transition
 
   // Summing-node error against state, x(y) in units of the reference
   real error [0:1][0:STEPS-1];
@@ -33,6 +35,8 @@ module prindel_model (
   // States
   real y1, y2, u_held;
   int  v, v_last;
+  int  chop_count;
+  real chop_sign;
   int  decisions_fd, anchors_fd;
   logic started;
 
@@ -112,6 +116,7 @@ module prindel_model (
       for (int k = 0; k < SAMPLE_LEVELS; k++) sample_table[after][k] = 0.0;
     a1 = 0.25; a2 = 0.5; b2 = 0.5; node1 = 0.375; node2 = 0.875;
     settle1 = 0.0; leak1 = 0.0; offset1 = 0.0; noise1 = 0.0; seed = 1;
+    chop_period = 0; chop_loss = 0.0;
 
     if ($value$plusargs("params=%s", path)) begin
       fd = $fopen(path, "r");
@@ -129,6 +134,8 @@ module prindel_model (
         else if (name == "offset1") offset1 = value;
         else if (name == "noise1") noise1 = value;
         else if (name == "seed") seed = $rtoi(value);
+        else if (name == "chop_period") chop_period = $rtoi(value);
+        else if (name == "chop_loss") chop_loss = value;
         else if ($sscanf(name, "gain1_p%d", index) == 1) gain[0][index] = value;
         else if ($sscanf(name, "gain1_n%d", index) == 1) gain[1][index] = value;
         else if ($sscanf(name, "gain2_p%d", index) == 1) gain[2][index] = value;
@@ -139,6 +146,7 @@ module prindel_model (
       end
       $fclose(fd);
     end
+    if (chop_period < 0 || chop_period % 2 != 0) $fatal(1, "prindel_model: chop_period %0d is not even", chop_period);
     build_error(0);
     build_error(1);
 
@@ -158,6 +166,7 @@ module prindel_model (
 
   initial begin
     y1 = 0.0; y2 = 0.0; u_held = 0.0; v = -1; v_last = -1; bitstream = 1'b0; started = 1'b0;
+    chop_count = 0; chop_sign = 1.0;
   end
 
   // Decide at phi1, bit valid 20 ns later
@@ -179,7 +188,7 @@ module prindel_model (
     real reference, u, step1, step2, y1_held;
     reference = vrefp - vrefn;
     u = (vinp - vinn) / reference;
-    u_held = u + sample_error(u, v_last) + offset1 + noise1 * gaussian();
+    u_held = u + sample_error(u, v_last) + chop_sign * offset1 + noise1 * gaussian();
     if (anchors_fd != 0)
       if ($fscanf(anchors_fd, "%f %f\n", y1, y2) != 2) $fatal(1, "prindel_model: states ran out");
     y1_held = y1;
@@ -191,6 +200,15 @@ module prindel_model (
       y1 = integrate(0, y1, step1, node1, settle1) * (1.0 - leak1);
       step2 = a2 * (y1_held - b2 * v);
       y2 = integrate(1, y2, step2, node2, 0.0);
+    end
+
+    // Chop transition in the gap after phi2: the arriving inverters take part of y1
+    if (rst) begin
+      chop_count = 0;
+      chop_sign = 1.0;
+    end else if (chop_period > 0 && ++chop_count % (chop_period / 2) == 0) begin
+      chop_sign = -chop_sign;
+      y1 = y1 * (1.0 - chop_loss);
     end
   end
 
