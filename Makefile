@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/prindel.toml
 DRAWN := signoff/int1.toml
 
-.PHONY: all sim test unit layout signoff pending diagram clean crossings sweep plots porting
+.PHONY: all sim test unit layout signoff pending diagram clean crossings sweep plots porting chop-step chop-sqnr
 
 all: test
 
@@ -89,6 +89,19 @@ porting:
 sweep:
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PYTHON) model/sweep.py
+
+# state lost at one chop transition, extracted first amplifier, logs in build/chop
+chop-step: layout
+	@mkdir -p build/chop; failed=""; \
+	for corner in tt ss_cold ff_hot; do echo "chop-step: $$corner"; \
+	  $(SIGNOFF) sim crossings/prindel_crossings.toml chop_step --corner $$corner -j 1 --out build/chop/$$corner \
+	    > build/chop/$$corner.log 2>&1 || failed="$$failed $$corner"; \
+	  grep "^chop_step $$corner: " build/chop/$$corner.log || failed="$$failed $$corner"; done; \
+	if [ -n "$$failed" ]; then echo "chop-step: failed:$$failed"; exit 1; fi
+
+# model SQNR against the chop transition's state loss, ideal loop
+chop-sqnr:
+	$(PYTHON) model/chop_sweep.py
 
 # datasheet plots from the sweeps and the last agree (tt) and settle (ss_cold) runs
 plots:
