@@ -21,10 +21,10 @@ xocnb db c yp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 xocpb db cb yp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * neutralisers, each main inverter's gate to the other main inverter's drain
-* Source and drain are tied, so half the inverter's width gives its full
-* gate-drain overlap. Minimum length keeps their own gate charge small.
-xnpa db ga db vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnna db ga db vss sky130_fd_pr__nfet_01v8_lvt w=18.75 l=0.15 ad=5.44 as=5.44 pd=38.08 ps=38.08
-xnpb da gb da vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xnnb da gb da vss sky130_fd_pr__nfet_01v8_lvt w=18.75 l=0.15 ad=5.44 as=5.44 pd=38.08 ps=38.08
+* Source and drain are tied, so half the inverter's width would give its own
+* gate-drain overlap. They are 1.75 times that, to take the gate term as well.
+xnpa db ga db vdd sky130_fd_pr__pfet_01v8 w=87.7 l=0.15 ad=25.43 as=25.43 pd=176 ps=176
+xnna db ga db vss sky130_fd_pr__nfet_01v8_lvt w=32.9 l=0.15 ad=9.54 as=9.54 pd=66.38 ps=66.38
+xnpb da gb da vdd sky130_fd_pr__pfet_01v8 w=87.7 l=0.15 ad=25.43 as=25.43 pd=176 ps=176
+xnnb da gb da vss sky130_fd_pr__nfet_01v8_lvt w=32.9 l=0.15 ad=9.54 as=9.54 pd=66.38 ps=66.38
 .ends
