@@ -21,10 +21,14 @@ xocnb db c yp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 xocpb db cb yp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * neutralisers, each main inverter's gate to the other main inverter's drain
-* Source and drain are tied, so half the inverter's width would give its own
-* gate-drain overlap. They are 1.75 times that, to take the gate term as well.
-xnpa db ga db vdd sky130_fd_pr__pfet_01v8 w=87.7 l=0.15 ad=25.43 as=25.43 pd=176 ps=176
-xnna db ga db vss sky130_fd_pr__nfet_01v8_lvt w=32.9 l=0.15 ad=9.54 as=9.54 pd=66.38 ps=66.38
-xnpb da gb da vdd sky130_fd_pr__pfet_01v8 w=87.7 l=0.15 ad=25.43 as=25.43 pd=176 ps=176
-xnnb da gb da vss sky130_fd_pr__nfet_01v8_lvt w=32.9 l=0.15 ad=9.54 as=9.54 pd=66.38 ps=66.38
+* The amplifier's gate-drain coupling is 17.5 fF of device overlap and 12.5 fF
+* of wiring, and the gate term follows neither. A MIM capacitor takes the part
+* that does not move with the corners, a device of each kind at about half the
+* overlap takes the part that does. Source and drain of the devices are tied.
+xnca ga db sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19
+xnpa db ga db vdd sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 ad=7.4 as=7.4 pd=51.58 ps=51.58
+xnna db ga db vss sky130_fd_pr__nfet_01v8_lvt w=9.56 l=0.15 ad=2.77 as=2.77 pd=19.7 ps=19.7
+xncb gb da sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19
+xnpb da gb da vdd sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 ad=7.4 as=7.4 pd=51.58 ps=51.58
+xnnb da gb da vss sky130_fd_pr__nfet_01v8_lvt w=9.56 l=0.15 ad=2.77 as=2.77 pd=19.7 ps=19.7
 .ends
