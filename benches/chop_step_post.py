@@ -2,6 +2,7 @@
 """chop_step state loss"""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -32,6 +33,8 @@ def read_values(path):
             values[name] = float(text)
         except ValueError:
             raise ValueError(f"{path}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(values[name]):
+            raise ValueError(f"{path}: {name} is not finite")
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")

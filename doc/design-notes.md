@@ -67,3 +67,17 @@ With a1 = Cs1/Cf1 = 0.25 from the capacitors, the one-step y1 difference was 0.4
 ## Sign-off run too long for the model's fault
 
 The clean-clone `.ci/run` took 27 to 30 minutes on 8 cores, 25 of them in mod_sine (2112 cycles at about 0.7 s a cycle). The model bench's planted fault reruns the model bench at every corner after the rows, about 3 minutes more, which would have put the run past 30 minutes. The extracted amplifiers carried each inverter in four fingers (amp1 pfet 4 x 25 um), and every finger is a transistor that ngspice evaluates at each time point. With two fingers to each inverter, and M1 and M2 in half as many fingers, the extracted netlists of mod_dc hold 243 transistors instead of 282, and mod_dc at tt took 158 s instead of 180 s (290 cycles, both runs side by side on the same machine). The ABBA order of the main inverters and the dummies at both ends stay as they were. The pfet fingers are now 50 um tall, so n-taps stand beside the inverter row and beside M1. settle at ss_cold reads 262.4 ns (was 262.0 ns). The offset at tt reads -3.09 to +2.85 mV at 3 sigma of 30 samples (sigma 0.99 mV), against -2.50 to +2.41 mV before (offset, tt). Each finger draws its own mismatch, so the samples are new draws, and 30 samples fix sigma only to about 13 %. The plan's budget was about 1.0 mV. The unit tests now run beside the sign-off instead of before it.
+
+## Chop divider stage counted the reset and lost its state when hot
+
+The first divider stage was a true single-phase clocked flop of 11 transistors. At tt the chop state changed one cycle early (chop_step, tt, extracted amplifier), because a reset released while phi2b was high let the output stage pull up at once, which counted as an edge. With the reset also emptying the first node and filling the second, the stage counted right at tt, but at ff, 125 C and 1.98 V its outputs sat between the rails (a deck of the divider alone): the output's fall couples the dynamic node that drives it, so both output devices stayed on. The stages are now static master-slave flops of 18 transistors with complementary clocks, which count correctly at tt, ss_cold and ff_hot (the same deck) and change the chop state at the phi2 fall of cycle 2 after reset, 0.31 to 0.61 ns after phi2 falls (chop_step). The divider with its retiming and drivers holds 110 transistors, about the count of a divider of kit flops.
+
+## Chopped first amplifier loses part of y1 at each transition
+
+The chop_step bench (crossings/prindel_crossings.toml, extracted prindel_amp1, everything else schematic) reads the share of y1 lost at one chop transition, at y1 near +0.29 V and -0.29 V. The budget is 0.1 % at every corner.
+
+Attempt 1 is the planned circuit: input chopper of lvt nfets (W 4), output chopper of transmission gates of 5 units (nfet 10, pfet 20), and neutralisers equal to the devices' own gate-drain overlap (pfet 50/0.15 and lvt nfet 18.75/0.15 with source and drain tied, 17.5 fF from an AC probe at tt). It read 1.47 % at tt, 1.56 % at ss_cold and 1.15 % at ff_hot (commit "Chopped first amplifier: chopper, chop divider and the chop_step bench"). Three edited copies of the run decks separate the terms. Without neutralisers the loss is 3.11 % at tt, 2.92 % at ss_cold and 3.36 % at ff_hot, so the neutralisers take 1.64, 1.37 and 2.21 % out. A 1 pF capacitor added to ground on each main inverter's gate raises the loss by 0.46 %/pF at tt and 0.61 %/pF at ss_cold, which gives the gate term 2·Cg/(A·Cf1) as about 0.6 % at tt and ss_cold with the amplifier's 1.35 and 1.05 pF of input capacitance (AC probe of the extracted amplifier). The rest, about 2.5 % at tt, is the overlap term, from 30 fF between each main inverter's gate and drain in the extracted amplifier, of which 17.5 fF is device overlap and 12.5 fF is wiring. The plan's neutraliser therefore misses for two reasons: it matches only the device part of the overlap, and the gate term is left.
+
+Attempt 2 widened the neutralisers to 1.75 times the overlap (pfet 87.7, lvt nfet 32.9), the width that balances ss_cold against ff_hot, to take the gate term and the wiring as well. It read 0.20 % at tt, 0.51 % at ss_cold and -0.57 % at ff_hot (commit "Chopper attempt 2"). The devices' own coupling grows by 61 % from ss_cold to ff_hot, while the loss they must cancel changes by 15 %, so no device width serves all three corners.
+
+Attempt 3 splits the neutraliser into a 22.5 fF MIM capacitor (3.19 x 3.19 um), which tracks Cf1 and the wiring, and devices at 0.51 of the overlap (pfet 25.5, lvt nfet 9.56), the mix fitted to the three corners' figures above. It read 0.112 % at tt, -0.008 % at ss_cold and 0.171 % at ff_hot (commit "Chopper attempt 3"). The MIM capacitor took 2.06 to 2.24 % out over the corners instead of the 2.25 % that the fit assumed, which leaves the misses at tt and ff_hot. The best figure of the three attempts is 0.171 % at ff_hot, against 0.1 %, so the chopped mode is not built. A refit with the measured MIM share gives a device share near 0.61 and about 21.9 fF, but that fit rests on the same superposition that was off by 0.1 % in attempt 3 and has not been simulated.
