@@ -15,6 +15,7 @@ NAMES = [f"y_{instant}_{polarity}{copy}" for polarity in ("pos", "neg") for copy
          for instant in ("before", "after")]
 LINE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 MIN_SPAN_V = 0.2
+HELD_SWING_V = 1.0
 
 
 def read_values(path):
@@ -35,7 +36,7 @@ def read_values(path):
             raise ValueError(f"{path}: {name} is not a number: {text!r}") from None
         if not math.isfinite(values[name]):
             raise ValueError(f"{path}: {name} is not finite")
-    missing = [name for name in NAMES if name not in values]
+    missing = [name for name in NAMES + ["held_s_min", "held_c_max"] if name not in values]
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
     return values
@@ -56,6 +57,8 @@ def state_loss(values):
         held = values[f"y_after_{polarity}_held"] - values[f"y_before_{polarity}_held"]
         change[polarity] = moved - held
         level[polarity] = values[f"y_before_{polarity}"]
+    if values["held_s_min"] - values["held_c_max"] < HELD_SWING_V:
+        raise ValueError("the held copy's chopper left its straight state")
     span = level["pos"] - level["neg"]
     if span < MIN_SPAN_V:
         raise ValueError(f"y1 spans {span:.4f} V between the polarities, at least {MIN_SPAN_V} V needed")

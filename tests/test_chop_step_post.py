@@ -24,6 +24,8 @@ def values(loss, common, level=0.3, held=2e-4, negative_level=None):
         result[f"y_after_{polarity}"] = y * (1.0 - loss) + common + held
         result[f"y_before_{polarity}_held"] = y + 0.004
         result[f"y_after_{polarity}_held"] = y + 0.004 + held
+    result["held_s_min"] = 1.62
+    result["held_c_max"] = 0.0
     return result
 
 
@@ -99,6 +101,13 @@ def test_repeated_value_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     assert run(tmp_path).returncode != 0
+
+
+def test_held_copy_that_chopped_fails():
+    entries = values(0.01, 0.0)
+    entries["held_s_min"] = 0.1
+    with pytest.raises(ValueError):
+        chop_step_post.state_loss(entries)
 
 
 def test_polarities_too_close_fail():
