@@ -3,7 +3,7 @@
 .subckt prindel_chop xp xn ga gb da db yp yn s sb c cb vdd vss
 
 * input chopper, summing nodes to the main inverters' gates
-* one lvt nfet a switch, 2 units wide: a 1 ns pole on the gate at ss_cold
+* one lvt nfet a switch, 2 units wide, about 0.37 kOhm against 1.05 pF of gate at ss_cold
 xisa ga s xp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xisb gb s xn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xica gb c xp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
