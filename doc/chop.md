@@ -55,4 +55,4 @@ Every figure is from chop_step on the extracted amplifier with the rest of the i
 
 The loss of the plain amplifier has two parts. The overlap term comes from 30 fF between each main inverter's gate and drain in the extracted amplifier, 17.5 fF of device overlap and 12.5 fF of wiring, and is about 2.5 % at tt. The gate term, 2·Cg/(A·Cf1), is about 0.6 % at tt and ss_cold. It was measured by adding 1 pF to each gate (0.46 %/pF at tt, 0.61 %/pF at ss_cold) with 1.35 and 1.05 pF of amplifier input capacitance. A neutraliser equal to the device overlap leaves the wiring and the gate term, which is why attempt 1 misses by more than ten times. Devices alone cannot take both, because their coupling changes by 61 % from ss_cold to ff_hot against 15 % for the loss. The MIM share of attempt 3 tracks Cf1, and it comes within 0.2 % at every corner.
 
-The best figure is 0.171 % at ff_hot (attempt 3, with 0.112 % at tt and -0.008 % at ss_cold), against the 0.1 % budget. In the model, 0.171 % lies between the 0.1 % and 0.3 % rows, several dB below the unchopped loop. The chopped mode therefore stays unbuilt, and the offset is left to the planned calibration.
+The best figure is 0.171 % at ff_hot (attempt 3, with 0.112 % at tt and -0.008 % at ss_cold), against the 0.1 % budget. In the model, 0.171 % lies between the 0.1 % and 0.3 % rows, several dB below the unchopped loop. The chopped mode therefore stays unbuilt, and the offset is left to the planned calibration. The integrator's settling, phase margin and residual offset with the choppers in place have not been simulated, because the loss decides first whether the mode is built.
