@@ -96,3 +96,17 @@ The quad now reads xcpa and xcpb over xcnb and xcna, so each straight pair (xcpa
 ## Tap strips on local interconnect only
 
 The vertical n-taps beside the inverter row and beside M1 were tied to vdd only through their li strip, about 300 squares (about 3.8 kOhm) in amp1, and the n-tap and p-tap strips in the gap between the pfet and nfet rows reached their rails only through li at the cell's two sides. Each vertical tap now carries mcon and a met1 strap into the vdd rail. The gap strips are crossed by the gate bars and the pseudo-resistor lines, so their met1 is laid in pieces between those crossings, at least 0.3 um from any other met1. Both amplifiers pass DRC and LVS (`signoff run signoff/int1.toml -j 2`). The straps add about 1.3 fF of wiring to xp and to xn in the extracted integrator (154.6 to 156.0 fF on xp together with the quad change). With both changes, settling at ss_cold moved from 262.4 ns to 264.9 ns (settle, extracted int1) and int1_settle from 262.2 ns to 264.5 ns.
+
+## Chop divider stage counted the reset and lost its state when hot
+
+The first divider stage was a true single-phase clocked flop of 11 transistors. At tt the chop state changed one cycle early (chop_step, tt, extracted amplifier), because a reset released while phi2b was high let the output stage pull up at once, which counted as an edge. With the reset also emptying the first node and filling the second, the stage counted right at tt, but at ff, 125 C and 1.98 V its outputs sat between the rails (a deck of the divider alone): the output's fall couples the dynamic node that drives it, so both output devices stayed on. The stages are now static master-slave flops of 18 transistors with complementary clocks, which count correctly at tt, ss_cold and ff_hot (the same deck) and change the chop state at the phi2 fall of cycle 2 after reset, 0.31 to 0.61 ns after phi2 falls (chop_step). The divider with its retiming and drivers holds 110 transistors, about the count of a divider of kit flops.
+
+## Chopped first amplifier loses part of y1 at each transition
+
+The chop_step bench (crossings/prindel_crossings.toml, extracted prindel_amp1, everything else schematic) reads the share of y1 lost at one chop transition, at y1 near +0.29 V and -0.29 V. The budget is 0.1 % at every corner.
+
+Attempt 1 is the planned circuit: input chopper of lvt nfets (W 4), output chopper of transmission gates of 5 units (nfet 10, pfet 20), and neutralisers equal to the devices' own gate-drain overlap (pfet 50/0.15 and lvt nfet 18.75/0.15 with source and drain tied, 17.5 fF from an AC probe at tt). It read 1.47 % at tt, 1.56 % at ss_cold and 1.15 % at ff_hot (commit "Chopped first amplifier: chopper, chop divider and the chop_step bench"). Three edited copies of the run decks separate the terms. Without neutralisers the loss is 3.11 % at tt, 2.92 % at ss_cold and 3.36 % at ff_hot, so the neutralisers take 1.64, 1.37 and 2.21 % out. A 1 pF capacitor added to ground on each main inverter's gate raises the loss by 0.46 %/pF at tt and 0.61 %/pF at ss_cold, which gives the gate term 2·Cg/(A·Cf1) as about 0.6 % at tt and ss_cold with the amplifier's 1.35 and 1.05 pF of input capacitance (AC probe of the extracted amplifier). The rest, about 2.5 % at tt, is the overlap term, from 30 fF between each main inverter's gate and drain in the extracted amplifier, of which 17.5 fF is device overlap and 12.5 fF is wiring. The plan's neutraliser therefore misses for two reasons: it matches only the device part of the overlap, and the gate term is left.
+
+Attempt 2 widened the neutralisers to 1.75 times the overlap (pfet 87.7, lvt nfet 32.9), the width that balances ss_cold against ff_hot, to take the gate term and the wiring as well. It read 0.20 % at tt, 0.51 % at ss_cold and -0.57 % at ff_hot (commit "Chopper attempt 2"). The devices' own coupling grows by 61 % from ss_cold to ff_hot, while the loss they must cancel changes by 15 %, so no device width serves all three corners.
+
+Attempt 3 splits the neutraliser into a 22.5 fF MIM capacitor (3.19 x 3.19 um), which tracks Cf1 and the wiring, and devices at 0.51 of the overlap (pfet 25.5, lvt nfet 9.56), the mix fitted to the three corners' figures above. It read 0.112 % at tt, -0.008 % at ss_cold and 0.171 % at ff_hot (commit "Chopper attempt 3"). The MIM capacitor took 2.06 to 2.24 % out over the corners instead of the 2.25 % that the fit assumed, which leaves the misses at tt and ff_hot. The best figure of the three attempts is 0.171 % at ff_hot, against 0.1 %, so the chopped mode is not built. A refit with the measured MIM share gives a device share near 0.61 and about 21.9 fF, but that fit rests on the same superposition that was off by 0.1 % in attempt 3 and has not been simulated.
