@@ -139,3 +139,75 @@ The plan was reviewed against the requirements before design work, and a second 
      - Reset presets the window to alternating bits, and over stays low until 128 bits have entered after release.
      - logic bench (row logic_failures): dc_zero, dc_plus_0p9 and dc_minus_0p9 through reset and start-up, dc_plus_1p05 and dc_minus_1p05, a -1 dBFS sine; Icarus reset test; planted fault ctrl_leaving_tap.
      - Built. over stays low through reset and start-up at 0 and +-0.9 of full scale and at the -1 dBFS sine, and rises by cycle 130 at +-1.05 of full scale (logic, 0 failures). With the count subtracting the bit one stage before the window's end (planted fault ctrl_leaving_tap), the ramp cases give 485 failures (logic, on a patched copy), and the fault run fails logic_failures.
+   * - E3
+     - The Ccm quad was drawn A a over B b, so the paths that carry vrefp into one summing node and vrefn into the other were not balanced (the extracted straight and crossed paths 0.539 fF apart, about 0.43 mV at the input).
+     - Minor
+     - Quad drawn A B over b a with equal lanes, and two met2 trim fingers that cancel the remaining plate-to-lane coupling.
+     - analysis/ccm_groups.py on the extracted first integrator (`signoff extract signoff/int1.toml prindel_int1`), tests/test_ccm_groups.py; offset row at tt.
+     - Built. The group charged to vrefp reads 9.538 fF and the group charged to vrefn 9.547 fF (0.009 apart); the straight and crossed paths read 9.542 and 9.543 fF. offset reads -3.06 to +2.77 mV (30 samples, tt, extracted). The offset bench ties both references to 0.9 V, so it cannot see this term itself.
+   * - E4
+     - The vertical n-taps of both amplifiers were tied by local interconnect only, about 3.8 kOhm.
+     - Minor
+     - mcon and met1 straps along every tap strip of amp1 and amp2, in pieces between the gate bars.
+     - drc and lvs of amp1, amp2 and int1 in signoff/int1.toml.
+     - Built. DRC and LVS clean; int1_settle reads 264.5 ns at ss_cold (was 262.2 ns).
+   * - E12
+     - 30 samples fix the offset's sigma only to about 13 %.
+     - Minor
+     - A 100-sample run at tt on the extracted first integrator, outside CI.
+     - `make offset-mc`, recorded in doc/crossings.md.
+     - Built. Mean +0.160 mV, sigma 0.917 mV, -2.59 to +2.91 mV at mean +- 3 sigma (offset, 100 samples, tt, extracted first integrator).
+   * - E8
+     - ready first rises on the 65th rising edge after release, and the bench counts edges from 0 as the RTL does.
+     - Minor
+     - Count edges from 1 in the bench and make ready and the datasheet agree.
+     - logic bench.
+     - Not built yet. It comes with the decimator's logic.
+   * - E9
+     - One unknown bit after release leaves the window count and over unknown until reset.
+     - Minor
+     - Resolve the bit to 0 or 1 at the input register; the reset test drives an unknown bit after release.
+     - reset test.
+     - Not built yet. It comes with the decimator's logic.
+   * - E10
+     - The flow script cannot fail on a bad constraint, and one SPEF serves both corners.
+     - Minor
+     - Fail on any SDC warning or check_setup finding; max RC at slow and min RC at fast.
+     - flow rows.
+     - Not built yet. It comes with the decimator's logic.
+   * - E11
+     - The flow's slack figures are the reset port's delay and the reset release's removal check, not the register paths.
+     - Minor
+     - Slack per path group; a buffered reset tree.
+     - flow rows.
+     - Not built yet. It comes with the decimator's logic.
+   * - F4
+     - A 25-bit sinc3 output wraps at positive full scale at R = 256.
+     - Serious
+     - 26-bit data output and a 17-bit over-current path.
+     - logic bench, all-ones and all-zeros records at every R.
+     - Not built yet. The decimator is later work.
+   * - F5
+     - A recursive sinc3 never sheds an unknown bit.
+     - Serious
+     - The bit is resolved to 0 or 1 at the input register.
+     - reset test with an unknown bit after release.
+     - Not built yet. The decimator is later work.
+   * - F1
+     - A chopped first amplifier loses part of y1 at every chop transition, because the arriving inverter brings its gate-drain and gate charge from the other side, and the loop does not shape that loss.
+     - Serious
+     - Budget of 0.1 % a transition at every corner, neutralisers from each inverter's gate to the other inverter's drain, proven on a short bench of the extracted amplifier before the mode is built.
+     - chop_step (crossings/prindel_crossings.toml, `make chop-step`) at tt, ss_cold and ff_hot; the model's SQNR against the loss (`make chop-sqnr`, doc/chop.md).
+     - Not met. Three recorded attempts (doc/design-notes.md, doc/chop.md), the best 0.112 % at tt, -0.008 % at ss_cold and 0.171 % at ff_hot (chop_step, extracted amplifier). The model's ideal loop reads 80.0 dB unchopped, 78.1 dB at 0.1 % and 71.9 dB at 0.3 %. The chopped mode is not built and stands in signoff/pending.
+   * - F2
+     - An output chopper sized for 10 kOhm puts about 0.27 pF on each output and breaks settling.
+     - Serious
+     - Output chopper of about 5 units, one transmission gate a switch, sized on the settle bench.
+     - settle row at ss_cold with the choppers in place.
+     - Not built. The chop_step bench uses 5-unit gates, but settling with the choppers was not simulated, because the loss of F1 rules the mode out first.
+   * - F3
+     - Choppers of unit gates and a divider of kit flops would put mod_sine near 41 minutes.
+     - Serious
+     - One wide device a switch and a divider of a few transistors a stage, with the cost a cycle measured on a 64-cycle mod_dc.
+     - mod_dc cost a cycle before and after.
+     - Not built. The choppers are one device a switch, but the divider that counted right at every corner holds 110 transistors (doc/design-notes.md), about the count of a divider of kit flops. No modulator run with the choppers was made.
