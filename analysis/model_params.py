@@ -7,8 +7,10 @@ REFERENCE_V = 0.8          # differential full scale
 PERIOD_S = 625e-9
 OSR = 100                  # 8 kHz band at 1.6 MHz
 LEAK_SWING_V = 0.35        # leak bench output range about 0.9 V
-GAIN_LEVELS = 7            # amp_dc output levels 0.6 to 1.2 V
-SAMPLE_LEVELS = (-1.0, -0.5, 0.0, 0.5, 1.0)
+GAIN_LEVELS = 17           # amp_dc output levels over the span of gain 1 and more
+SIDES = ("1_p", "1_n", "2_p", "2_n")
+SAMPLE_LEVELS = (-1.0, -0.5, -0.25, -0.1, 0.0, 0.1, 0.25, 0.5, 1.0)
+SETTLE_SIZES = (0.25, 0.5, 1.0, 2.0)   # u - v of the settle run's steps
 LEVEL_TOLERANCE = 0.02
 
 
@@ -28,12 +30,25 @@ def first(values, name, count=1):
 
 
 def gain_tables(values):
-    """Return {'gain1_p0': linear gain, ...} from amp_dc's gain_curve_db, amp1 p, amp1 n, amp2 p, amp2 n."""
-    curve = first(values, "gain_curve_db", 4 * GAIN_LEVELS)
+    """Return the gain tables and rails of amp1 p, amp1 n, amp2 p and amp2 n from amp_dc.
+
+    Each side gives its rails (rail1_p_low, rail1_p_high in V, where its output stops), the
+    span of output over which its gain is 1 or more (span1_p_low, span1_p_high), and its
+    linear gain at GAIN_LEVELS output levels spaced evenly over that span (gain1_p0, ...).
+    """
+    curve = first(values, "gain_curve_db", len(SIDES) * GAIN_LEVELS)
+    names = ("rail_low_v", "span_low_v", "span_high_v", "rail_high_v")
+    levels = [first(values, name, len(SIDES)) for name in names]
     params = {}
-    for table, name in enumerate(("gain1_p", "gain1_n", "gain2_p", "gain2_n")):
+    for table, side in enumerate(SIDES):
+        rail_low, span_low, span_high, rail_high = (level[table] for level in levels)
+        if not 0.0 <= rail_low <= span_low < 0.9 < span_high <= rail_high:
+            raise ParameterError(f"amp_dc: rails {rail_low}, {rail_high} V and gain span {span_low}, {span_high} V "
+                                 "are out of order")
+        params[f"rail{side}_low"], params[f"rail{side}_high"] = rail_low, rail_high
+        params[f"span{side}_low"], params[f"span{side}_high"] = span_low, span_high
         for level in range(GAIN_LEVELS):
-            params[f"{name}{level}"] = 10.0 ** (curve[table * GAIN_LEVELS + level] / 20.0)
+            params[f"gain{side}{level}"] = 10.0 ** (curve[table * GAIN_LEVELS + level] / 20.0)
     return params
 
 
@@ -62,9 +77,24 @@ def sample_tables(values):
     return params
 
 
-def settle_error(values):
-    """Return the share of a step left at the phi2e close (positive when short of the final value)."""
-    return -first(values, "settle_window_ppm")[0] * 1e-6
+def settle_tables(values):
+    """Return the share of each step left at the phi2e close, by step size (settle1_0, ...).
+
+    The full-scale step (u - v = 2) is settle_window_ppm, the smaller ones settle_size_ppm
+    beside settle_size. The share is positive when the output falls short of its final value.
+    """
+    shares = {2.0: -first(values, "settle_window_ppm")[0] * 1e-6}
+    sizes, ppms = values.get("settle_size", []), values.get("settle_size_ppm", [])
+    if len(sizes) != len(ppms):
+        raise ParameterError(f"settle: {len(sizes)} step sizes and {len(ppms)} errors")
+    for size, ppm in zip(sizes, ppms):
+        if not math.isfinite(ppm):
+            raise ParameterError(f"settle: error {ppm} at a step of {size}")
+        shares[round(size, 3)] = -ppm * 1e-6
+    missing = [size for size in SETTLE_SIZES if size not in shares]
+    if missing or len(shares) != len(SETTLE_SIZES):
+        raise ParameterError(f"settle: steps {sorted(shares)} printed, {list(SETTLE_SIZES)} expected")
+    return {f"settle1_{index}": shares[size] for index, size in enumerate(SETTLE_SIZES)}
 
 
 def integrator_gain(values, gain, node):
@@ -81,7 +111,11 @@ def integrator_gain(values, gain, node):
 
 
 def leak_per_cycle(values, cf1):
-    """Return the share of y1 lost a cycle, the largest leak taken as a conductance toward 0.9 V."""
+    """Return the share of y1 lost a cycle, the largest leak taken as a conductance toward 0.9 V.
+
+    The leak run's DC points converge only through gmin stepping, so its figure holds the
+    simulator's gmin currents and is an upper bound. So is the share returned.
+    """
     current = max(first(values, "leak_na", 2)) * 1e-9
     return current / LEAK_SWING_V * PERIOD_S / cf1
 
@@ -91,22 +125,23 @@ def offset_fs(values):
     return first(values, "offset_mv")[0] * 1e-3 / REFERENCE_V
 
 
-def noise_terms(temp_c, inband_v, output_v, cs1, ccm1, a1):
+def noise_terms(temp_c, inband_v, node_v, cs1, ccm1):
     """Return (kT/C, amplifier in-band, loop wideband) variances a sample, in V^2 differential at the input.
 
-    kT/C is that of the sampling phase, 2kT/Cs1 with both Ccm of an input added. The in-band
-    amplifier noise is spread as white noise with the same in-band power, and carries the
-    trip-point factor (Cs1 + 2 Ccm)/Cs1. The wideband part is the first integrator's output noise
-    in its integration-phase loop (amplifier and switches), held on Cf1 at the end of the phase
-    and referred back to the input by a1, so it takes the place of the integration phase's kT/C.
+    These are estimates from .noise and kT/C. kT/C is that of the sampling phase, 2kT/Cs1 with
+    both Ccm of an input added. The in-band amplifier noise is spread as white noise with the
+    same in-band power. The wideband part is the summing node's noise in the integration-phase
+    loop (amplifier and switches, node_v over the loop's band). When phi2e opens, only the charge
+    that Cs1 and the two Ccm top plates carry away, (Cs1 + 2 Ccm) v_x, stays in the integrator,
+    so the node's noise is referred to the input by (Cs1 + 2 Ccm)/Cs1, as is the in-band part.
     """
-    if inband_v < 0 or output_v < 0:
+    if inband_v < 0 or node_v < 0:
         raise ParameterError("noise: a negative noise figure")
     kelvin = temp_c + 273.15
     ktc = 2.0 * BOLTZMANN * kelvin / cs1 * (1.0 + 2.0 * ccm1 / cs1)
     trip = (cs1 + 2.0 * ccm1) / cs1
     inband = (inband_v * trip) ** 2 * OSR
-    wideband = (output_v / a1) ** 2
+    wideband = (node_v * trip) ** 2
     return ktc, inband, wideband
 
 

@@ -9,12 +9,12 @@ from analysis import capacitors, model_params, spice_run
 ROOT = Path(__file__).resolve().parent.parent
 
 BLOCKS = {
-    "amp_dc": ["gain_curve_db", "gain_db"],
-    "settle": ["settle_window_ppm", "settle_step_v"],
+    "amp_dc": ["gain_curve_db", "gain_db", "rail_low_v", "rail_high_v", "span_low_v", "span_high_v"],
+    "settle": ["settle_window_ppm", "settle_step_v", "settle_size", "settle_size_ppm"],
     "sample": ["sample_miss_pct", "sample_level", "sample_after_v"],
     "leak": ["leak_na"],
     "offset": ["offset_mv"],
-    "loop_pm": ["loop_noise_uv"],
+    "loop_pm": ["loop_node_noise_uv"],
     "amp_noise": ["noise_inband_uv", "noise_white_nv"],
 }
 
@@ -38,43 +38,58 @@ def simulate_blocks(folder, header, netlist):
             for name, required in BLOCKS.items()}
 
 
-def parameters(results, temp):
-    """Return the model's parameters and its noise terms (V^2) from the capacitors and the block runs."""
-    first = capacitors.first_integrator(ROOT / "spice" / "prindel_int1.spice")
+def parameters(results, temp, header=None):
+    """Return the model's parameters and its noise terms (V^2) from the capacitors and the block runs.
+
+    The capacitors take the MIM values of the header's corner, or the kit's nominal ones without a header.
+    """
+    mim = capacitors.NOMINAL if header is None else capacitors.corner_mim(header)
+    first = capacitors.first_integrator(ROOT / "spice" / "prindel_int1.spice", mim)
     params = {"node1": first["node1"]}
-    params.update(capacitors.second_integrator(ROOT / "spice" / "prindel_int2.spice"))
+    params.update(capacitors.second_integrator(ROOT / "spice" / "prindel_int2.spice", mim))
     params.update(model_params.gain_tables(results["amp_dc"]))
     params.update(model_params.sample_tables(results["sample"]))
-    params["settle1"] = model_params.settle_error(results["settle"])
+    params.update(model_params.settle_tables(results["settle"]))
     params["a1"] = model_params.integrator_gain(results["settle"], 10.0 ** (model_params.first(
         results["amp_dc"], "gain_db")[0] / 20.0), first["node1"])
     params["leak1"] = model_params.leak_per_cycle(results["leak"], first["cf1"])
     params["offset1"] = model_params.offset_fs(results["offset"])
 
-    # noise of the first integrator, amp1 in its integration-phase loop
+    # noise estimate of the first integrator, amp1 in its integration-phase loop
     noise, loop = results["amp_noise"], results["loop_pm"]
     terms = model_params.noise_terms(
         temp,
         model_params.first(noise, "noise_inband_uv")[0] * 1e-6,
-        model_params.first(loop, "loop_noise_uv")[0] * 1e-6,
-        first["cs1"], first["ccm1"], first["a1"],
+        model_params.first(loop, "loop_node_noise_uv")[0] * 1e-6,
+        first["cs1"], first["ccm1"],
     )
     params["noise1"] = model_params.noise_fs(terms)
     params["seed"] = 1
     return params, terms
 
 
-def run_model(folder, params, cycles, first, **plusargs):
-    """Run the model in Icarus and return its bits (0 or 1) and, with states, its (y1, y2) rows."""
+def compile_model(folder):
+    """Compile the model and its record bench into folder/model.vvp and return its path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(ROOT / "model" / "prindel_model.sv"), str(ROOT / "tb" / "model_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", *sources], cwd=folder, check=True)
+    return folder / "model.vvp"
+
+
+def run_model(folder, params, cycles, first, compiled=None, **plusargs):
+    """Run the model in Icarus and return its bits (0 or 1) and, with states, its (y1, y2) rows.
+
+    A compiled model from compile_model() is reused; without one, the model is compiled in folder.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     model_params.write(params, folder / "params.txt")
-    sources = [str(ROOT / "model" / "prindel_model.sv"), str(ROOT / "tb" / "model_tb.sv")]
-    subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", *sources], cwd=folder, check=True)
+    compiled = Path(compiled) if compiled is not None else compile_model(folder)
     arguments = ["+params=params.txt", f"+cycles={cycles}", f"+first={first}", "+bits=bits.txt"]
     arguments += [f"+{name}={value}" for name, value in plusargs.items()]
     print(f"model_run: model over {cycles} cycles in {folder}", flush=True)
-    subprocess.run(["vvp", "-n", "model.vvp", *arguments], cwd=folder, check=True)
+    subprocess.run(["vvp", "-n", str(compiled.resolve()), *arguments], cwd=folder, check=True)
 
     # read what it wrote
     bits = [int(field) for field in (folder / "bits.txt").read_text().split()]

@@ -1,4 +1,4 @@
-* amp_dc: DC gain of the inverter amplifiers against output level
+* amp_dc: DC gain of the inverter amplifiers against output level, rail to rail
 
 vdd vdd 0 {vdd}
 
@@ -47,11 +47,35 @@ foreach amp 1 2
         let x_op_mv = 1000*(x_op - $vbias)
         print gain_db gain_swing_db x_op_mv
 
-        * gain at each output level, for the model
-        foreach level 0.6 0.7 0.8 0.9 1.0 1.1 1.2
-          meas dc slope_level find slope when v(y$side$amp)=$level
-          let gain_curve_db = 20*log10(abs(slope_level))
+        * rails, where the output stops with the input 0.3 V either side of the trip point
+        dc vx$side$amp 0.3 1.0 0.5m
+        meas dc y_top max v(y$side$amp)
+        meas dc y_bottom min v(y$side$amp)
+        let rail_low_v = y_bottom
+        let rail_high_v = y_top
+        print rail_low_v rail_high_v
+
+        * gain over the output range where it is 1 or more, for the model
+        let lo = x_op - 100m
+        let hi = x_op + 100m
+        dc vx$side$amp $&lo $&hi 20u
+        let gain = abs(deriv(v(y$side$amp)))
+        meas dc x_high when gain=1 rise=1
+        meas dc x_low when gain=1 fall=last
+        meas dc y_high find v(y$side$amp) at=$&x_high
+        meas dc y_low find v(y$side$amp) at=$&x_low
+        let span_low_v = y_low
+        let span_high_v = y_high
+        print span_low_v span_high_v
+
+        * 17 levels over that span
+        let k = 0
+        while k < 17
+          let level = span_low_v + k*(span_high_v - span_low_v)/16
+          meas dc slope_level find gain when v(y$side$amp)=$&level
+          let gain_curve_db = 20*log10(slope_level)
           print gain_curve_db
+          let k = k + 1
         end
       end
     end

@@ -153,10 +153,14 @@ foreach k 1 2
   end
 end
 
-* first integrator's output noise in the closed loop, for the model
+* first integrator's output and summing-node noise in the closed loop, for the model
+* Only the summing-node noise is held when phi2e opens: Cs1 and the Ccm top plates carry it away.
 alter vip1 ac = 1
 noise v(yp1,yn1) vip1 dec 20 1k 1g
 let loop_noise_uv = 1e6*onoise_total
 print loop_noise_uv
+noise v(np1,nn1) vip1 dec 20 1k 1g
+let loop_node_noise_uv = 1e6*onoise_total
+print loop_node_noise_uv
 .endc
 .end

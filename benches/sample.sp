@@ -11,11 +11,21 @@ vrst rsts 0 pwl(0 {vdd} {2.5*period+50n} {vdd} {2.5*period+51n} 0)
 * decision toggling every cycle, so the plates start from vrefp and vrefn in turn
 vd ds 0 pulse(0 {vdd} {0.5*period+50n} 1n 1n {period-1n} {2*period})
 
-* input stepped over full scale, two cycles a level
-vinp vinps 0 pwl(0 0.5 {4*period+100n} 0.5 {4*period+101n} 0.7 {6*period+100n} 0.7 {6*period+101n} 0.9
-+ {8*period+100n} 0.9 {8*period+101n} 1.1 {10*period+100n} 1.1 {10*period+101n} 1.3)
-vinn vinns 0 pwl(0 1.3 {4*period+100n} 1.3 {4*period+101n} 1.1 {6*period+100n} 1.1 {6*period+101n} 0.9
-+ {8*period+100n} 0.9 {8*period+101n} 0.7 {10*period+100n} 0.7 {10*period+101n} 0.5)
+* input stepped over full scale, finer near mid-scale, two cycles a level
+vinp vinps 0 pwl(0 0.5 {4*period+100n} 0.5 {4*period+101n} 0.7
++ {6*period+100n} 0.7 {6*period+101n} 0.8 {8*period+100n} 0.8 {8*period+101n} 0.86
++ {10*period+100n} 0.86 {10*period+101n} 0.9
++ {12*period+100n} 0.9 {12*period+101n} 0.94
++ {14*period+100n} 0.94 {14*period+101n} 1.0
++ {16*period+100n} 1.0 {16*period+101n} 1.1
++ {18*period+100n} 1.1 {18*period+101n} 1.3)
+vinn vinns 0 pwl(0 1.3 {4*period+100n} 1.3 {4*period+101n} 1.1
++ {6*period+100n} 1.1 {6*period+101n} 1.0 {8*period+100n} 1.0 {8*period+101n} 0.94
++ {10*period+100n} 0.94 {10*period+101n} 0.9
++ {12*period+100n} 0.9 {12*period+101n} 0.86
++ {14*period+100n} 0.86 {14*period+101n} 0.8
++ {16*period+100n} 0.8 {16*period+101n} 0.7
++ {18*period+100n} 0.7 {18*period+101n} 0.5)
 vrp vrps 0 1.3
 vrn vrns 0 0.5
 
@@ -24,7 +34,7 @@ vmid mid 0 {vdd/2}
 
 .option reltol=1e-4
 .save v(b1p) v(b1n) v(xi1.tsp) v(xi1.tsn) v(vinps) v(vinns) v(phi1) v(phi1e) v(mid)
-.tran 10n {12.2*period}
+.tran 10n {20.2*period}
 
 .control
 run
@@ -36,7 +46,7 @@ let miss = sampled - driven
 * error between the top plate opening and the input switch opening, from cycle 2 on,
 * as a share of 0.8 V full scale. Later the input switch's own charge swings the floating
 * plates, which moves their difference but not the charge held.
-foreach edge 3 4 5 6 7 8 9 10 11 12
+foreach edge 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   meas tran t_top when v(phi1e)=v(mid) fall=$edge
   meas tran t_input when v(phi1)=v(mid) fall=$edge
   let t_held = (t_top + t_input)/2

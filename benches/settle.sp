@@ -25,4 +25,26 @@ vmid mid 0 {vdd/2}
 .tran 10n {2*period+stretch-50n}
 
 .include settle_measure.spice
+
+* error left at the phi2e window against step size, u - v of 1, 0.5 and 0.25, for the model
+.control
+foreach u 0 -0.5 -0.75
+  let vp = 0.9 + 0.4*($u)
+  let vn = 0.9 - 0.4*($u)
+  alter vinp = $&vp
+  alter vinn = $&vn
+  run
+  let y1 = v(y1p) - v(y1n)
+  meas tran t_phase when v(phi2e)=v(mid) rise=1 td=1100n
+  let t_before = t_phase - 10n
+  let t_final = t_phase + 2.9u
+  let t_window = t_phase + 285n
+  meas tran y1_start find y1 at=$&t_before
+  meas tran y1_final find y1 at=$&t_final
+  meas tran y1_window find y1 at=$&t_window
+  let settle_size = 1 + ($u)
+  let settle_size_ppm = 1e6*(y1_window - y1_final)/(y1_final - y1_start)
+  print settle_size settle_size_ppm
+end
+.endc
 .end

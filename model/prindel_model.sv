@@ -12,23 +12,29 @@ module prindel_model (
 );
 
   localparam real HALF_SWING = 0.4;  // volts a side for y = 1
-  localparam int  LEVELS = 7;        // gain table, 0.6 to 1.2 V
-  localparam int  SAMPLE_LEVELS = 5; // sampling table, -1 to +1 of full scale
-  localparam int  STEPS = 201;       // summing-node error table over |y| <= 1
+  localparam real MIDDLE = 0.9;      // output common mode
+  localparam int  LEVELS = 17;       // gain table over the span of gain 1 and more
+  localparam int  SAMPLE_LEVELS = 9; // sampling table, -1 to +1 of full scale
+  localparam int  SIZES = 4;         // settling table, u - v of 0.25 to 2
+  localparam real Y_LIMIT = 2.25;    // error table over |y| <= 2.25, 0 to 1.8 V a side
+  localparam int  STEPS = 451;
 
   // Parameters, ideal unless a file gives them
   real a1, a2, b2;                            // Cs1/Cf1, Cs2/Cf2, Cd2/Cs2
   real node1, node2;                          // summing-node capacitance over Cf, less Cf
   real gain [0:3][0:LEVELS-1];                // int1 p, int1 n, int2 p, int2 n
+  real rail_low [0:3], rail_high [0:3];       // output levels where each side stops
+  real span_low [0:3], span_high [0:3];       // output levels where each side's gain falls to 1
   real sample_table [0:1][0:SAMPLE_LEVELS-1]; // after vrefp, after vrefn
-  real settle1;
+  real settle_table [0:SIZES-1];              // share of the step left, by step size
   real leak1;
   real offset1;
   real noise1;
   integer seed;
 
-  // Summing-node error against state, x(y) in units of the reference
+  // Summing-node error against state, x(y) in units of the reference, and state limits
   real error [0:1][0:STEPS-1];
+  real y_low [0:1], y_high [0:1];
 
   // States
   real y1, y2, u_held;
@@ -36,11 +42,36 @@ module prindel_model (
   int  decisions_fd, anchors_fd;
   logic started;
 
+  // Table levels of the sampling and settling tables
+  function automatic real sample_level(input int index);
+    case (index)
+      0: return -1.0;
+      1: return -0.5;
+      2: return -0.25;
+      3: return -0.1;
+      4: return 0.0;
+      5: return 0.1;
+      6: return 0.25;
+      7: return 0.5;
+      default: return 1.0;
+    endcase
+  endfunction
+
+  function automatic real settle_size(input int index);
+    case (index)
+      0: return 0.25;
+      1: return 0.5;
+      2: return 1.0;
+      default: return 2.0;
+    endcase
+  endfunction
+
   // Gain of one side at an output level, linear between table points
+  // Between the span's ends and the rails the end value, a gain of about 1, is kept.
   function automatic real side_gain(input int side, input real level);
     real position;
     int  index;
-    position = (level - 0.6) / 0.1;
+    position = (level - span_low[side]) / (span_high[side] - span_low[side]) * (LEVELS - 1);
     if (position <= 0.0) return gain[side][0];
     if (position >= LEVELS - 1) return gain[side][LEVELS-1];
     index = $floor(position);
@@ -52,20 +83,28 @@ module prindel_model (
     real dy, y, slope;
     int  middle;
     middle = (STEPS - 1) / 2;
-    dy = 2.0 / (STEPS - 1);
+    dy = 2.0 * Y_LIMIT / (STEPS - 1);
     error[stage][middle] = 0.0;
     for (int k = middle + 1; k < STEPS; k++) begin
       y = (k - middle - 0.5) * dy;
-      slope = 1.0 / side_gain(2 * stage, 0.9 + HALF_SWING * y) + 1.0 / side_gain(2 * stage + 1, 0.9 - HALF_SWING * y);
+      slope = 1.0 / side_gain(2 * stage, MIDDLE + HALF_SWING * y) + 1.0 / side_gain(2 * stage + 1, MIDDLE - HALF_SWING * y);
       error[stage][k] = error[stage][k-1] - 0.5 * slope * dy;
       error[stage][2*middle-k] = -error[stage][k];
     end
+
+    // Either side stops at its rails, so y stops where the first of them does
+    y_high[stage] = (rail_high[2*stage] - MIDDLE) / HALF_SWING;
+    if ((MIDDLE - rail_low[2*stage+1]) / HALF_SWING < y_high[stage])
+      y_high[stage] = (MIDDLE - rail_low[2*stage+1]) / HALF_SWING;
+    y_low[stage] = (rail_low[2*stage] - MIDDLE) / HALF_SWING;
+    if ((MIDDLE - rail_high[2*stage+1]) / HALF_SWING > y_low[stage])
+      y_low[stage] = (MIDDLE - rail_high[2*stage+1]) / HALF_SWING;
   endtask
 
   function automatic real lookup(input int stage, input real y);
     real position;
     int  index;
-    position = (y + 1.0) * (STEPS - 1) / 2.0;
+    position = (y + Y_LIMIT) * (STEPS - 1) / (2.0 * Y_LIMIT);
     index = $floor(position);
     if (index < 0) index = 0;
     if (index > STEPS - 2) index = STEPS - 2;
@@ -74,27 +113,61 @@ module prindel_model (
 
   // Sampling error of Cs1 at a level, after the reference of the previous decision
   function automatic real sample_error(input real u, input int previous);
-    real position, low, high;
+    real share, low, high;
     int  index, after;
-    position = (u + 1.0) * (SAMPLE_LEVELS - 1) / 2.0;
-    if (position < 0.0) position = 0.0;
-    if (position > SAMPLE_LEVELS - 1) position = SAMPLE_LEVELS - 1;
-    index = $floor(position);
-    if (index > SAMPLE_LEVELS - 2) index = SAMPLE_LEVELS - 2;
     after = (previous > 0) ? 0 : 1;
+    if (u <= sample_level(0)) return sample_table[after][0];
+    if (u >= sample_level(SAMPLE_LEVELS - 1)) return sample_table[after][SAMPLE_LEVELS-1];
+    index = 0;
+    while (u > sample_level(index + 1)) index++;
+    share = (u - sample_level(index)) / (sample_level(index + 1) - sample_level(index));
     low = sample_table[after][index];
     high = sample_table[after][index+1];
-    return low + (position - index) * (high - low);
+    return low + share * (high - low);
+  endfunction
+
+  // Share of an integration step left at the phi2e close, by the step's size |u - v|
+  function automatic real settle_share(input real size);
+    int index;
+    if (size <= settle_size(0)) return settle_table[0];
+    if (size >= settle_size(SIZES - 1)) return settle_table[SIZES-1];
+    index = 0;
+    while (size > settle_size(index + 1)) index++;
+    return settle_table[index] + (size - settle_size(index)) / (settle_size(index + 1) - settle_size(index))
+           * (settle_table[index+1] - settle_table[index]);
+  endfunction
+
+  // Charge balance of one integration: zero at the settled output
+  function automatic real balance(input int stage, input real y, input real step,
+                                  input real node, input real target);
+    return target - y - step - (1.0 + node) * lookup(stage, target) + lookup(stage, y);
   endfunction
 
   // One delaying integration with finite gain: charge on the summing node is kept
   function automatic real integrate(input int stage, input real y, input real step,
                                     input real node, input real settle);
-    real target;
+    real target, low, high, middle, residual;
     target = y + step;
     for (int pass = 0; pass < 4; pass++)
       target = y + step + (1.0 + node) * lookup(stage, target) - lookup(stage, y);
-    return y + (1.0 - settle) * (target - y);
+
+    // Near the rails the gain falls below 1 + node and the passes above diverge, so the
+    // balance, which rises with the target, is solved by bisection there instead.
+    residual = balance(stage, y, step, node, target);
+    if (residual > 1.0e-6 || residual < -1.0e-6) begin
+      low = -Y_LIMIT;
+      high = Y_LIMIT;
+      for (int pass = 0; pass < 60; pass++) begin
+        middle = 0.5 * (low + high);
+        if (balance(stage, y, step, node, middle) > 0.0) high = middle;
+        else low = middle;
+      end
+      target = 0.5 * (low + high);
+    end
+    target = y + (1.0 - settle) * (target - y);
+    if (target > y_high[stage]) target = y_high[stage];
+    if (target < y_low[stage]) target = y_low[stage];
+    return target;
   endfunction
 
   function automatic real gaussian();
@@ -108,10 +181,17 @@ module prindel_model (
     integer fd, count, index;
     for (int side = 0; side < 4; side++)
       for (int k = 0; k < LEVELS; k++) gain[side][k] = 1.0e9;
+    for (int side = 0; side < 4; side++) begin
+      rail_low[side] = 0.0;
+      rail_high[side] = 1.8;
+      span_low[side] = 0.0;
+      span_high[side] = 1.8;
+    end
     for (int after = 0; after < 2; after++)
       for (int k = 0; k < SAMPLE_LEVELS; k++) sample_table[after][k] = 0.0;
+    for (int k = 0; k < SIZES; k++) settle_table[k] = 0.0;
     a1 = 0.25; a2 = 0.5; b2 = 0.5; node1 = 0.375; node2 = 0.875;
-    settle1 = 0.0; leak1 = 0.0; offset1 = 0.0; noise1 = 0.0; seed = 1;
+    leak1 = 0.0; offset1 = 0.0; noise1 = 0.0; seed = 1;
 
     if ($value$plusargs("params=%s", path)) begin
       fd = $fopen(path, "r");
@@ -124,17 +204,33 @@ module prindel_model (
         else if (name == "b2") b2 = value;
         else if (name == "node1") node1 = value;
         else if (name == "node2") node2 = value;
-        else if (name == "settle1") settle1 = value;
         else if (name == "leak1") leak1 = value;
         else if (name == "offset1") offset1 = value;
         else if (name == "noise1") noise1 = value;
         else if (name == "seed") seed = $rtoi(value);
-        else if ($sscanf(name, "gain1_p%d", index) == 1) gain[0][index] = value;
-        else if ($sscanf(name, "gain1_n%d", index) == 1) gain[1][index] = value;
-        else if ($sscanf(name, "gain2_p%d", index) == 1) gain[2][index] = value;
-        else if ($sscanf(name, "gain2_n%d", index) == 1) gain[3][index] = value;
-        else if ($sscanf(name, "sample_p%d", index) == 1) sample_table[0][index] = value;
-        else if ($sscanf(name, "sample_n%d", index) == 1) sample_table[1][index] = value;
+        else if (name == "span1_p_low") span_low[0] = value;
+        else if (name == "span1_p_high") span_high[0] = value;
+        else if (name == "span1_n_low") span_low[1] = value;
+        else if (name == "span1_n_high") span_high[1] = value;
+        else if (name == "span2_p_low") span_low[2] = value;
+        else if (name == "span2_p_high") span_high[2] = value;
+        else if (name == "span2_n_low") span_low[3] = value;
+        else if (name == "span2_n_high") span_high[3] = value;
+        else if (name == "rail1_p_low") rail_low[0] = value;
+        else if (name == "rail1_p_high") rail_high[0] = value;
+        else if (name == "rail1_n_low") rail_low[1] = value;
+        else if (name == "rail1_n_high") rail_high[1] = value;
+        else if (name == "rail2_p_low") rail_low[2] = value;
+        else if (name == "rail2_p_high") rail_high[2] = value;
+        else if (name == "rail2_n_low") rail_low[3] = value;
+        else if (name == "rail2_n_high") rail_high[3] = value;
+        else if ($sscanf(name, "settle1_%d", index) == 1 && index >= 0 && index < SIZES) settle_table[index] = value;
+        else if ($sscanf(name, "gain1_p%d", index) == 1 && index >= 0 && index < LEVELS) gain[0][index] = value;
+        else if ($sscanf(name, "gain1_n%d", index) == 1 && index >= 0 && index < LEVELS) gain[1][index] = value;
+        else if ($sscanf(name, "gain2_p%d", index) == 1 && index >= 0 && index < LEVELS) gain[2][index] = value;
+        else if ($sscanf(name, "gain2_n%d", index) == 1 && index >= 0 && index < LEVELS) gain[3][index] = value;
+        else if ($sscanf(name, "sample_p%d", index) == 1 && index >= 0 && index < SAMPLE_LEVELS) sample_table[0][index] = value;
+        else if ($sscanf(name, "sample_n%d", index) == 1 && index >= 0 && index < SAMPLE_LEVELS) sample_table[1][index] = value;
         else $fatal(1, "prindel_model: unknown parameter %s", name);
       end
       $fclose(fd);
@@ -188,7 +284,7 @@ module prindel_model (
       y2 = 0.0;
     end else begin
       step1 = a1 * (u_held - v);
-      y1 = integrate(0, y1, step1, node1, settle1) * (1.0 - leak1);
+      y1 = integrate(0, y1, step1, node1, settle_share(u_held > v ? u_held - v : v - u_held)) * (1.0 - leak1);
       step2 = a2 * (y1_held - b2 * v);
       y2 = integrate(1, y2, step2, node2, 0.0);
     end

@@ -8,8 +8,8 @@ module model_tb;
 
   logic clk, rst, bitstream;
   real  vinp, vinn, vrefp, vrefn;
-  real  amplitude, offset, phase, frequency;
-  int   cycles, first, tone_bin, bits_fd, states_fd;
+  real  amplitude, offset, phase, frequency, burst_level;
+  int   cycles, first, tone_bin, bits_fd, states_fd, burst_from, burst_cycles;
   string bits_path, states_path;
 
   prindel_model dut (.clk, .rst, .vinp, .vinn, .vrefp, .vrefn, .bitstream);
@@ -23,6 +23,9 @@ module model_tb;
     if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.0;
     if (!$value$plusargs("dc=%f", offset)) offset = 0.0;
     if (!$value$plusargs("phase=%f", phase)) phase = 0.0;
+    if (!$value$plusargs("burst_from=%d", burst_from)) burst_from = 0;
+    if (!$value$plusargs("burst_cycles=%d", burst_cycles)) burst_cycles = 0;
+    if (!$value$plusargs("burst_level=%f", burst_level)) burst_level = 0.0;
     if (!$value$plusargs("bits=%s", bits_path)) bits_path = "bits.txt";
     states_fd = 0;
     if ($value$plusargs("states=%s", states_path)) states_fd = $fopen(states_path, "w");
@@ -50,10 +53,13 @@ module model_tb;
     #(PERIOD + 100) rst = 1'b0;
   end
 
-  // Input at the coming end of phi1, 0.4 V a side at full scale
+  // Input at the coming end of phi1, 0.4 V a side at full scale, the burst level in cycles of the burst
   always @(posedge clk) begin
     real u;
+    int  cycle;
+    cycle = $rtoi($realtime / PERIOD + 0.5);
     u = offset + amplitude * $sin(2.0 * PI * frequency * ($realtime + PERIOD / 2) + phase * PI / 180.0);
+    if (cycle >= burst_from && cycle < burst_from + burst_cycles) u = burst_level;
     vinp = 0.9 + 0.4 * u;
     vinn = 0.9 - 0.4 * u;
   end

@@ -58,3 +58,39 @@ def test_the_project_ratios():
     assert capacitors.first_integrator(root / "spice" / "prindel_int1.spice")["a1"] == pytest.approx(0.25)
     second = capacitors.second_integrator(root / "spice" / "prindel_int2.spice")
     assert second["b2"] == pytest.approx(0.5, rel=2e-3)
+
+
+def corner_files(tmp_path, area_step="2.3e-16", edge_step="9.5e-08", factor="1"):
+    parameters = tmp_path / "parameters_cap_high.spice"
+    parameters.write_text(f".param sw_cap_mim_ca = {{2e-15+corner_factor*{area_step}}} + process_mc_factor*0\n"
+                          f".param sw_cap_mim_dw = {{1.5e-07+corner_factor*{edge_step}}} + process_mc_factor*0\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* ss_cold\n.param corner_factor={factor}\n.include {parameters}\n")
+    return header
+
+
+def test_corner_mim_reads_the_corner_file(tmp_path):
+    area, edge = capacitors.corner_mim(corner_files(tmp_path))
+    assert area == pytest.approx(2.23e-15)
+    assert edge == pytest.approx(0.245)
+    area, edge = capacitors.corner_mim(corner_files(tmp_path, "-2.2e-16", "-9.5e-08"))
+    assert area == pytest.approx(1.78e-15)
+    assert edge == pytest.approx(0.055)
+
+
+def test_corner_values_reach_the_capacitors(tmp_path):
+    mim = capacitors.corner_mim(corner_files(tmp_path))
+    c = capacitors.first_integrator(write(tmp_path, first_lines()), mim)
+    assert c["cs1"] == pytest.approx(4 * 2.23e-15 * (7.76 + 0.245) ** 2)
+    assert c["a1"] == pytest.approx(0.25)
+
+
+def test_corner_mim_refuses_a_header_without_its_file(tmp_path):
+    header = corner_files(tmp_path)
+    header.write_text("* ss_cold\n.param corner_factor=1\n")
+    with pytest.raises(capacitors.CapacitorError):
+        capacitors.corner_mim(header)
+    header = corner_files(tmp_path)
+    (tmp_path / "parameters_cap_high.spice").write_text(".param sw_cap_mim_ca = 2e-15\n")
+    with pytest.raises(capacitors.CapacitorError):
+        capacitors.corner_mim(header)

@@ -6,55 +6,99 @@ import pytest
 
 from analysis import model_params
 
-# Cs1, one Ccm1 and a1 of the first integrator
-INT1 = (0.5e-12, 0.125e-12, 0.25)
+# Cs1 and one Ccm1 of the first integrator
+INT1 = (0.5e-12, 0.125e-12)
+
+
+def amp_values(curve=None):
+    curve = curve or [40.0] * 17 + [20.0] * 17 + [60.0] * 17 + [0.0] * 17
+    return {"gain_curve_db": curve, "rail_low_v": [0.02, 0.03, 0.04, 0.05], "span_low_v": [0.07, 0.08, 0.09, 0.1],
+            "span_high_v": [1.7, 1.71, 1.72, 1.73], "rail_high_v": [1.77, 1.76, 1.75, 1.74]}
 
 
 def test_gain_tables_take_each_side_in_order():
-    curve = [40.0] * 7 + [20.0] * 7 + [60.0] * 7 + [0.0] * 7
-    params = model_params.gain_tables({"gain_curve_db": curve})
+    params = model_params.gain_tables(amp_values())
     assert params["gain1_p0"] == pytest.approx(100.0)
-    assert params["gain1_n6"] == pytest.approx(10.0)
-    assert params["gain2_p3"] == pytest.approx(1000.0)
+    assert params["gain1_n16"] == pytest.approx(10.0)
+    assert params["gain2_p8"] == pytest.approx(1000.0)
     assert params["gain2_n0"] == pytest.approx(1.0)
+    assert params["rail1_n_low"] == pytest.approx(0.03)
+    assert params["rail2_n_high"] == pytest.approx(1.74)
+    assert params["span2_p_low"] == pytest.approx(0.09)
+    assert params["span1_p_high"] == pytest.approx(1.7)
 
 
 def test_gain_tables_need_every_level():
+    values = amp_values()
+    values["gain_curve_db"] = values["gain_curve_db"][:67]
     with pytest.raises(model_params.ParameterError):
-        model_params.gain_tables({"gain_curve_db": [40.0] * 27})
+        model_params.gain_tables(values)
+
+
+def test_gain_tables_refuse_rails_inside_the_span():
+    # swapped rail and span of amp1 p
+    values = amp_values()
+    values["rail_low_v"][0], values["span_low_v"][0] = 0.07, 0.02
+    with pytest.raises(model_params.ParameterError):
+        model_params.gain_tables(values)
+    values = amp_values()
+    del values["rail_high_v"]
+    with pytest.raises(model_params.ParameterError):
+        model_params.gain_tables(values)
 
 
 def sample_values(error=lambda level, after: 0.01 * level + (0.002 if after > 0.9 else -0.002)):
-    levels = [-1.0, -1.0, -0.5, -0.5, 0.0, 0.0, 0.5, 0.5, 1.0, 1.0]
-    afters = [1.3, 0.5] * 5
+    levels = [level for level in model_params.SAMPLE_LEVELS for _ in range(2)]
+    afters = [1.3, 0.5] * len(model_params.SAMPLE_LEVELS)
     return {"sample_miss_pct": [100 * error(level, after) for level, after in zip(levels, afters)],
             "sample_level": levels, "sample_after_v": afters}
 
 
 def test_sample_tables_sort_by_level_and_reference():
     params = model_params.sample_tables(sample_values())
-    assert params["sample_p4"] == pytest.approx(0.012)
+    assert params["sample_p8"] == pytest.approx(0.012)
     assert params["sample_n0"] == pytest.approx(-0.012)
-    assert params["sample_n2"] == pytest.approx(-0.002)
+    assert params["sample_n4"] == pytest.approx(-0.002)
+    assert params["sample_p3"] == pytest.approx(0.001)
+    assert params["sample_n5"] == pytest.approx(-0.001)
 
 
 def test_sample_tables_refuse_a_missing_reference():
     values = sample_values()
-    values["sample_after_v"] = [1.3] * 10
+    values["sample_after_v"] = [1.3] * 18
     with pytest.raises(model_params.ParameterError):
         model_params.sample_tables(values)
 
 
 def test_sample_tables_refuse_an_unknown_level():
     values = sample_values()
-    values["sample_level"][3] = 0.3
+    values["sample_level"][3] = 0.4
     with pytest.raises(model_params.ParameterError):
         model_params.sample_tables(values)
 
 
-def test_settle_error_is_positive_when_short():
-    assert model_params.settle_error({"settle_window_ppm": [-250.0]}) == pytest.approx(2.5e-4)
-    assert model_params.settle_error({"settle_window_ppm": [100.0]}) == pytest.approx(-1e-4)
+def settle_values():
+    return {"settle_window_ppm": [-250.0], "settle_size": [1.0, 0.5, 0.25], "settle_size_ppm": [-40.0, 10.0, 0.0]}
+
+
+def test_settle_tables_by_step_size_positive_when_short():
+    params = model_params.settle_tables(settle_values())
+    assert params == pytest.approx({"settle1_0": 0.0, "settle1_1": -1e-5, "settle1_2": 4e-5, "settle1_3": 2.5e-4})
+
+
+def test_settle_tables_need_every_step():
+    values = settle_values()
+    values["settle_size"], values["settle_size_ppm"] = [1.0, 0.5], [-40.0, 10.0]
+    with pytest.raises(model_params.ParameterError):
+        model_params.settle_tables(values)
+    values = settle_values()
+    values["settle_size"][2] = 0.3
+    with pytest.raises(model_params.ParameterError):
+        model_params.settle_tables(values)
+    values = settle_values()
+    values["settle_size_ppm"][0] = float("nan")
+    with pytest.raises(model_params.ParameterError):
+        model_params.settle_tables(values)
 
 
 def test_leak_takes_the_larger_side():
@@ -82,9 +126,13 @@ def test_ktc_of_the_sampling_phase():
     assert model_params.noise_snr_db(sigma) == pytest.approx(85.6, abs=0.1)
 
 
-def test_wideband_term_is_referred_back_by_a1():
+def test_wideband_term_is_the_summing_node_charge():
+    # 100 uV on the summing node leaves with Cs1 + 2 Ccm = 0.75 pF, 150 uV at the input.
+    # Referring an output figure by a1 = 0.25 would read 400 uV.
     _, _, wideband = model_params.noise_terms(27.0, 0.0, 100e-6, *INT1)
-    assert wideband == pytest.approx((400e-6) ** 2)
+    assert wideband == pytest.approx((150e-6) ** 2)
+    _, _, wideband = model_params.noise_terms(27.0, 0.0, 100e-6, 0.5e-12, 0.25e-12)
+    assert wideband == pytest.approx((200e-6) ** 2)
 
 
 def test_inband_term_carries_the_trip_factor_and_osr():
