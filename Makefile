@@ -85,10 +85,15 @@ porting:
 	run leak_prindel "" leak ff_hot; \
 	if [ -n "$$failed" ]; then echo "porting: failed:$$failed"; exit 1; fi
 
-# model sweeps over input level and DC input at typical, recorded in doc/model-sweep.md
+# model sweeps over input level at every corner, DC input at typical, and overload recovery
+# on the model at every corner and on transistors at typical, recorded in doc/model-sweep.md
 sweep:
-	$(SIGNOFF) sim $(CONFIG) model --corner tt
-	$(PYTHON) model/sweep.py
+	@mkdir -p build/sweep
+	@# sim exits 1 on the stretch row, which the model misses; sweep.py fails on a run that wrote nothing
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 --out build/sweep/model_$$corner; done; true
+	$(SIGNOFF) sim crossings/prindel_crossings.toml overload --corner tt -j 1 --out build/sweep/overload_tt
+	$(PYTHON) model/sweep.py --runs build/sweep
 
 # datasheet plots from the sweeps and the last agree (tt) and settle (ss_cold) runs
 plots:

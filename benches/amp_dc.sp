@@ -47,18 +47,10 @@ foreach amp 1 2
         let x_op_mv = 1000*(x_op - $vbias)
         print gain_db gain_swing_db x_op_mv
 
-        * rails, where the output stops with the input 0.3 V either side of the trip point
-        dc vx$side$amp 0.3 1.0 0.5m
-        meas dc y_top max v(y$side$amp)
-        meas dc y_bottom min v(y$side$amp)
-        let rail_low_v = y_bottom
-        let rail_high_v = y_top
-        print rail_low_v rail_high_v
-
         * gain over the output range where it is 1 or more, for the model
-        let lo = x_op - 100m
-        let hi = x_op + 100m
-        dc vx$side$amp $&lo $&hi 20u
+        let lo = x_op - 80m
+        let hi = x_op + 80m
+        dc vx$side$amp $&lo $&hi 40u
         let gain = abs(deriv(v(y$side$amp)))
         meas dc x_high when gain=1 rise=1
         meas dc x_low when gain=1 fall=last
@@ -77,6 +69,15 @@ foreach amp 1 2
           print gain_curve_db
           let k = k + 1
         end
+
+        * rails, where the output stops with the input 0.3 V either side of the trip point
+        * This sweep comes last, because the vectors above belong to the previous plot.
+        dc vx$side$amp 0.3 1.0 5m
+        meas dc y_top max v(y$side$amp)
+        meas dc y_bottom min v(y$side$amp)
+        let rail_low_v = y_bottom
+        let rail_high_v = y_top
+        print rail_low_v rail_high_v
       end
     end
   end

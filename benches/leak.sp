@@ -46,6 +46,8 @@ alter vxp = $&vbop
 alter vxn = $&vbop
 
 * sweep each output over 0.9 +- 0.35 V
+* Every point converges only through gmin stepping, so the figure holds the simulator's gmin
+* currents and is an upper bound of the leak.
 foreach side p n
   dc vy$side 0.55 1.25 10m
   let leak = abs(i(vx$side))

@@ -20,7 +20,7 @@ bvinn vinns 0 v = 0.9 - 0.4*v(u)
 .save v(bit) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 * KLU solves this size of circuit about a third faster
 .option klu
-.tran 50n {300*period}
+.tran 50n {301*period}
 
 .control
 run

@@ -27,6 +27,8 @@ module prindel_model (
   real span_low [0:3], span_high [0:3];       // output levels where each side's gain falls to 1
   real sample_table [0:1][0:SAMPLE_LEVELS-1]; // after vrefp, after vrefn
   real settle_table [0:SIZES-1];              // share of the step left, by step size
+  real sample_at [0:SAMPLE_LEVELS-1];         // levels of the sampling table
+  real size_at [0:SIZES-1];                   // |u - v| of the settling table
   real leak1;
   real offset1;
   real noise1;
@@ -41,30 +43,6 @@ module prindel_model (
   int  v, v_last;
   int  decisions_fd, anchors_fd;
   logic started;
-
-  // Table levels of the sampling and settling tables
-  function automatic real sample_level(input int index);
-    case (index)
-      0: return -1.0;
-      1: return -0.5;
-      2: return -0.25;
-      3: return -0.1;
-      4: return 0.0;
-      5: return 0.1;
-      6: return 0.25;
-      7: return 0.5;
-      default: return 1.0;
-    endcase
-  endfunction
-
-  function automatic real settle_size(input int index);
-    case (index)
-      0: return 0.25;
-      1: return 0.5;
-      2: return 1.0;
-      default: return 2.0;
-    endcase
-  endfunction
 
   // Gain of one side at an output level, linear between table points
   // Between the span's ends and the rails the end value, a gain of about 1, is kept.
@@ -116,11 +94,11 @@ module prindel_model (
     real share, low, high;
     int  index, after;
     after = (previous > 0) ? 0 : 1;
-    if (u <= sample_level(0)) return sample_table[after][0];
-    if (u >= sample_level(SAMPLE_LEVELS - 1)) return sample_table[after][SAMPLE_LEVELS-1];
+    if (u <= sample_at[0]) return sample_table[after][0];
+    if (u >= sample_at[SAMPLE_LEVELS-1]) return sample_table[after][SAMPLE_LEVELS-1];
     index = 0;
-    while (u > sample_level(index + 1)) index++;
-    share = (u - sample_level(index)) / (sample_level(index + 1) - sample_level(index));
+    while (u > sample_at[index+1]) index++;
+    share = (u - sample_at[index]) / (sample_at[index+1] - sample_at[index]);
     low = sample_table[after][index];
     high = sample_table[after][index+1];
     return low + share * (high - low);
@@ -129,11 +107,11 @@ module prindel_model (
   // Share of an integration step left at the phi2e close, by the step's size |u - v|
   function automatic real settle_share(input real size);
     int index;
-    if (size <= settle_size(0)) return settle_table[0];
-    if (size >= settle_size(SIZES - 1)) return settle_table[SIZES-1];
+    if (size <= size_at[0]) return settle_table[0];
+    if (size >= size_at[SIZES-1]) return settle_table[SIZES-1];
     index = 0;
-    while (size > settle_size(index + 1)) index++;
-    return settle_table[index] + (size - settle_size(index)) / (settle_size(index + 1) - settle_size(index))
+    while (size > size_at[index+1]) index++;
+    return settle_table[index] + (size - size_at[index]) / (size_at[index+1] - size_at[index])
            * (settle_table[index+1] - settle_table[index]);
   endfunction
 
@@ -146,15 +124,17 @@ module prindel_model (
   // One delaying integration with finite gain: charge on the summing node is kept
   function automatic real integrate(input int stage, input real y, input real step,
                                     input real node, input real settle);
-    real target, low, high, middle, residual;
+    real target, low, high, middle, last;
     target = y + step;
-    for (int pass = 0; pass < 4; pass++)
+    last = target;
+    for (int pass = 0; pass < 4; pass++) begin
+      last = target;
       target = y + step + (1.0 + node) * lookup(stage, target) - lookup(stage, y);
+    end
 
     // Near the rails the gain falls below 1 + node and the passes above diverge, so the
     // balance, which rises with the target, is solved by bisection there instead.
-    residual = balance(stage, y, step, node, target);
-    if (residual > 1.0e-6 || residual < -1.0e-6) begin
+    if (target - last > 1.0e-6 || last - target > 1.0e-6) begin
       low = -Y_LIMIT;
       high = Y_LIMIT;
       for (int pass = 0; pass < 60; pass++) begin
@@ -190,6 +170,8 @@ module prindel_model (
     for (int after = 0; after < 2; after++)
       for (int k = 0; k < SAMPLE_LEVELS; k++) sample_table[after][k] = 0.0;
     for (int k = 0; k < SIZES; k++) settle_table[k] = 0.0;
+    sample_at = '{-1.0, -0.5, -0.25, -0.1, 0.0, 0.1, 0.25, 0.5, 1.0};
+    size_at = '{0.25, 0.5, 1.0, 2.0};
     a1 = 0.25; a2 = 0.5; b2 = 0.5; node1 = 0.375; node2 = 0.875;
     leak1 = 0.0; offset1 = 0.0; noise1 = 0.0; seed = 1;
 
