@@ -67,3 +67,27 @@ With a1 = Cs1/Cf1 = 0.25 from the capacitors, the one-step y1 difference was 0.4
 ## Sign-off run too long for the model's fault
 
 The clean-clone `.ci/run` took 27 to 30 minutes on 8 cores, 25 of them in mod_sine (2112 cycles at about 0.7 s a cycle). The model bench's planted fault reruns the model bench at every corner after the rows, about 3 minutes more, which would have put the run past 30 minutes. The extracted amplifiers carried each inverter in four fingers (amp1 pfet 4 x 25 um), and every finger is a transistor that ngspice evaluates at each time point. With two fingers to each inverter, and M1 and M2 in half as many fingers, the extracted netlists of mod_dc hold 243 transistors instead of 282, and mod_dc at tt took 158 s instead of 180 s (290 cycles, both runs side by side on the same machine). The ABBA order of the main inverters and the dummies at both ends stay as they were. The pfet fingers are now 50 um tall, so n-taps stand beside the inverter row and beside M1. settle at ss_cold reads 262.4 ns (was 262.0 ns). The offset at tt reads -3.09 to +2.85 mV at 3 sigma of 30 samples (sigma 0.99 mV), against -2.50 to +2.41 mV before (offset, tt). Each finger draws its own mismatch, so the samples are new draws, and 30 samples fix sigma only to about 13 %. The plan's budget was about 1.0 mV. The unit tests now run beside the sign-off instead of before it.
+
+## Model's wideband noise referred from the output
+
+The model's noise estimate read 73.5 dB at tt and 71.1 dB at ff_hot (model bench), dominated by a wideband term of 57.7 uV in band at tt. That term was the first integrator's output noise in its integration-phase loop divided by a1. When phi2e opens, only the charge that Cs1 and the two Ccm top plates carry away stays in the integrator, (Cs1 + 2 Ccm) times the summing node's noise, so the output's noise overstated the term about four times in amplitude. loop_pm now also prints the summing node's differential noise in the same loop and band (loop_node_noise_uv), and the model refers it to the input by (Cs1 + 2 Ccm)/Cs1. The term reads 11.5 uV at tt and 10.3 uV at ss_cold (model bench, int1, amp1 and amp2 extracted), and the noise estimate 83.0 dB at tt and 84.4 dB at ss_cold. It stays an estimate from .noise and kT/C.
+
+## Model's SNDR from one noise draw
+
+The model's SNDR came from one seed, and seeds 2 to 4 read up to 1.4 dB lower at ff_hot. The model bench now runs seeds 1 to 8 on one compiled model, prints each, and gives sndr_db as the lowest, with sndr_mean_db and sndr_spread_db (largest less lowest) beside it. At tt the lowest reads 77.6 dB, the mean 78.3 dB and the spread 1.4 dB (model bench, tt).
+
+## Model without rails
+
+The gain table stopped at 0.6 and 1.2 V a side and the states were never clipped, so the model could not say what an overload does. amp_dc now also sweeps each side's input 0.3 V either side of its trip point and prints where the output stops (rail_low_v, rail_high_v), and sweeps 80 mV either side at 40 uV steps for the gain at 17 levels between the points where the gain has fallen to 1 (span_low_v, span_high_v). At tt amp1 stops at 0.019 and 1.787 V and its gain is 1 at 0.063 and 1.743 V. The model clips each state where the first of its amplifier's outputs stops, keeps the span's end gain out to the rails, and solves the integration's charge balance by bisection where the gain has fallen below 1 + node and the usual passes diverge. With a burst of 1.5 of full scale the transistors' y1 reached 2.199 of the reference and the model's 2.202 (overload, tt, int1 and amps extracted). doc/model-sweep.md records the recovery.
+
+## Sampling error near mid-scale, slow and cold
+
+The sample bench's five levels (0.5 of full scale apart) gave every entry under 4.4e-5 of full scale except 3.09e-4 at mid-scale at ss_cold. With nine levels (-1, -0.5, -0.25, -0.1, 0, +0.1, +0.25, +0.5, +1) the bench reads 0.1207 % at -0.1 after vrefp and -0.112 % at +0.1 after vrefn at ss_cold, so sample_err_pct misses its 0.1 % limit there (sample, ss_cold, int1 extracted). The input gates track the plate from the previous reference for about ten time constants at mid-rail when slow and cold, so a small change of their conductance with level changes the error several times. The error follows the previous decision, so it multiplies the bitstream's high-frequency content by a function of the input level, and the model's SNDR at ss_cold falls from 74.5 dB to 64.4 dB (lowest of 8 seeds, model bench, ss_cold). With the sampling table set to zero the same parameters read 78.6 dB. The fix belongs to the input switches (a wider gate or a boosted one at mid-rail) and has not been made.
+
+## Settling against step size and corner capacitors
+
+The model took one settling factor from the full-scale step. The settle bench now repeats the step for u - v of 1, 0.5 and 0.25 after the full-scale one (settle_size, settle_size_ppm), and the model interpolates the share left at the phi2e close against |u - v|. settle_ns still reads the full-scale step alone. At ss_cold the share reads -7.8e-4, -1.1e-5, 3.7e-4 and 5.4e-4 for steps of 0.25, 0.5, 1 and 2 (model bench, ss_cold). The capacitors now take the MIM area and edge of the run's corner from the kit's parameter file named in the header, so a2, b2 and node2 read 0.5025, 0.5041 and 0.8852 at ss_cold (cap high) against 0.5001, 0.5006 and 0.8752 at tt.
+
+## Leak figure set by the simulator's gmin
+
+Under signoff's start-up file every DC point of the leak bench converges only through gmin stepping, and with gmin = 1e-15 the tt figure falls from 4.8 pA to 0.02 pA. Adding rshunt = 1e15 and gmin = 1e-15 to the deck still stepped at all 143 points and read 0.015 pA at tt in 88 s. The figure is therefore labelled an upper bound in the leak row, the deck and the model bench's leak1, which takes the same figure.
