@@ -48,9 +48,9 @@ foreach amp 1 2
         print gain_db gain_swing_db x_op_mv
 
         * gain over the output range where it is 1 or more, for the model
-        let lo = x_op - 80m
-        let hi = x_op + 80m
-        dc vx$side$amp $&lo $&hi 40u
+        let lo = x_op - 150m
+        let hi = x_op + 150m
+        dc vx$side$amp $&lo $&hi 50u
         let gain = abs(deriv(v(y$side$amp)))
         meas dc x_high when gain=1 rise=1
         meas dc x_low when gain=1 fall=last

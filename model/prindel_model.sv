@@ -16,8 +16,8 @@ module prindel_model (
   localparam int  LEVELS = 17;       // gain table over the span of gain 1 and more
   localparam int  SAMPLE_LEVELS = 9; // sampling table, -1 to +1 of full scale
   localparam int  SIZES = 4;         // settling table, u - v of 0.25 to 2
-  localparam real Y_LIMIT = 2.25;    // error table over |y| <= 2.25, 0 to 1.8 V a side
-  localparam int  STEPS = 451;
+  localparam real Y_LIMIT = 2.75;    // error table over |y| <= 2.75, -0.2 to 2.0 V a side
+  localparam int  STEPS = 551;
 
   // Parameters, ideal unless a file gives them
   real a1, a2, b2;                            // Cs1/Cf1, Cs2/Cf2, Cd2/Cs2
