@@ -144,7 +144,8 @@ def main():
     lines += ["", "## Overload recovery", "",
               f"The record runs {RECORD} cycles from reset with a -6 dBFS tone of {TONE_CYCLES} cycles a period (16 kHz). "
               f"In cycles {BURST_FROM} to {after} the input is held at +{BURST_LEVEL} of full scale instead. "
-              "The model clips each state where the first of its amplifier's outputs reaches a rail (amp_dc, gain fallen to 1).", "",
+              "The model clips each state where the first of its amplifier's outputs stops (amp_dc, with the input 0.3 V either "
+              "side of the trip point), and keeps the gain of 1 between where the gain falls to 1 and that rail.", "",
               f"The recovery is the count of cycles from cycle {after + 1}, the first after the burst, to the first cycle "
               "from which both y1 and y2 stay inside their envelope to the end of the record. The envelope is the "
               f"lowest and highest value that each state takes in the same corner's model over a {REFERENCE}-cycle "
