@@ -74,11 +74,11 @@ The model's noise estimate read 73.5 dB at tt and 71.1 dB at ff_hot (model bench
 
 ## Model's SNDR from one noise draw
 
-The model's SNDR came from one seed, and seeds 2 to 4 read up to 1.4 dB lower at ff_hot. The model bench now runs seeds 1 to 8 on one compiled model, prints each, and gives sndr_db as the lowest, with sndr_mean_db and sndr_spread_db (largest less lowest) beside it. At tt the lowest reads 77.6 dB, the mean 78.3 dB and the spread 1.4 dB (model bench, tt).
+The model's SNDR came from one seed, and seeds 2 to 4 read up to 1.4 dB lower at ff_hot. The model bench now runs seeds 1 to 8 on one compiled model, prints each, and gives sndr_db as the lowest, with sndr_mean_db and sndr_spread_db (largest less lowest) beside it. The lowest, mean and spread read 77.0, 77.8 and 1.4 dB at tt, 64.4, 64.5 and 0.1 dB at ss_cold, and 77.3, 77.7 and 0.7 dB at ff_hot (model bench, int1, amp1 and amp2 extracted).
 
 ## Model without rails
 
-The gain table stopped at 0.6 and 1.2 V a side and the states were never clipped, so the model could not say what an overload does. amp_dc now also sweeps each side's input 0.3 V either side of its trip point and prints where the output stops (rail_low_v, rail_high_v), and sweeps 150 mV either side at 50 uV steps for the gain at 17 levels between the points where the gain has fallen to 1 (span_low_v, span_high_v). At tt amp1 stops at 0.019 and 1.787 V and its gain is 1 at 0.063 and 1.743 V. The model clips each state where the first of its amplifier's outputs stops, keeps the span's end gain out to the rails, and solves the integration's charge balance by bisection where the gain has fallen below 1 + node and the usual passes diverge. With a burst of 1.5 of full scale the transistors' y1 reached 2.199 of the reference and the model's 2.202 (overload, tt, int1 and amps extracted). doc/model-sweep.md records the recovery.
+The gain table stopped at 0.6 and 1.2 V a side and the states were never clipped, so the model could not say what an overload does. amp_dc now also sweeps each side's input 0.3 V either side of its trip point and prints where the output stops (rail_low_v, rail_high_v), and sweeps 150 mV either side at 50 uV steps for the gain at 17 levels between the points where the gain has fallen to 1 (span_low_v, span_high_v). At tt amp1 stops at 0.019 and 1.787 V and its gain is 1 at 0.063 and 1.743 V. The model clips each state where the first of its amplifier's outputs stops, keeps the span's end gain out to the rails, and solves the integration's charge balance by bisection where the gain has fallen below 1 + node and the usual passes diverge. With a burst of 1.5 of full scale the transistors' y1 reached 2.199 of the reference and the model's 2.202 (overload, tt, int1 and amps extracted). The states come back inside their -6 dBFS envelope 34 cycles after the burst on transistors at tt, and 26, 28 and 23 cycles after it in the model at tt, ss_cold and ff_hot (doc/model-sweep.md, `make sweep`).
 
 ## Sampling error near mid-scale, slow and cold
 
