@@ -20,7 +20,7 @@ xclkbuf clksrc 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 xdut clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vddp 0 prindel_phases
 
-* Load phi1 with its 15 switches
+* Load phi1 with its 17 switches
 xsw1_0 sw1_a0 sw1_b0 phi1 phi1b vdd 0 prindel_tg
 csw1_a0 sw1_a0 0 10f
 csw1_b0 sw1_b0 0 10f
@@ -66,6 +66,12 @@ csw1_b13 sw1_b13 0 10f
 xsw1_14 sw1_a14 sw1_b14 phi1 phi1b vdd 0 prindel_tg
 csw1_a14 sw1_a14 0 10f
 csw1_b14 sw1_b14 0 10f
+xsw1_15 sw1_a15 sw1_b15 phi1 phi1b vdd 0 prindel_tg
+csw1_a15 sw1_a15 0 10f
+csw1_b15 sw1_b15 0 10f
+xsw1_16 sw1_a16 sw1_b16 phi1 phi1b vdd 0 prindel_tg
+csw1_a16 sw1_a16 0 10f
+csw1_b16 sw1_b16 0 10f
 
 * Load phi1e with its 14 switches
 xsw1e_0 sw1e_a0 sw1e_b0 phi1e phi1eb vdd 0 prindel_tg

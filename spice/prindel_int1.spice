@@ -18,12 +18,14 @@ xcsn2 tsn botn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xcsn3 tsn botn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xcsn4 tsn botn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
-* input switches on the late phase, two gates a side
-* one gate leaves 0.64 % of the last reference on Cs at 0.9 V, ss_cold; two leave 0.014 %
+* input switches on the late phase, three gates a side
+* two gates left 0.12 % of the last reference on Cs near -0.1 of full scale at ss_cold
 xsip1 vinp botp phi1 phi1b vdd vss prindel_tg
 xsip2 vinp botp phi1 phi1b vdd vss prindel_tg
+xsip3 vinp botp phi1 phi1b vdd vss prindel_tg
 xsin1 vinn botn phi1 phi1b vdd vss prindel_tg
 xsin2 vinn botn phi1 phi1b vdd vss prindel_tg
+xsin3 vinn botn phi1 phi1b vdd vss prindel_tg
 
 * top-plate switches on the early phases
 xstp1 tsp vb phi1e phi1eb vdd vss prindel_tg

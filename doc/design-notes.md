@@ -134,3 +134,7 @@ The model took one settling factor from the full-scale step. The settle bench no
 ## Leak figure set by the simulator's gmin
 
 Under signoff's start-up file every DC point of the leak bench converges only through gmin stepping, and with gmin = 1e-15 the tt figure falls from 4.8 pA to 0.02 pA. Adding rshunt = 1e15 and gmin = 1e-15 to the deck still stepped at all 143 points and read 0.015 pA at tt in 88 s. The figure is therefore labelled an upper bound in the leak row, the deck and the model bench's leak1, which takes the same figure.
+
+## Input switches too weak near mid-scale, slow and cold
+
+With the sample bench's finer levels, Cs1 kept 0.1207 % of the previous reference at -0.1 of full scale after vrefp at ss_cold (sample, extracted first integrator), against the 0.1 % row. The five levels of the earlier table stepped over that region. Near 0.86 and 0.94 V at 1.62 V both devices of a transmission gate are weakest, and two gates in parallel leave the plate about 7 time constants to settle in phi1. Because the error follows the previous decision, it folds the bitstream's high-frequency content into the band, and the model read 64.4 dB at ss_cold (model, lowest of eight seeds). A third gate on each input was added in the schematic and in the drawn switch column. sample then read 0.0432 % at ss_cold (sample, extracted first integrator), int1_settle stayed at 264.5 ns, and the phases bench carries the two extra gates on phi1.
