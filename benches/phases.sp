@@ -20,7 +20,7 @@ xclkbuf clksrc 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 xdut clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vddp 0 prindel_phases
 
-* Load phi1 with its 17 switches
+* Load phi1 with its 21 switches
 xsw1_0 sw1_a0 sw1_b0 phi1 phi1b vdd 0 prindel_tg
 csw1_a0 sw1_a0 0 10f
 csw1_b0 sw1_b0 0 10f
@@ -72,6 +72,18 @@ csw1_b15 sw1_b15 0 10f
 xsw1_16 sw1_a16 sw1_b16 phi1 phi1b vdd 0 prindel_tg
 csw1_a16 sw1_a16 0 10f
 csw1_b16 sw1_b16 0 10f
+xsw1_17 sw1_a17 sw1_b17 phi1 phi1b vdd 0 prindel_tg
+csw1_a17 sw1_a17 0 10f
+csw1_b17 sw1_b17 0 10f
+xsw1_18 sw1_a18 sw1_b18 phi1 phi1b vdd 0 prindel_tg
+csw1_a18 sw1_a18 0 10f
+csw1_b18 sw1_b18 0 10f
+xsw1_19 sw1_a19 sw1_b19 phi1 phi1b vdd 0 prindel_tg
+csw1_a19 sw1_a19 0 10f
+csw1_b19 sw1_b19 0 10f
+xsw1_20 sw1_a20 sw1_b20 phi1 phi1b vdd 0 prindel_tg
+csw1_a20 sw1_a20 0 10f
+csw1_b20 sw1_b20 0 10f
 
 * Load phi1e with its 14 switches
 xsw1e_0 sw1e_a0 sw1e_b0 phi1e phi1eb vdd 0 prindel_tg

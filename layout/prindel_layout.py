@@ -810,7 +810,8 @@ MIRROR.update({n: p for p, n in list(MIRROR.items())})
 INNER_COLUMN = [("vb", "tsp", "phi1e"), ("tpa", "vb", "phi1e"), ("vb", "tpb", "phi1e"),
                 ("tpb", "xp", "phi2e"), ("xp", "tpa", "phi2e"), ("tsp", "xp", "phi2e"),
                 ("xp", "yp", "rst"), ("bpb", "yn", "phi2")]
-OUTER_COLUMN = [("botp", "vinp", "phi1"), ("vinp", "botp", "phi1"), ("botp", "vinp", "phi1"), ("vrefn", "bpb", "phi1"),
+OUTER_COLUMN = [("botp", "vinp", "phi1"), ("vinp", "botp", "phi1"), ("botp", "vinp", "phi1"), ("vinp", "botp", "phi1"),
+                ("botp", "vinp", "phi1"), ("vrefn", "bpb", "phi1"),
                 ("vrefp", "bpa", "phi1"), ("bpa", "yp", "phi2")]
 
 # met3 tracks over each column, offset from its left edge and clear of the stubs

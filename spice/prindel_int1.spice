@@ -18,14 +18,19 @@ xcsn2 tsn botn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xcsn3 tsn botn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xcsn4 tsn botn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
-* input switches on the late phase, three gates a side
-* two gates left 0.12 % of the last reference on Cs near -0.1 of full scale at ss_cold
+* input switches on the late phase, five gates a side
+* The bottom plate must recover from the top-plate switch's kick within the 3 to 4 ns
+* early-phase lead, and near mid-scale at ss_cold both devices of a gate are weak there.
 xsip1 vinp botp phi1 phi1b vdd vss prindel_tg
 xsip2 vinp botp phi1 phi1b vdd vss prindel_tg
 xsip3 vinp botp phi1 phi1b vdd vss prindel_tg
+xsip4 vinp botp phi1 phi1b vdd vss prindel_tg
+xsip5 vinp botp phi1 phi1b vdd vss prindel_tg
 xsin1 vinn botn phi1 phi1b vdd vss prindel_tg
 xsin2 vinn botn phi1 phi1b vdd vss prindel_tg
 xsin3 vinn botn phi1 phi1b vdd vss prindel_tg
+xsin4 vinn botn phi1 phi1b vdd vss prindel_tg
+xsin5 vinn botn phi1 phi1b vdd vss prindel_tg
 
 * top-plate switches on the early phases
 xstp1 tsp vb phi1e phi1eb vdd vss prindel_tg

@@ -137,4 +137,6 @@ Under signoff's start-up file every DC point of the leak bench converges only th
 
 ## Input switches too weak near mid-scale, slow and cold
 
-With the sample bench's finer levels, Cs1 kept 0.1207 % of the previous reference at -0.1 of full scale after vrefp at ss_cold (sample, extracted first integrator), against the 0.1 % row. The five levels of the earlier table stepped over that region. Near 0.86 and 0.94 V at 1.62 V both devices of a transmission gate are weakest, and two gates in parallel leave the plate about 7 time constants to settle in phi1. Because the error follows the previous decision, it folds the bitstream's high-frequency content into the band, and the model read 64.4 dB at ss_cold (model, lowest of eight seeds). A third gate on each input was added in the schematic and in the drawn switch column. sample then read 0.0432 % at ss_cold (sample, extracted first integrator), int1_settle stayed at 264.5 ns, and the phases bench carries the two extra gates on phi1.
+With the sample bench's finer levels, Cs1 kept 0.1207 % of full scale at -0.1 of full scale after vrefp at ss_cold (sample, extracted first integrator), against the 0.1 % row, and the model read 64.4 dB there (model, lowest of eight seeds). The five levels of the earlier table stepped over that region. The error is about the same after either reference and changes sign with the input, so it is not the previous reference left on Cs1. The top-plate switch's charge kicks the bottom plate when phi1e opens, and the plate must recover through the input switches within the 3 to 4 ns lead before phi1 opens. Near 0.86 to 0.94 V at 1.62 V and -40 C both devices of a gate are weak, so the recovery is short of complete by an amount that follows the input level. The model turns that into distortion of the tone.
+
+A third gate a side read 0.0432 % (sample, ss_cold, extracted), but the model still read 66.3 dB at ss_cold (model, lowest of eight seeds), and 78.8 dB with the sample table set to zero on the same parameters. On the schematic, three, four and five gates a side read 0.0183, 0.0088 and 0.0058 % (sample, ss_cold). Five gates a side were kept, in the schematic and in the drawn switch column, whose outer column now matches the inner one in height. The phases bench carries the four extra gates on phi1.
