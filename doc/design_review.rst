@@ -36,7 +36,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - amp1 main inverters at 200 um2 (pfet) and 75 um2 (lvt nfet) of gate.
      - offset row, 30 samples at tt.
-     - Built. -3.09 to +2.85 mV (offset, 30 samples at tt, extracted first integrator); -2.46 to +2.32 mV at ss_cold (schematic, doc/crossings.md).
+     - Built. -3.05 to +3.36 mV (offset, 30 samples at tt, extracted first integrator); -2.59 to +2.91 mV over 100 samples (`make offset-mc`, before the input switches were widened); -2.46 to +2.32 mV at ss_cold (schematic, doc/crossings.md).
    * - R5
      - An open integrator with its input shorted clips before it can show 4 mV at ss_cold.
      - Serious
@@ -60,19 +60,19 @@ The plan was reviewed against the requirements before design work, and a second 
      - Minor
      - Gap 4 to 15 ns, lead 1.5 to 6 ns; delays from long-channel devices, which spread less than gates.
      - phases bench at every corner, 49 and 51 % duty (own rows phases_gap_ns, phases_lead_ns).
-     - Built. Gap 6.5 to 8.3 ns, lead 3.0 to 3.9 ns (phases, schematic, every corner).
+     - Built. Gap 6.5 to 8.3 ns, lead 3.0 to 4.0 ns (phases, schematic, every corner), with the phi1 load of five input gates a side.
    * - M2
      - Noise budget missing the second Ccm and the folded wideband noise.
      - Minor
      - Model noise from Cs and Ccm kT/C and the amplifier's .noise, in-band and folded.
      - model bench at every corner: noise_ktc_uv, noise_amp_inband_uv, noise_amp_wideband_uv and noise_snr_estimate_db, each printed as an estimate from .noise and kT/C.
-     - Built. The estimate reads 71.1 dB at ff_hot, 73.5 dB at tt and 75.9 dB at ss_cold (model, extracted first integrator and amplifiers), below the plan's 75 dB at ff_hot, and the model's SNDR still reads 71.5 dB there. The folded wideband noise of the integration-phase loop dominates (76.4 uV in band at ff_hot against 18.2 uV of kT/C).
+     - Built. With the wideband term referred from the summing node (E1), the estimate reads 80.9 dB at ff_hot, 83.0 dB at tt and 84.4 dB at ss_cold (model, extracted first integrator and amplifiers), above the plan's 75 dB. kT/C now dominates (19.5 uV in band at ff_hot against 13.8 uV of folded wideband noise).
    * - M3
      - No slewing term in the settling budget.
      - Minor
      - Settle bench uses the largest full-scale step (u = +1 against v = -1).
      - settle row at ss_cold.
-     - Built. 262.4 ns at ss_cold (settle, extracted first integrator).
+     - Built. 265.0 ns at ss_cold (settle, extracted first integrator).
    * - M4
      - A 2048-point record reads the ideal loop anywhere from 72 to 77 dB.
      - Minor
@@ -96,31 +96,31 @@ The plan was reviewed against the requirements before design work, and a second 
      - Minor
      - Input switches doubled; Cs1's sampling error held as a row at every corner.
      - sample bench (own row sample_err_pct); the resistance sweep over 0.5 to 1.3 V is part of the crossing runs.
-     - Built. One gate's resistance peaks at 158 kOhm near 0.95 V at ss_cold (tg_ron, schematic, doc/crossings.md); Cs1's sampling error is 0.031 % at ss_cold (sample, extracted first integrator).
+     - Built. One gate's resistance peaks at 158 kOhm near 0.95 V at ss_cold (tg_ron, schematic, doc/crossings.md); Cs1's sampling error is 0.027 % at ss_cold with five input gates a side (sample, extracted first integrator).
    * - S1
      - The settle bench ends the phase at phi2e, so a slow integrator measured against its own end value passes while it misses 0.1 % by 124 ns.
      - Serious
      - The settle bench stretches the measured phi2 to 3 us and takes the output there as the final value; it also prints the error left at the normal phi2e close for the model.
      - settle row at ss_cold; settle prints settle_window_ppm.
-     - Built. 262.4 ns at ss_cold; -537 ppm left at the normal window (settle, extracted first integrator).
+     - Built. 265.0 ns at ss_cold (settle, extracted first integrator).
    * - S2
      - No row sees Cs1 keeping part of the previous reference when slow and cold; density still passes.
      - Serious
      - Two input gates a side; Cs1's held charge against the driven input, after either reference, over the input range, at every corner.
      - sample bench (own row sample_err_pct, at most 0.1 %).
-     - Built. One gate read 0.64 % at ss_cold on the schematic; two read 0.031 % at ss_cold with the first integrator extracted (sample).
+     - Built. One gate read 0.64 % at ss_cold on the schematic; two read 0.121 % near -0.1 of full scale at ss_cold once the bench read nine levels, and five read 0.027 % (sample, extracted first integrator).
    * - D1
      - The analog configuration of the drawn first integrator leaves the phase generator, the second integrator's amplifier and the switches unknown to its bench.
      - Serious
      - signoff/int1.toml lists every cell that its settle bench uses, the undrawn phase generator with an empty layout.
      - signoff/int1.toml run in CI (drc, lvs, pex and its row int1_settle_ns).
-     - Built. drc, lvs and pex pass for prindel_tg, prindel_amp1, prindel_amp2 and prindel_int1; int1_settle_ns reads 262.2 ns at ss_cold. The bench drives the phases from kit buffers, because the phase generator is not drawn.
+     - Built. drc, lvs and pex pass for prindel_tg, prindel_amp1, prindel_amp2 and prindel_int1; int1_settle_ns reads 264.5 ns at ss_cold. The bench drives the phases from kit buffers, because the phase generator is not drawn.
    * - D2
      - The start-up bench read the self-bias pfet's current by its device name, which an extracted netlist no longer has.
      - Serious
      - Each integrator's amplifier has its own supply pin (vdda), brought out of the core as vdda1 and vdda2, and the bench reads the current of each pin.
      - startup row at every corner, on the extracted amplifiers.
-     - Built. The longest start-up is 7.6 us, at ss_cold (startup, every corner, extracted first integrator and amplifiers).
+     - Built. The longest start-up is 9.5 us, at ss_cold (startup, every corner, extracted first integrator and amplifiers).
    * - D3
      - Rows marked extracted would still simulate the schematic, because the decks included the first integrator's schematic and amp2 was not drawn.
      - Serious
@@ -132,13 +132,25 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - The circuit fault that must move a model figure is aimed at the model's SNDR row, and an own row compares the model's integrator states with the transistors' on the same bitstream.
      - model bench (row sndr_db, every corner); agree bench (own rows agree_state_y1_pct and agree_state_y2_pct, tt); planted fault int2_cd2_ratio aimed at sndr_db.
-     - Built. The model reads 71.5 dB at ff_hot, 72.9 dB at tt and 74.5 dB at ss_cold (model). Started from the transistors' states and decision every cycle, the model's next y1 differs by 0.030 % and y2 by 0.655 % of the reference, RMS over 256 cycles (agree, tt, extracted first integrator and amplifiers). Cd2 at w = l = 5.44 instead of 7.76 (b2 = 0.25) reads 53.8 dB at tt in the model (model, on a patched copy), and the fault run fails sndr_db.
+     - Built. The model reads 76.9 dB at ff_hot, 77.6 dB at tt and 68.4 dB at ss_cold, lowest of eight seeds (model). Started from the transistors' states and decision every cycle, the model's next y1 differs by 0.018 % and y2 by 0.657 % of the reference, RMS over 256 cycles (agree, tt, extracted first integrator and amplifiers). Cd2 at w = l = 5.44 instead of 7.76 (b2 = 0.25) reads 53.8 dB at tt in the model (model, on a patched copy), and the fault run fails sndr_db.
    * - D5
      - A window reset to zeros reads as under-range, so the over flag rises at every reset.
      - Serious
      - Reset presets the window to alternating bits, and over stays low until 128 bits have entered after release.
      - logic bench (row logic_failures): dc_zero, dc_plus_0p9 and dc_minus_0p9 through reset and start-up, dc_plus_1p05 and dc_minus_1p05, a -1 dBFS sine; Icarus reset test; planted fault ctrl_leaving_tap.
      - Built. over stays low through reset and start-up at 0 and +-0.9 of full scale and at the -1 dBFS sine, and rises by cycle 130 at +-1.05 of full scale (logic, 0 failures). With the count subtracting the bit one stage before the window's end (planted fault ctrl_leaving_tap), the ramp cases give 485 failures (logic, on a patched copy), and the fault run fails logic_failures.
+   * - E1
+     - The model referred the integration-phase loop's output noise to the input by a1, which overstates the noise that stays in the integrator about 3.5 times.
+     - Serious
+     - loop_pm prints the summing node's noise of that loop, and the model refers it by (Cs1 + 2 Ccm)/Cs1. `make noise-check` checks the referral by transient with seeded gate sources active in phi2 against a noiseless twin.
+     - model bench at every corner (noise_amp_wideband_uv); `make noise-check` at tt and ff_hot, recorded in doc/design-notes.md.
+     - Built. The transient stored 94.4 uV a cycle at the input at tt and 112.7 uV at ff_hot, where the summing-node referral gives 88.8 and 99.9 uV and the old referral 308.1 and 370.4 uV (noise_check, 64 cycles, extracted first integrator). The wideband term now reads 11.5 uV in band at tt, and the noise estimate 80.9 dB at ff_hot, 83.0 dB at tt and 84.4 dB at ss_cold (model).
+   * - E2
+     - The model's SNDR was one noise draw.
+     - Serious
+     - Eight fixed seeds a corner; the row takes the lowest and the bench prints the mean and spread.
+     - model bench (row sndr_db, every corner).
+     - Built. Lowest, mean and spread: 77.6, 78.1 and 0.9 dB at tt, 68.4, 68.6 and 0.4 dB at ss_cold, 76.9, 77.5 and 1.5 dB at ff_hot (model, extracted first integrator and amplifiers).
    * - E3
      - The Ccm quad was drawn A a over B b, so the paths that carry vrefp into one summing node and vrefn into the other were not balanced (the extracted straight and crossed paths 0.539 fF apart, about 0.43 mV at the input).
      - Minor
@@ -151,12 +163,24 @@ The plan was reviewed against the requirements before design work, and a second 
      - mcon and met1 straps along every tap strip of amp1 and amp2, in pieces between the gate bars.
      - drc and lvs of amp1, amp2 and int1 in signoff/int1.toml.
      - Built. DRC and LVS clean; int1_settle reads 264.5 ns at ss_cold (was 262.2 ns).
-   * - E12
-     - 30 samples fix the offset's sigma only to about 13 %.
+   * - E5
+     - The model had no rails, so its overload and its -1 dBFS point lay outside what it models.
+     - Serious
+     - amp_dc sweeps each amplifier over its whole output range and prints its rails; the model clips each state there. `make sweep` reaches 0 dBFS and records an overload burst of 1.5 of full scale for 64 cycles.
+     - `make sweep` (doc/model-sweep.md), with the overload deck on transistors at tt.
+     - Built. After the burst the states return inside their -6 dBFS envelope in 34 cycles on transistors at tt (overload, extracted first integrator) and in 26, 28 and 23 cycles in the model at tt, ss_cold and ff_hot (doc/model-sweep.md, before the input switches were widened).
+   * - E6
+     - Coarse model tables: five sampling levels, one settling factor, nominal capacitors.
      - Minor
-     - A 100-sample run at tt on the extracted first integrator, outside CI.
-     - `make offset-mc`, recorded in doc/crossings.md.
-     - Built. Mean +0.160 mV, sigma 0.917 mV, -2.59 to +2.91 mV at mean +- 3 sigma (offset, 100 samples, tt, extracted first integrator).
+     - Nine sampling levels, finer near mid-scale; the settling error at four step sizes; capacitors at the corner's MIM values.
+     - sample row (sample_err_pct) and model bench at every corner.
+     - Built. The finer table found 0.121 % at -0.1 of full scale at ss_cold with two input gates, and the model read 64.4 dB there. Five input gates a side read 0.027 % at ss_cold (sample, extracted) and the model 68.4 dB at ss_cold (doc/design-notes.md, Input switches too weak near mid-scale, slow and cold).
+   * - E7
+     - The leak at tt and ss_cold is mostly the simulator's gmin.
+     - Minor
+     - The leak figure is labelled an upper bound wherever it appears; no measurement that converges without gmin stepping was found (gmin = 1e-15 with a shunt still stepped at every point).
+     - leak row (leak_na, an upper bound).
+     - Built as a label. 0.057 nA at ff_hot (leak, extracted first integrator), an upper bound.
    * - E8
      - ready first rises on the 65th rising edge after release, and the bench counts edges from 0 as the RTL does.
      - Minor
@@ -181,18 +205,12 @@ The plan was reviewed against the requirements before design work, and a second 
      - Slack per path group; a buffered reset tree.
      - flow rows.
      - Not built yet. It comes with the decimator's logic.
-   * - F4
-     - A 25-bit sinc3 output wraps at positive full scale at R = 256.
-     - Serious
-     - 26-bit data output and a 17-bit over-current path.
-     - logic bench, all-ones and all-zeros records at every R.
-     - Not built yet. The decimator is later work.
-   * - F5
-     - A recursive sinc3 never sheds an unknown bit.
-     - Serious
-     - The bit is resolved to 0 or 1 at the input register.
-     - reset test with an unknown bit after release.
-     - Not built yet. The decimator is later work.
+   * - E12
+     - 30 samples fix the offset's sigma only to about 13 %.
+     - Minor
+     - A 100-sample run at tt on the extracted first integrator, outside CI.
+     - `make offset-mc`, recorded in doc/crossings.md.
+     - Built. Mean +0.160 mV, sigma 0.917 mV, -2.59 to +2.91 mV at mean +- 3 sigma (offset, 100 samples, tt, extracted first integrator).
    * - F1
      - A chopped first amplifier loses part of y1 at every chop transition, because the arriving inverter brings its gate-drain and gate charge from the other side, and the loop does not shape that loss.
      - Serious
@@ -211,3 +229,15 @@ The plan was reviewed against the requirements before design work, and a second 
      - One wide device a switch and a divider of a few transistors a stage, with the cost a cycle measured on a 64-cycle mod_dc.
      - mod_dc cost a cycle before and after.
      - Not built. The choppers are one device a switch, but the divider that counted right at every corner holds 110 transistors (doc/design-notes.md), about the count of a divider of kit flops. No modulator run with the choppers was made.
+   * - F4
+     - A 25-bit sinc3 output wraps at positive full scale at R = 256.
+     - Serious
+     - 26-bit data output and a 17-bit over-current path.
+     - logic bench, all-ones and all-zeros records at every R.
+     - Not built yet. The decimator is later work.
+   * - F5
+     - A recursive sinc3 never sheds an unknown bit.
+     - Serious
+     - The bit is resolved to 0 or 1 at the input register.
+     - reset test with an unknown bit after release.
+     - Not built yet. The decimator is later work.

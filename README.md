@@ -8,37 +8,37 @@ doc/block_diagram.png is generated from doc/block_diagram.dot by `make diagram`.
 
 ## Results
 
-The table gives each row's figure from single runs of this version, one bench at one corner (`signoff sim signoff/prindel.toml BENCH --corner CORNER`), with its corner and the netlist it was simulated on. A clean-clone `.ci/run` of the same design read every figure again to the last printed digit. The first integrator (prindel_int1 with prindel_amp1 and its switches) and prindel_amp2 are drawn, so benches that hold them simulate their extracted netlists, while the phase generator, comparator, DACs and the second integrator's own capacitors stay schematic. signoff prints "met on the schematic" for every bench that still holds an undrawn cell, even where the first integrator in it is extracted. The model takes its parameters from block runs on the same netlists. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V) and ff_hot (ff, 125 C, 1.98 V). Rows marked (own) are the project's own rows, and the others are the specification's.
+The table gives each row's figure from the clean-clone `.ci/run` of this version (`signoff run` on both configurations), with its corner and the netlist it was simulated on. You can repeat any of them with `signoff sim signoff/prindel.toml BENCH --corner CORNER`. The first integrator (prindel_int1 with prindel_amp1 and its switches) and prindel_amp2 are drawn, so benches that hold them simulate their extracted netlists, while the phase generator, comparator, DACs and the second integrator's own capacitors stay schematic. signoff prints "met on the schematic" for every bench that still holds an undrawn cell, even where the first integrator in it is extracted. The model takes its parameters from block runs on the same netlists. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V) and ff_hot (ff, 125 C, 1.98 V). Rows marked (own) are the project's own rows, and the others are the specification's.
 
 | Figure | Limit | Result | Corner | Netlist |
 |---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz band, 65536 cycles (model) | at least 68 dB | 71.5 dB (72.9 dB at tt, 74.5 dB at ss_cold) | ff_hot | model, parameters from int1, amp1, amp2 extracted |
-| The same, stretch (model) | at least 76 dB | 74.5 dB at best, missed at every corner | ss_cold | as above |
-| Noise estimate from .noise and kT/C, SNR at -6 dBFS (model, printed) | none | 71.1 dB (73.5 dB at tt, 75.9 dB at ss_cold) | ff_hot | as above |
-| Model against transistors, 256-cycle density at u = -0.5, 0, +0.5 (agree) | at most 2 % of full-scale range | 0.78 % | tt | int1, amp1, amp2 extracted |
-| Model's next y1 from the transistors' states and decision, RMS (agree, own) | at most 0.1 % of the reference | 0.030 % | tt | int1, amp1, amp2 extracted |
-| The same for y2 (agree, own) | at most 1 % of the reference | 0.655 % | tt | int1, amp1, amp2 extracted |
+| SNDR, -6 dBFS, 8 kHz band, 65536 cycles, lowest of eight seeds (model) | at least 68 dB | 68.4 dB, mean 68.6 dB, spread 0.4 dB (tt 77.6 dB, mean 78.1, spread 0.9; ff_hot 76.9 dB, mean 77.5, spread 1.5) | ss_cold | model, parameters from int1, amp1, amp2 extracted |
+| The same, stretch (model) | at least 76 dB | met at tt (77.6 dB) and ff_hot (76.9 dB), missed at ss_cold (68.4 dB) | ss_cold | as above |
+| Noise estimate from .noise and kT/C, SNR at -6 dBFS (model, printed) | none | 80.9 dB (83.0 dB at tt, 84.4 dB at ss_cold) | ff_hot | as above |
+| Model against transistors, 256-cycle density at u = -0.5, 0, +0.5 (agree) | at most 2 % of full-scale range | 0.39 % | tt | int1, amp1, amp2 extracted |
+| Model's next y1 from the transistors' states and decision, RMS (agree, own) | at most 0.1 % of the reference | 0.018 % | tt | int1, amp1, amp2 extracted |
+| The same for y2 (agree, own) | at most 1 % of the reference | 0.657 % | tt | int1, amp1, amp2 extracted |
 | SNDR, -6 dBFS sine, 2048 cycles, whole modulator (mod_sine) | at least 68 dB | 85.2 dB (ideal loop on the same record: 78.8 dB) | tt | int1, amp1, amp2 extracted |
 | Density, DC input +0.25 of full scale, 256 cycles (mod_dc) | 0.605 to 0.645 | 0.625 at every corner | all three | int1, amp1, amp2 extracted |
-| Power from vdd, vdda1 and vdda2, phase generator included (mod_dc) | at most 500 uW | 271.7 uW (16.1 uW at ss_cold, 1111.7 uW at ff_hot, not judged) | tt | int1, amp1, amp2 extracted |
-| First-integrator offset, mean +- 3 sigma of 30 samples (offset) | +-4 mV | -3.09 to +2.85 mV (stretch +-2 mV missed) | tt | int1 extracted, phases schematic |
-| First-integrator settling to 0.1 %, largest step (settle) | at most 290 ns | 262.4 ns | ss_cold | int1 extracted, phases schematic |
-| The same, phases from bench buffers (int1_settle, signoff/int1.toml) | at most 290 ns | 262.2 ns | ss_cold | extracted |
+| Power from vdd, vdda1 and vdda2, phase generator included (mod_dc) | at most 500 uW | 271.8 uW (16.3 uW at ss_cold, 1111.9 uW at ff_hot, not judged) | tt | int1, amp1, amp2 extracted |
+| First-integrator offset, mean +- 3 sigma of 30 samples (offset) | +-4 mV | -3.05 to +3.36 mV (stretch +-2 mV missed) | tt | int1 extracted, phases schematic |
+| First-integrator settling to 0.1 %, largest step (settle) | at most 290 ns | 265.0 ns | ss_cold | int1 extracted, phases schematic |
+| The same, phases from bench buffers (int1_settle, signoff/int1.toml) | at most 290 ns | 264.5 ns | ss_cold | extracted |
 | Amplifier DC gain at 0.9 V out (amp_dc) | at least 30 dB | 44.5 to 48.1 dB | every corner | extracted |
 | Lowest gain over 0.9 +- 0.3 V out (amp_dc, own) | at least 30 dB | 42.0 dB | ff_hot | extracted |
 | Integrator loop phase margin, differential and common mode (loop_pm) | at least 60 deg | 81.1 deg | tt | extracted amplifiers |
-| Amplifier start-up from a dead supply (startup) | at most 20 us | 7.6 us | ss_cold | int1, amp1, amp2 extracted |
+| Amplifier start-up from a dead supply (startup) | at most 20 us | 9.5 us | ss_cold | int1, amp1, amp2 extracted |
 | Controller bench and reset test (logic) | 0 failures | 0 | none | RTL with the model |
 | Controller through OpenROAD: violations, setup and hold slack at slow and fast, 5 % derate (flow) | 0, at least 0 ns, at least 0 ns | 0, 19.778 ns, 0.084 ns | slow and fast | sky130hd |
 | Non-overlap gap (phases, own) | 4 to 15 ns | 6.5 to 8.3 ns | every corner | schematic |
-| Early-phase lead (phases, own) | 1.5 to 6 ns | 3.0 to 3.9 ns | every corner | schematic |
-| Output common-mode shift, +-25 mV input common mode (cm, own) | +-100 mV | -54.6 to +47.9 mV | every corner | int1, amp1, amp2 extracted |
-| Summing-node leak over 0.9 +- 0.35 V out (leak, own) | at most 1.1 nA | 0.057 nA | ff_hot | int1 extracted |
-| Cs1 sampling error after either reference (sample, own) | at most 0.1 % | 0.031 % | ss_cold | int1 extracted |
+| Early-phase lead (phases, own) | 1.5 to 6 ns | 3.0 to 4.0 ns | every corner | schematic |
+| Output common-mode shift, +-25 mV input common mode (cm, own) | +-100 mV | -54.5 to +46.4 mV | every corner | int1, amp1, amp2 extracted |
+| Summing-node leak over 0.9 +- 0.35 V out, an upper bound set by the simulator's gmin (leak, own) | at most 1.1 nA | 0.057 nA | ff_hot | int1 extracted |
+| Cs1 sampling error after either reference, nine input levels (sample, own) | at most 0.1 % | 0.027 % | ss_cold | int1 extracted |
 | Quantizer wrong decisions (comp, own) | 0 | 0 | every corner | schematic |
 | Quantizer decision time, 1 mV (comp, own) | at most 20 ns | 13.1 ns | ss_cold | schematic |
 
-Power spreads widely over the corners because the self-biased inverters run in weak inversion when slow and cold and in strong inversion when fast and hot. The specification judges power at typical only. The model's stretch row of 76 dB is missed at every corner: the folded wideband noise of the first integrator's loop dominates the noise estimate (57.7 uV in band at tt against 15.8 uV of kT/C), and no attempt to lower it has been made yet. The model reaches 75.8 dB at -2 dBFS at tt (doc/model-sweep.md, `make sweep`). doc/crossings.md records the single runs outside the sign-off corners and the offset over mismatch at ss_cold and ff_hot. doc/datasheet.md gives the figures for a user of the block.
+Power spreads widely over the corners because the self-biased inverters run in weak inversion when slow and cold and in strong inversion when fast and hot. The specification judges power at typical only. The model's SNDR is lowest at ss_cold, with 0.4 dB to spare. There the input switches are weakest near mid-scale, and the error that Cs1 keeps after the top-plate switch opens follows the input level and shows up in the model as distortion. Five transmission gates a side bring it to 0.027 % (doc/design-notes.md, Input switches too weak near mid-scale, slow and cold). The stretch row of 76 dB is met at tt and ff_hot and missed at ss_cold for the same reason. The noise estimate is no longer the limit: with the integration-phase noise referred from the summing node, the wideband term reads 11.5 uV in band at tt (it read 57.7 uV referred from the output), and `make noise-check` confirms the referral by transient. The stretch offset of +-2 mV is missed (`make offset-mc` reads -2.59 to +2.91 mV over 100 samples, doc/crossings.md, before the input switches were widened). The chopped first integrator that would lower the offset is not built. Its best chopper loses 0.171 % of y1 a transition at ff_hot against a budget of 0.1 %, after three recorded attempts (doc/chop.md), and it stands in signoff/pending. doc/model-sweep.md holds the model's level sweeps at every corner and the overload record. doc/crossings.md records the single runs outside the sign-off corners. doc/datasheet.md gives the figures for a user of the block.
 
 ![Drawn first integrator](doc/int1_layout.png)
 
