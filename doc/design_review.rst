@@ -48,7 +48,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - Cost per cycle measured first, default tolerances with KLU for the modulator decks, phase delays from a few devices, mod_sine first in the locked rows.
      - The README's run-time record; mod_sine prints its cycles.
-     - Built. With the amplifiers in two fingers an inverter, mod_sine ran 2112 cycles in 18.6 minutes, and the clean-clone .ci/run took 23.3 minutes on 8 cores (doc/design-notes.md, Sign-off run too long for the model's fault).
+     - Built, with the CI over its aim. With five input gates a side mod_sine ran 2112 cycles in 23.4 minutes beside the other rows, and the clean-clone .ci/run took about 35.5 minutes on 8 cores, 11.0 of them in the three planted faults, against the 30 minutes aimed at (README, Simulation cost).
    * - R7
      - Static benches would find the summing node's DC point through gmin, 0.25 V off.
      - Serious

@@ -18,7 +18,7 @@ The table gives each row's figure from the clean-clone `.ci/run` of this version
 | Model against transistors, 256-cycle density at u = -0.5, 0, +0.5 (agree) | at most 2 % of full-scale range | 0.39 % | tt | int1, amp1, amp2 extracted |
 | Model's next y1 from the transistors' states and decision, RMS (agree, own) | at most 0.1 % of the reference | 0.018 % | tt | int1, amp1, amp2 extracted |
 | The same for y2 (agree, own) | at most 1 % of the reference | 0.657 % | tt | int1, amp1, amp2 extracted |
-| SNDR, -6 dBFS sine, 2048 cycles, whole modulator (mod_sine) | at least 68 dB | 85.2 dB (ideal loop on the same record: 78.8 dB) | tt | int1, amp1, amp2 extracted |
+| SNDR, -6 dBFS sine, 2048 cycles, whole modulator (mod_sine) | at least 68 dB | 78.7 dB (ideal loop on the same record: 78.8 dB) | tt | int1, amp1, amp2 extracted |
 | Density, DC input +0.25 of full scale, 256 cycles (mod_dc) | 0.605 to 0.645 | 0.625 at every corner | all three | int1, amp1, amp2 extracted |
 | Power from vdd, vdda1 and vdda2, phase generator included (mod_dc) | at most 500 uW | 271.8 uW (16.3 uW at ss_cold, 1111.9 uW at ff_hot, not judged) | tt | int1, amp1, amp2 extracted |
 | First-integrator offset, mean +- 3 sigma of 30 samples (offset) | +-4 mV | -3.05 to +3.36 mV (stretch +-2 mV missed) | tt | int1 extracted, phases schematic |
@@ -116,7 +116,7 @@ While designing, run one bench at one corner, for example `signoff sim signoff/p
 
 ## Simulation cost
 
-With the extracted first integrator and amplifiers the whole modulator takes about 0.56 s a clock cycle in ngspice (mod_dc at tt, 290 cycles in 163 s beside five other runs on 8 cores). The extracted first integrator holds 421 wiring capacitors and 85 transistors of its own, and the extracted amp2 24 transistors, where the amplifiers' schematics have 12 each. The modulator decks use KLU. mod_sine is the longest run and sets the sign-off's wall time: its single run at tt took 18.6 minutes for 2112 cycles, within the 30 minutes its bench is allowed. The model bench takes 2 to 3 minutes a corner and the agree bench about 10 minutes. `.ci/run` on a fresh clone with an empty HOME took 23.3 and 25.2 minutes on 8 cores in two runs: 18.6 to 20.1 minutes for the rows of signoff/prindel.toml, 4.4 to 4.8 minutes for its three planted faults and under a minute for signoff/int1.toml, with the unit tests (about 1.5 minutes) running beside them.
+With the extracted first integrator and amplifiers the whole modulator takes about 0.56 s a clock cycle in ngspice (mod_dc at tt, 290 cycles in 163 s beside five other runs on 8 cores, before the input switches went from two to five gates a side). The extracted first integrator now holds 32 switches and 431 wiring capacitors. The modulator decks use KLU. mod_sine is the longest run and sets the sign-off's wall time. In the last clean-clone run it took 23.4 minutes for 2112 cycles beside the other rows (18.6 minutes before the input switches were widened), just inside the 24 minutes it is budgeted and the 30 minutes its bench is allowed. The model bench takes 3.5 to 5 minutes a corner with its eight seeds and finer tables, and the agree bench about 15 minutes. `.ci/run` on a fresh clone with an empty HOME took about 35.5 minutes on 8 cores, over the 30 minutes aimed at: 23.5 minutes for the rows of signoff/prindel.toml, 11.0 minutes for its three planted faults (the model fault reruns the model bench at every corner) and under a minute for signoff/int1.toml, with the unit tests (about 2 minutes) running beside them. Cutting the model bench's sweeps (a coarser amp_dc gain step) is the nearest way back under 30 minutes.
 
 ## Tests and planted faults
 

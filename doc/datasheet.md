@@ -48,7 +48,7 @@ Every figure below was simulated in ngspice on the SKY130 kit, at the corners tt
 | Peak SNDR | -3 dBFS, as above | 79.1 dB | none | tt | model | `make sweep` |
 | SNDR of 0 dB | as above | below -80 dBFS (7.2 dB at -80 dBFS) | none | tt | model | `make sweep` |
 | Noise, SNR at -6 dBFS | kT/C of Cs1 and both Ccm, amplifier in-band and folded wideband noise | 80.9 dB (83.0 at tt, 84.4 at ss_cold), an estimate from .noise and kT/C | none | ff_hot | .noise on the extracted amplifiers, kT/C | model |
-| SNDR, whole modulator | -6 dBFS, 2343.75 Hz, 2048 cycles, noiseless transient | 85.2 dB (the ideal loop reads 78.8 dB on the same record) | at least 68 dB | tt | extracted first integrator and amplifiers | mod_sine |
+| SNDR, whole modulator | -6 dBFS, 2343.75 Hz, 2048 cycles, noiseless transient | 78.7 dB (the ideal loop reads 78.8 dB on the same record) | at least 68 dB | tt | extracted first integrator and amplifiers | mod_sine |
 | Bitstream density | DC input +0.25 of full scale, 256 cycles | 0.625 | 0.605 to 0.645 | every corner | extracted | mod_dc |
 | Model against transistors | 256-cycle density at u = -0.5, 0, +0.5 | 0.39 % of full-scale range | at most 2 % | tt | model and extracted | agree |
 | Model's next y1 from the transistors' states | RMS over 256 cycles, 3 inputs | 0.018 % of the reference | at most 0.1 % | tt | model and extracted | agree |
