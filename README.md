@@ -128,5 +128,5 @@ The sign-off plants four faults, each a patch applied to a copy of the project, 
 |---|---|---|
 | tests/faults/int2_ccm_reference.patch | a common-mode capacitor of the second integrator reset to vrefp instead of vrefn | cm_shift_mv (cm, every corner) |
 | tests/faults/int1_cf_unit_missing.patch | one feedback unit of the first integrator typed as a dummy in the array map | LVS in signoff/int1.toml |
-| tests/faults/int2_cd2_ratio.patch | the second integrator's DAC capacitors sized for b2 = 0.25 instead of 0.5 | sndr_db (model, every corner): 53.8 dB at tt on a patched copy |
+| tests/faults/int2_cd2_ratio.patch | the second integrator's DAC capacitors sized for b2 = 0.25 instead of 0.5 | sndr_db (model, every corner): 50.8 dB at tt in the clean-clone fault run |
 | tests/faults/ctrl_leaving_tap.patch | the controller's window count subtracts the bit one stage before the window's end | logic_failures (logic): 485 failures in the ramp cases on a patched copy |

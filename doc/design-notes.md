@@ -140,3 +140,7 @@ Under signoff's start-up file every DC point of the leak bench converges only th
 With the sample bench's finer levels, Cs1 kept 0.1207 % of full scale at -0.1 of full scale after vrefp at ss_cold (sample, extracted first integrator), against the 0.1 % row, and the model read 64.4 dB there (model, lowest of eight seeds). The five levels of the earlier table stepped over that region. The error is about the same after either reference and changes sign with the input, so it is not the previous reference left on Cs1. The top-plate switch's charge kicks the bottom plate when phi1e opens, and the plate must recover through the input switches within the 3 to 4 ns lead before phi1 opens. Near 0.86 to 0.94 V at 1.62 V and -40 C both devices of a gate are weak, so the recovery is short of complete by an amount that follows the input level. The model turns that into distortion of the tone.
 
 A third gate a side read 0.0432 % (sample, ss_cold, extracted), but the model still read 66.3 dB at ss_cold (model, lowest of eight seeds), and 78.8 dB with the sample table set to zero on the same parameters. On the schematic, three, four and five gates a side read 0.0183, 0.0088 and 0.0058 % (sample, ss_cold). Five gates a side were kept, in the schematic and in the drawn switch column, whose outer column now matches the inner one in height. The phases bench carries the four extra gates on phi1.
+
+## Sign-off run over its aim after the input switches and the model's seeds
+
+The clean-clone `.ci/run` took about 35.5 minutes on 8 cores, against the 30 minutes aimed at and 25.2 minutes in the run before this version. mod_sine took 23.4 minutes for 2112 cycles beside the other rows (18.6 minutes before), because each input of the first integrator now carries five transmission gates instead of two, and the model bench takes 3.5 to 5 minutes a corner instead of 2 to 3 (eight seeds, a wider amp_dc sweep, nine sampling levels and four settling steps). The planted model fault reruns that bench at every corner, so the three faults took 11.0 minutes. No 64-cycle mod_dc was run before and after the switch change, so the cost a cycle is known only from mod_sine's run time. Not mended yet.
