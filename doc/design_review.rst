@@ -132,7 +132,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - The circuit fault that must move a model figure is aimed at the model's SNDR row, and an own row compares the model's integrator states with the transistors' on the same bitstream.
      - model bench (row sndr_db, every corner); agree bench (own rows agree_state_y1_pct and agree_state_y2_pct, tt); planted fault int2_cd2_ratio aimed at sndr_db.
-     - Built. The model reads 76.9 dB at ff_hot, 77.6 dB at tt and 68.4 dB at ss_cold, lowest of eight seeds (model). Started from the transistors' states and decision every cycle, the model's next y1 differs by 0.018 % and y2 by 0.657 % of the reference, RMS over 256 cycles (agree, tt, extracted first integrator and amplifiers). Cd2 at w = l = 5.44 instead of 7.76 (b2 = 0.25) reads 53.8 dB at tt in the model (model, on a patched copy), and the fault run fails sndr_db.
+     - Built. The model reads 76.9 dB at ff_hot, 77.6 dB at tt and 68.4 dB at ss_cold, lowest of eight seeds (model). Started from the transistors' states and decision every cycle, the model's next y1 differs by 0.018 % and y2 by 0.657 % of the reference, RMS over 256 cycles (agree, tt, extracted first integrator and amplifiers). Cd2 at w = l = 5.44 instead of 7.76 (b2 = 0.25) reads 50.8 dB at tt in the model (model, clean-clone fault run), and the fault run fails sndr_db.
    * - D5
      - A window reset to zeros reads as under-range, so the over flag rises at every reset.
      - Serious
