@@ -38,7 +38,7 @@ The table gives each row's figure from the clean-clone `.ci/run` of this version
 | Quantizer wrong decisions (comp, own) | 0 | 0 | every corner | schematic |
 | Quantizer decision time, 1 mV (comp, own) | at most 20 ns | 13.1 ns | ss_cold | schematic |
 
-Power spreads widely over the corners because the self-biased inverters run in weak inversion when slow and cold and in strong inversion when fast and hot. The specification judges power at typical only. The model's SNDR is lowest at ss_cold, with 0.4 dB to spare. There the input switches are weakest near mid-scale, and the error that Cs1 keeps after the top-plate switch opens follows the input level and shows up in the model as distortion. Five transmission gates a side bring it to 0.027 % (doc/design-notes.md, Input switches too weak near mid-scale, slow and cold). The stretch row of 76 dB is met at tt and ff_hot and missed at ss_cold for the same reason. The noise estimate is no longer the limit: with the integration-phase noise referred from the summing node, the wideband term reads 11.5 uV in band at tt (it read 57.7 uV referred from the output), and `make noise-check` confirms the referral by transient. The stretch offset of +-2 mV is missed (`make offset-mc` reads -2.59 to +2.91 mV over 100 samples, doc/crossings.md, before the input switches were widened). The chopped first integrator that would lower the offset is not built. Its best chopper loses 0.171 % of y1 a transition at ff_hot against a budget of 0.1 %, after three recorded attempts (doc/chop.md), and it stands in signoff/pending. doc/model-sweep.md holds the model's level sweeps at every corner and the overload record. It was written before the input switches went from two to five gates a side, so its ss_cold column (64.5 dB at -6 dBFS) and the overload figures predate that change, and `make sweep` must be run again to refresh it. doc/crossings.md records the single runs outside the sign-off corners. doc/datasheet.md gives the figures for a user of the block.
+Power spreads widely over the corners because the self-biased inverters run in weak inversion when slow and cold and in strong inversion when fast and hot. The specification judges power at typical only. The model's SNDR is lowest at ss_cold, with 0.4 dB to spare. There the input switches are weakest near mid-scale, and the error that Cs1 keeps after the top-plate switch opens follows the input level and shows up in the model as distortion. Five transmission gates a side bring it to 0.027 % (doc/design-notes.md, Input switches too weak near mid-scale, slow and cold). The stretch row of 76 dB is met at tt and ff_hot and missed at ss_cold for the same reason. The noise estimate is no longer the limit: with the integration-phase noise referred from the summing node, the wideband term reads 11.5 uV in band at tt (it read 57.7 uV referred from the output), and `make noise-check` confirms the referral by transient. The stretch offset of +-2 mV is missed (`make offset-mc` reads -2.59 to +2.91 mV over 100 samples, doc/crossings.md, before the input switches were widened). The chopped first integrator that would lower the offset is not built. Its best chopper loses 0.171 % of y1 a transition at ff_hot against a budget of 0.1 %, after three recorded attempts (doc/chop.md), and it stands in signoff/pending. doc/model-sweep.md holds the model's level sweeps at every corner and the overload record. It was written before the input switches went from two to five gates a side, so its ss_cold column (64.5 dB at -6 dBFS) and the overload figures predate that change, and `make sweep` must be run again to refresh it. One rerun of its steps after the change, with the three model benches and the overload deck side by side on 8 cores, failed: the transistor overload run had not finished within its 15 minutes (it took 6.3 minutes alone with two gates a side), so sweep.py wrote nothing. doc/crossings.md records the single runs outside the sign-off corners. doc/datasheet.md gives the figures for a user of the block.
 
 ![Drawn first integrator](doc/int1_layout.png)
 
