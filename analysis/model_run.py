@@ -33,9 +33,9 @@ def environment():
 
 
 def simulate_blocks(folder, header, netlist):
-    """Run each block deck at this corner and return its printed values by deck."""
-    return {name: spice_run.run(ROOT / "benches" / f"{name}.sp", Path(folder) / name, header, netlist, required)
-            for name, required in BLOCKS.items()}
+    """Run the block decks at this corner, all at once, and return their printed values by deck."""
+    jobs = [(ROOT / "benches" / f"{name}.sp", Path(folder) / name, required) for name, required in BLOCKS.items()]
+    return dict(zip(BLOCKS, spice_run.run_all(jobs, header, netlist)))
 
 
 def parameters(results, temp, header=None):

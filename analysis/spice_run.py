@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -14,7 +15,7 @@ KIT_CELL = re.compile(r"\b(sky130_fd_sc_hd__\w+)")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(
     r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
-    r"no such command|no such vector|Unable to open|Undefined parameter|failed!|"
+    r"no such command|no such vector|vector \S+ is not available|Unable to open|Undefined parameter|failed!|"
     r"is not a valid .* line",
     re.I,
 )
@@ -114,16 +115,52 @@ def parse(text, required=()):
     return values
 
 
-def run(deck, folder, header, netlist, required=(), extra=(), timeout_s=1800):
-    """Run one deck in its own folder and return its printed values."""
+def start(deck, folder, header, netlist, extra=()):
+    """Write one run's deck in its own folder and start ngspice on it, its log going to run.log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(compose(deck, header, netlist, extra))
     print(f"spice_run: {Path(deck).name} in {folder}", flush=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, timeout=timeout_s)
-    log = result.stdout
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {result.returncode}")
-    return parse(log, required)
+    with open(folder / "run.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(process, deck, folder, required=(), timeout_s=1800):
+    """Wait for a run that start() began and return its printed values."""
+    try:
+        process.wait(timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise SimulationError(f"{deck}: no result within {timeout_s:.0f} s") from None
+    if process.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {process.returncode}")
+    return parse((Path(folder) / "run.log").read_text(), required)
+
+
+def run(deck, folder, header, netlist, required=(), extra=(), timeout_s=1800):
+    """Run one deck in its own folder and return its printed values."""
+    return finish(start(deck, folder, header, netlist, extra), deck, folder, required, timeout_s)
+
+
+def run_all(jobs, header, netlist, timeout_s=1800):
+    """Run several decks at once, one single-thread ngspice each, and return their values in order.
+
+    Each job is (deck, folder, required) or (deck, folder, required, extra). Every run is
+    waited for, and the first failure is raised once all have ended.
+    """
+    started = []
+    for job in jobs:
+        deck, folder, required, extra = (tuple(job) + ((),))[:4]
+        started.append((deck, folder, required, start(deck, folder, header, netlist, extra)))
+    deadline = time.monotonic() + timeout_s
+    results, failures = [], []
+    for deck, folder, required, process in started:
+        try:
+            results.append(finish(process, deck, folder, required, max(deadline - time.monotonic(), 1.0)))
+        except SimulationError as failure:
+            failures.append(failure)
+            results.append(None)
+    if failures:
+        raise failures[0]
+    return results

@@ -49,3 +49,39 @@ def test_compose_fails_on_a_missing_include(tmp_path):
     (tmp_path / "n.spice").write_text("")
     with pytest.raises(spice_run.SimulationError):
         spice_run.compose(deck, tmp_path / "h.spice", tmp_path / "n.spice")
+
+
+def _divider_deck(path, top, bottom):
+    path.write_text(f"* divider\nv1 a 0 1\nr1 a b {top}\nr2 b 0 {bottom}\n.op\n.control\nrun\n"
+                    "let share = v(b)\nprint share\n.endc\n.end\n")
+    return path
+
+
+def test_run_all_keeps_the_order_of_the_jobs(tmp_path):
+    (tmp_path / "h.spice").write_text("* tt\n")
+    (tmp_path / "n.spice").write_text("")
+    high = _divider_deck(tmp_path / "high.sp", 1000, 3000)
+    low = _divider_deck(tmp_path / "low.sp", 3000, 1000)
+    results = spice_run.run_all([(high, tmp_path / "high", ["share"]), (low, tmp_path / "low", ["share"])],
+                                tmp_path / "h.spice", tmp_path / "n.spice")
+    assert results[0]["share"] == [pytest.approx(0.75)]
+    assert results[1]["share"] == [pytest.approx(0.25)]
+
+
+def test_run_all_fails_when_one_run_prints_too_little(tmp_path):
+    (tmp_path / "h.spice").write_text("* tt\n")
+    (tmp_path / "n.spice").write_text("")
+    good = _divider_deck(tmp_path / "good.sp", 1000, 1000)
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.run_all([(good, tmp_path / "good", ["share"]), (good, tmp_path / "other", ["offset_mv"])],
+                          tmp_path / "h.spice", tmp_path / "n.spice")
+    assert (tmp_path / "good" / "run.log").is_file()
+
+
+def test_run_all_fails_on_a_broken_deck(tmp_path):
+    (tmp_path / "h.spice").write_text("* tt\n")
+    (tmp_path / "n.spice").write_text("")
+    broken = tmp_path / "broken.sp"
+    broken.write_text("* broken\nv1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\nprint v(nowhere)\n.endc\n.end\n")
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.run_all([(broken, tmp_path / "broken", [])], tmp_path / "h.spice", tmp_path / "n.spice")
