@@ -77,28 +77,60 @@ def compile_model(folder):
     return folder / "model.vvp"
 
 
-def run_model(folder, params, cycles, first, compiled=None, **plusargs):
-    """Run the model in Icarus and return its bits (0 or 1) and, with states, its (y1, y2) rows.
-
-    A compiled model from compile_model() is reused; without one, the model is compiled in folder.
-    """
+def start_model(folder, params, cycles, first, compiled, **plusargs):
+    """Write one record's parameters in its own folder and start the compiled model on it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     model_params.write(params, folder / "params.txt")
-    compiled = Path(compiled) if compiled is not None else compile_model(folder)
     arguments = ["+params=params.txt", f"+cycles={cycles}", f"+first={first}", "+bits=bits.txt"]
     arguments += [f"+{name}={value}" for name, value in plusargs.items()]
     print(f"model_run: model over {cycles} cycles in {folder}", flush=True)
-    subprocess.run(["vvp", "-n", str(compiled.resolve()), *arguments], cwd=folder, check=True)
+    return subprocess.Popen(["vvp", "-n", str(Path(compiled).resolve()), *arguments], cwd=folder)
+
+
+def finish_model(process, folder, cycles, states_file=None):
+    """Wait for a record that start_model() began and return its bits and, with states, its (y1, y2) rows."""
+    folder = Path(folder)
+    if process.wait() != 0:
+        raise ModelError(f"model in {folder} exited with {process.returncode}")
 
     # read what it wrote
     bits = [int(field) for field in (folder / "bits.txt").read_text().split()]
     if len(bits) != cycles or any(bit not in (0, 1) for bit in bits):
         raise ModelError(f"model wrote {len(bits)} bits of 0 and 1, {cycles} expected")
     states = None
-    if "states" in plusargs:
+    if states_file is not None:
         states = [tuple(float(field) for field in line.split())
-                  for line in (folder / plusargs["states"]).read_text().splitlines() if line.strip()]
+                  for line in (folder / states_file).read_text().splitlines() if line.strip()]
         if len(states) != cycles or any(len(row) != 2 for row in states):
             raise ModelError(f"model wrote {len(states)} state rows, {cycles} expected")
     return bits, states
+
+
+def run_model(folder, params, cycles, first, compiled=None, **plusargs):
+    """Run the model in Icarus and return its bits (0 or 1) and, with states, its (y1, y2) rows.
+
+    A compiled model from compile_model() is reused; without one, the model is compiled in folder.
+    """
+    compiled = compiled if compiled is not None else compile_model(folder)
+    process = start_model(folder, params, cycles, first, compiled, **plusargs)
+    return finish_model(process, folder, cycles, plusargs.get("states"))
+
+
+def run_models(jobs, cycles, first, compiled, **plusargs):
+    """Run several records of one compiled model at once and return their bits in order.
+
+    Each job is (folder, params). Every record is waited for, and the first failure is
+    raised once all have ended.
+    """
+    started = [(folder, start_model(folder, params, cycles, first, compiled, **plusargs)) for folder, params in jobs]
+    results, failures = [], []
+    for folder, process in started:
+        try:
+            results.append(finish_model(process, folder, cycles)[0])
+        except (ModelError, OSError, ValueError) as failure:
+            failures.append(failure)
+            results.append(None)
+    if failures:
+        raise failures[0]
+    return results

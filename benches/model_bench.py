@@ -26,10 +26,10 @@ def main():
     # one record a noise seed, on one compiled model; params.txt keeps seed 1 for the sweeps
     compiled = model_run.compile_model(folder / "model")
     model_params.write(dict(params, seed=SEEDS[0]), folder / "model" / "params.txt")
+    jobs = [(folder / "model" / f"seed{seed}", dict(params, seed=seed)) for seed in SEEDS]
+    records = model_run.run_models(jobs, CYCLES, FIRST, compiled, bin=TONE_BIN, amplitude=AMPLITUDE)
     sndrs = []
-    for seed in SEEDS:
-        bits, _ = model_run.run_model(folder / "model" / f"seed{seed}", dict(params, seed=seed), CYCLES, FIRST,
-                                      compiled=compiled, bin=TONE_BIN, amplitude=AMPLITUDE)
+    for seed, bits in zip(SEEDS, records):
         sndrs.append(spectrum.sndr_db([2 * bit - 1 for bit in bits], TONE_BIN, FS))
         print(f"model_bench: seed {seed}: SNDR {sndrs[-1]:.3f} dB", flush=True)
 

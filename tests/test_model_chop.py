@@ -1,7 +1,5 @@
 """Model chop parameters"""
 
-import subprocess
-
 import pytest
 
 from analysis import model_run
@@ -39,5 +37,5 @@ def test_offset_changes_sign_with_the_chop_state(tmp_path):
 
 
 def test_odd_chop_period_fails(tmp_path):
-    with pytest.raises(subprocess.CalledProcessError):
+    with pytest.raises(model_run.ModelError):
         run(tmp_path / "odd", chop_period=15)
