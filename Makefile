@@ -17,17 +17,19 @@ sim: layout
 	$(SIGNOFF) sim $(CONFIG) mod_dc --corner tt
 	$(SIGNOFF) sim $(CONFIG) mod_sine --corner tt
 
-# open items, unit tests beside the sign-off of every configuration
-# The unit tests run in the background on one core while signoff/int1.toml and then
-# signoff/prindel.toml run. Their log is printed after the runs, a failure fails the
-# target, and the last line repeats the verdict of signoff/prindel.toml.
+# open items, unit tests and the drawn configurations beside the sign-off of signoff/prindel.toml
+# The unit tests and signoff/int1.toml run in the background on one core each while
+# signoff/prindel.toml runs. Their logs are printed after the runs, a failure of either
+# fails the target, and the last line repeats the verdict of signoff/prindel.toml.
 test: layout
-	@mkdir -p build; rm -f build/unit.log build/prindel.log
+	@mkdir -p build; rm -f build/unit.log build/drawn.log build/prindel.log
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@$(PYTHON) -m pytest -q -p no:cacheprovider tests > build/unit.log 2>&1 & unit=$$!; \
+	$(SIGNOFF) run $(DRAWN) -j 1 > build/drawn.log 2>&1 & drawn=$$!; \
 	status=0; \
-	$(SIGNOFF) run $(DRAWN) -j 2 || status=1; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) | tee build/prindel.log; [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	wait $$drawn || { echo "signoff run $(DRAWN) failed"; status=1; }; \
+	echo "Drawn configuration (build/drawn.log):"; cat build/drawn.log; \
 	wait $$unit || { echo "unit tests failed"; status=1; }; \
 	echo "Unit tests (build/unit.log):"; cat build/unit.log; \
 	tail -n 1 build/prindel.log; \

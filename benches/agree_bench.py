@@ -20,7 +20,14 @@ LAST = FIRST + COUNT       # cycles 1 .. LAST drive the model's integrators
 def main():
     folder, header, netlist, temp = model_run.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    results = model_run.simulate_blocks(folder, header, netlist)
+
+    # block decks and the three transistor records, all at once
+    names = {u: f"u{u:+.1f}" for u in INPUTS}
+    blocks = [(ROOT / "benches" / f"{name}.sp", folder / name, required) for name, required in model_run.BLOCKS.items()]
+    records = [(ROOT / "benches" / "agree_dc.sp", folder / f"core_{names[u]}", (), [f".param agree_u={u}"])
+               for u in INPUTS]
+    values = spice_run.run_all(blocks + records, header, netlist)
+    results = dict(zip(model_run.BLOCKS, values))
     params, _ = model_run.parameters(results, temp)
 
     # The transient is noiseless, so the model runs without its noise here.
@@ -28,11 +35,10 @@ def main():
 
     density_errors, y1_errors, y2_errors = [], [], []
     for u in INPUTS:
-        name = f"u{u:+.1f}"
+        name = names[u]
 
         # transistors
         run = folder / f"core_{name}"
-        spice_run.run(ROOT / "benches" / "agree_dc.sp", run, header, netlist, extra=[f".param agree_u={u}"])
         transistor_bits = bitstream.read_bits(run / "bits.txt", (FIRST + 0.5) * PERIOD, PERIOD, COUNT, vdd)
         y1, y2 = agreement.read_states(run / "states.txt", (FIRST + 0.25) * PERIOD, PERIOD, COUNT)
         decided = agreement.decisions(run / "bits.txt", PERIOD, LAST, vdd)
