@@ -77,7 +77,7 @@ def compile_model(folder):
     return folder / "model.vvp"
 
 
-def start_model(folder, params, cycles, first, compiled, **plusargs):
+def start_model(folder, params, cycles, first, compiled, nice=0, **plusargs):
     """Write one record's parameters in its own folder and start the compiled model on it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -85,7 +85,8 @@ def start_model(folder, params, cycles, first, compiled, **plusargs):
     arguments = ["+params=params.txt", f"+cycles={cycles}", f"+first={first}", "+bits=bits.txt"]
     arguments += [f"+{name}={value}" for name, value in plusargs.items()]
     print(f"model_run: model over {cycles} cycles in {folder}", flush=True)
-    return subprocess.Popen(["vvp", "-n", str(Path(compiled).resolve()), *arguments], cwd=folder)
+    return subprocess.Popen(["nice", "-n", str(nice), "vvp", "-n", str(Path(compiled).resolve()), *arguments],
+                            cwd=folder)
 
 
 def finish_model(process, folder, cycles, states_file=None):
@@ -123,7 +124,8 @@ def run_models(jobs, cycles, first, compiled, **plusargs):
     Each job is (folder, params). Every record is waited for, and the first failure is
     raised once all have ended.
     """
-    started = [(folder, start_model(folder, params, cycles, first, compiled, **plusargs)) for folder, params in jobs]
+    started = [(folder, start_model(folder, params, cycles, first, compiled, spice_run.SIDE_BY_SIDE_NICE, **plusargs))
+               for folder, params in jobs]
     results, failures = [], []
     for folder, process in started:
         try:

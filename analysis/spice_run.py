@@ -115,14 +115,20 @@ def parse(text, required=()):
     return values
 
 
-def start(deck, folder, header, netlist, extra=()):
+# Runs started side by side yield to the sign-off's own runs, so that the longest row,
+# which signoff starts first, keeps a whole core.
+SIDE_BY_SIDE_NICE = 10
+
+
+def start(deck, folder, header, netlist, extra=(), nice=0):
     """Write one run's deck in its own folder and start ngspice on it, its log going to run.log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(compose(deck, header, netlist, extra))
     print(f"spice_run: {Path(deck).name} in {folder}", flush=True)
     with open(folder / "run.log", "w") as log:
-        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        return subprocess.Popen(["nice", "-n", str(nice), "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
 
 
 def finish(process, deck, folder, required=(), timeout_s=1800):
@@ -152,7 +158,7 @@ def run_all(jobs, header, netlist, timeout_s=1800):
     started = []
     for job in jobs:
         deck, folder, required, extra = (tuple(job) + ((),))[:4]
-        started.append((deck, folder, required, start(deck, folder, header, netlist, extra)))
+        started.append((deck, folder, required, start(deck, folder, header, netlist, extra, SIDE_BY_SIDE_NICE)))
     deadline = time.monotonic() + timeout_s
     results, failures = [], []
     for deck, folder, required, process in started:
