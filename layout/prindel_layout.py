@@ -807,9 +807,7 @@ MIRROR.update({n: p for p, n in list(MIRROR.items())})
 
 # switch columns beside the amplifier, bottom cell first: bottom strip, top strip, phase.
 # Each phase group sits above the last stub of the nearer buses, so no stub crosses a bus.
-INNER_COLUMN = [("vb", "tsp", "phi1e"), ("tpa", "vb", "phi1e"), ("vb", "tpb", "phi1e"),
-                ("tpb", "xp", "phi2e"), ("xp", "tpa", "phi2e"), ("tsp", "xp", "phi2e"),
-                ("xp", "yp", "rst"), ("bpb", "yn", "phi2")]
+INNER_COLUMN = [("vb", "tsp", "phi1e"), ("tsp", "xp", "phi2e"), ("xp", "yp", "rst"), ("bpb", "yn", "phi2")]
 OUTER_COLUMN = [("botp", "vinp", "phi1"), ("vinp", "botp", "phi1"), ("botp", "vinp", "phi1"), ("vinp", "botp", "phi1"),
                 ("botp", "vinp", "phi1"), ("vrefn", "bpb", "phi1"),
                 ("vrefp", "bpa", "phi1"), ("bpa", "yp", "phi2")]
@@ -1033,7 +1031,7 @@ def integrator(layout, gate, amplifier):
         canvas.box("met2", shield - 185, tie - 185, shield + 185, tie + 185)
         via(canvas, shield, tie)
 
-        # Bring tpa and tpb over the top of the array and down its side, 1 um apart
+        # Bring tpa and tpb over the top of the array and down its side, 1 um apart, onto tsp's strips
         # tpb and tnb leave the quad on the far side of the axis, so the n side takes tnb one
         # level higher and rises to it on met3 under tpb's run.
         for rank, name in enumerate(("tpa", "tpb")):
@@ -1053,7 +1051,7 @@ def integrator(layout, gate, amplifier):
             vwire(canvas, "met3", descent, high, at[name])
             cut(canvas, "via3", descent, at[name])
             hwire(canvas, "met4", at[name], descent, slot[name])
-            track(canvas, slot[name], at[name], inner, net(name))
+            track(canvas, slot[name], at[name], inner, net("tsp"))
             cut(canvas, "via3", slot[name], at[name])
 
         # Run yn to the top strip and vb down the inner column

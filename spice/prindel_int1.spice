@@ -80,25 +80,18 @@ xrsn xn yn rst rstb vdd vss prindel_tg
 * Cs/8 moved the output common mode 103 mV for 25 mV at the input (cm, ss_cold)
 * each summing node takes one capacitor charged to vrefp and one to vrefn, so only
 * the output common mode against (vrefp + vrefn)/2 moves charge
-xcpa tpa bpa sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xspa1 tpa vb phi1e phi1eb vdd vss prindel_tg
-xspa2 tpa xp phi2e phi2eb vdd vss prindel_tg
+* Their top plates join Cs1's, which meets vb and the summing node on the same phases,
+* so one switch pair serves the node and the simulation carries eight switches fewer.
+xcpa tsp bpa sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xspa3 bpa vrefp phi1 phi1b vdd vss prindel_tg
 xspa4 bpa yp phi2 phi2b vdd vss prindel_tg
-xcpb tpb bpb sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xspb1 tpb vb phi1e phi1eb vdd vss prindel_tg
-xspb2 tpb xp phi2e phi2eb vdd vss prindel_tg
+xcpb tsp bpb sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xspb3 bpb vrefn phi1 phi1b vdd vss prindel_tg
 xspb4 bpb yn phi2 phi2b vdd vss prindel_tg
-xcna tna bna sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xsna1 tna vb phi1e phi1eb vdd vss prindel_tg
-xsna2 tna xn phi2e phi2eb vdd vss prindel_tg
+xcna tsn bna sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xsna3 bna vrefn phi1 phi1b vdd vss prindel_tg
 xsna4 bna yn phi2 phi2b vdd vss prindel_tg
-xcnb tnb bnb sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xsnb1 tnb vb phi1e phi1eb vdd vss prindel_tg
-xsnb2 tnb xn phi2e phi2eb vdd vss prindel_tg
+xcnb tsn bnb sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xsnb3 bnb vrefp phi1 phi1b vdd vss prindel_tg
 xsnb4 bnb yp phi2 phi2b vdd vss prindel_tg
-
 .ends
