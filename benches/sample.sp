@@ -1,4 +1,4 @@
-* sample: first-integrator input sampling error after either reference
+* sample: charge held on Cs1 after either reference
 
 .param period=625n
 .include int1_fixture.spice
@@ -29,39 +29,8 @@ vinn vinns 0 pwl(0 1.3 {4*period+100n} 1.3 {4*period+101n} 1.1
 vrp vrps 0 1.3
 vrn vrns 0 0.5
 
-* half-supply level for edge times
-vmid mid 0 {vdd/2}
-
-.option reltol=1e-4
-.save v(b1p) v(b1n) v(xi1.tsp) v(xi1.tsn) v(vinps) v(vinns) v(phi1) v(phi1e) v(mid)
+* reltol 1e-4 is 40 uV on a 0.4 V plate step, 0.005 % of full scale
+.option reltol=1e-5
 .tran 10n {20.2*period}
-
-.control
-run
-* charge held by each sampling capacitor once phi1e has opened its top plate
-let sampled = (v(b1p) - v(xi1.tsp)) - (v(b1n) - v(xi1.tsn))
-let driven = v(vinps) - v(vinns)
-let miss = sampled - driven
-
-* error between the top plate opening and the input switch opening, from cycle 2 on,
-* as a share of 0.8 V full scale. Later the input switch's own charge swings the floating
-* plates, which moves their difference but not the charge held.
-foreach edge 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  meas tran t_top when v(phi1e)=v(mid) fall=$edge
-  meas tran t_input when v(phi1)=v(mid) fall=$edge
-  let t_held = (t_top + t_input)/2
-  meas tran miss_edge find miss at=$&t_held
-  let sample_err_pct = 100*abs(miss_edge)/0.8
-  print sample_err_pct
-
-  * signed error, level and previous reference, for the model
-  meas tran level_edge find driven at=$&t_held
-  let t_previous = t_top - 468.75n
-  meas tran after_edge find v(b1p) at=$&t_previous
-  let sample_after_v = after_edge
-  let sample_miss_pct = 100*miss_edge/0.8
-  let sample_level = level_edge/0.8
-  print sample_miss_pct sample_level sample_after_v
-end
-.endc
+.include sample_measure.spice
 .end

@@ -1,0 +1,114 @@
+"""Sample bench known answers"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from analysis import spice_run  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "sample_held_known.sp"
+LEVELS = (-1.0, -0.5, -0.25, -0.1, 0.0, 0.1, 0.25, 0.5, 1.0)
+REFERENCE_V = 0.8
+
+# case values: the bottom plate settles for 298.275 ns, from the phi1 switch closing at
+# T/2 + 5.25 ns to phi1e leaving 95 % of its rail at T - 8.975 ns, with tau = 65k * 600f
+SETTLE_S = 298.275e-9
+TAU_S = 65e3 * 600e-15
+SHARE = math.exp(-SETTLE_S / TAU_S)
+NAMES = ("sample_err_pct", "sample_miss_pct", "sample_level", "sample_after_v", "sample_voltage_pct",
+         "sample_pair_level", "sample_level_part_pct", "sample_reference_part_pct", "sample_level_pct")
+
+
+def held_pct(level, after_vrefp, offset_v):
+    """Held error in % of full scale: the offset settled on p, and the share left of the last reference."""
+    previous = 1.0 if after_vrefp else -1.0
+    return 100 * (offset_v * (1 - SHARE) / REFERENCE_V + SHARE * (previous - level))
+
+
+def run_case(tmp_path, offset_v=0.0, kick_v=0.5, edit=lambda text: text):
+    if not shutil.which("ngspice"):
+        raise AssertionError("ngspice is not on PATH")
+    deck = CASE.read_text()
+    for key, value in {"@ROOT@": ROOT, "@OFFSET@": offset_v, "@KICK@": kick_v}.items():
+        deck = deck.replace(key, str(value))
+    (tmp_path / "case.sp").write_text(edit(deck))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+    # run the case and read its figures
+    print(f"sample case: offset {offset_v} V, kick {kick_v} V")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+    done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, env=env, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, timeout=120)
+    if done.returncode != 0:
+        raise spice_run.SimulationError(f"ngspice exited with {done.returncode}")
+    values = spice_run.parse(done.stdout, NAMES)
+    counts = {name: len(values[name]) for name in NAMES}
+    expected = dict.fromkeys(NAMES[:5], 18) | dict.fromkeys(NAMES[5:8], 9) | {"sample_level_pct": 1}
+    if counts != expected:
+        raise spice_run.SimulationError(f"value counts {counts}, expected {expected}")
+    return values
+
+
+@pytest.mark.parametrize("offset_v", [160e-6, -160e-6])
+def test_held_charge_reads_back(tmp_path, offset_v):
+    values = run_case(tmp_path, offset_v)
+    afters = [after > 0.9 for after in values["sample_after_v"]]
+    assert afters == [False, True] * 9
+    assert values["sample_level"] == pytest.approx([level for level in LEVELS for _ in range(2)], abs=1e-6)
+    expected = [held_pct(level, after, offset_v)
+                for level, after in zip(values["sample_level"], afters)]
+    assert values["sample_miss_pct"] == pytest.approx(expected, rel=0.02, abs=2e-4)
+    assert values["sample_err_pct"] == pytest.approx([abs(e) for e in expected], rel=0.02, abs=2e-4)
+
+
+@pytest.mark.parametrize("offset_v", [160e-6, -160e-6])
+def test_level_and_reference_parts(tmp_path, offset_v):
+    values = run_case(tmp_path, offset_v)
+    offset_pct = 100 * offset_v * (1 - SHARE) / REFERENCE_V
+    level_parts = [offset_pct - 100 * SHARE * level for level in LEVELS]
+    assert values["sample_pair_level"] == pytest.approx(list(LEVELS), abs=1e-6)
+    assert values["sample_level_part_pct"] == pytest.approx(level_parts, rel=0.02, abs=2e-4)
+    assert values["sample_reference_part_pct"] == pytest.approx([100 * SHARE] * 9, rel=0.02)
+
+    # the worst level lies at -1 for a positive offset and at +1 for a negative one
+    worst = max(level_parts, key=abs)
+    assert abs(worst) == pytest.approx(abs(level_parts[0 if offset_v > 0 else -1]))
+    assert values["sample_level_pct"][0] == pytest.approx(abs(worst), rel=0.02)
+
+
+def test_kick_after_the_top_plate_opens_moves_only_the_voltage(tmp_path):
+    (tmp_path / "quiet").mkdir()
+    quiet = run_case(tmp_path / "quiet", kick_v=0.0)
+    kicked = run_case(tmp_path, kick_v=0.5)
+    assert kicked["sample_miss_pct"] == pytest.approx(quiet["sample_miss_pct"], abs=2e-4)
+
+    # 0.5 V through 100 fF moves the floating p plate about 0.34 V, and the top node's
+    # 50 fF of 550 fF passes about 28 mV of it across Cs1, 3.4 % of full scale
+    for held, voltage in zip(kicked["sample_miss_pct"], kicked["sample_voltage_pct"]):
+        assert 2.5 < voltage - held < 4.0
+
+
+def test_missing_phase_fails(tmp_path):
+    drop = lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vphi1e "))
+    with pytest.raises(spice_run.SimulationError):
+        run_case(tmp_path, edit=drop)
+
+
+def test_decision_held_fails(tmp_path):
+    hold = lambda text: text.replace("vd d 0 pulse(0 {vdd} {0.5*period+50n} 1n 1n {period-1n} {2*period})",
+                                     "vd d 0 {vdd}")
+    with pytest.raises(spice_run.SimulationError, match="same reference"):
+        run_case(tmp_path, edit=hold)
+
+
+def test_missing_measurement_file_fails(tmp_path):
+    moved = lambda text: text.replace("benches/sample_measure.spice", "benches/no_such_measure.spice")
+    with pytest.raises(spice_run.SimulationError):
+        run_case(tmp_path, edit=moved)
