@@ -55,6 +55,7 @@ def gain_tables(values):
 def sample_tables(values):
     """Return {'sample_p0': error, ...} in full-scale units, by level and by the reference before it.
 
+    The errors are the sample bench's held readings (the plate difference as phi1e opens).
     sample_p holds the error after vrefp on the p plate (decision 1), sample_n after vrefn.
     Every level must be seen after both references.
     """

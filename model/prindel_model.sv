@@ -93,7 +93,7 @@ module prindel_model (
     return error[stage][index] + (position - index) * (error[stage][index+1] - error[stage][index]);
   endfunction
 
-  // Sampling error of Cs1 at a level, after the reference of the previous decision
+  // Error of the charge held on Cs1 at a level, after the reference of the previous decision
   function automatic real sample_error(input real u, input int previous);
     real share, low, high;
     int  index, after;
