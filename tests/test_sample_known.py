@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from analysis import spice_run  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "sample_held_known.sp"
+MEASURE = ROOT / "benches" / "sample_measure.spice"
 LEVELS = (-1.0, -0.5, -0.25, -0.1, 0.0, 0.1, 0.25, 0.5, 1.0)
 REFERENCE_V = 0.8
 
@@ -32,28 +33,54 @@ def held_pct(level, after_vrefp, offset_v):
     return 100 * (offset_v * (1 - SHARE) / REFERENCE_V + SHARE * (previous - level))
 
 
-def run_case(tmp_path, offset_v=0.0, kick_v=0.5, edit=lambda text: text):
+def simulate(tmp_path, offset_v=0.0, kick_v=0.5, edit=lambda text: text, measure_edit=None):
+    """Run the case and return ngspice's output, with the measurement file edited when asked."""
     if not shutil.which("ngspice"):
         raise AssertionError("ngspice is not on PATH")
+    measure = MEASURE
+    if measure_edit is not None:
+        measure = tmp_path / "sample_measure.spice"
+        measure.write_text(measure_edit(MEASURE.read_text()))
     deck = CASE.read_text()
-    for key, value in {"@ROOT@": ROOT, "@OFFSET@": offset_v, "@KICK@": kick_v}.items():
+    for key, value in {"@MEASURE@": measure, "@OFFSET@": offset_v, "@KICK@": kick_v}.items():
         deck = deck.replace(key, str(value))
     (tmp_path / "case.sp").write_text(edit(deck))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
-    # run the case and read its figures
     print(f"sample case: offset {offset_v} V, kick {kick_v} V")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
     done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, env=env, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True, timeout=120)
     if done.returncode != 0:
         raise spice_run.SimulationError(f"ngspice exited with {done.returncode}")
-    values = spice_run.parse(done.stdout, NAMES)
+    return done.stdout
+
+
+def run_case(tmp_path, offset_v=0.0, kick_v=0.5, edit=lambda text: text, measure_edit=None):
+    values = spice_run.parse(simulate(tmp_path, offset_v, kick_v, edit, measure_edit), NAMES)
     counts = {name: len(values[name]) for name in NAMES}
     expected = dict.fromkeys(NAMES[:5], 18) | dict.fromkeys(NAMES[5:8], 9) | {"sample_level_pct": 1}
     if counts != expected:
         raise spice_run.SimulationError(f"value counts {counts}, expected {expected}")
     return values
+
+
+def figures(text):
+    """Return every 'name = number' figure as a sign-off row would read it, error lines and all."""
+    values = {}
+    for line in text.splitlines():
+        match = spice_run.VALUE.match(line)
+        if match:
+            values.setdefault(match.group(1), []).append(float(match.group(2)))
+    return values
+
+
+def held_misses(values, offset_v):
+    """Return the held readings that miss the known answer, as (reading, expected) pairs."""
+    afters = [after > 0.9 for after in values["sample_after_v"]]
+    expected = [held_pct(level, after, offset_v) for level, after in zip(values["sample_level"], afters)]
+    return [(held, answer) for held, answer in zip(values["sample_miss_pct"], expected)
+            if abs(held - answer) > max(0.02 * abs(answer), 2e-4)]
 
 
 @pytest.mark.parametrize("offset_v", [160e-6, -160e-6])
@@ -64,7 +91,7 @@ def test_held_charge_reads_back(tmp_path, offset_v):
     assert values["sample_level"] == pytest.approx([level for level in LEVELS for _ in range(2)], abs=1e-6)
     expected = [held_pct(level, after, offset_v)
                 for level, after in zip(values["sample_level"], afters)]
-    assert values["sample_miss_pct"] == pytest.approx(expected, rel=0.02, abs=2e-4)
+    assert held_misses(values, offset_v) == []
     assert values["sample_err_pct"] == pytest.approx([abs(e) for e in expected], rel=0.02, abs=2e-4)
 
 
@@ -95,6 +122,22 @@ def test_kick_after_the_top_plate_opens_moves_only_the_voltage(tmp_path):
         assert 2.5 < voltage - held < 4.0
 
 
+# Each edit reads the held error after phi1e has opened the top plates: at the old
+# mid-lead time, or 1 ns after phi1e's mid-level fall.
+LATE_READINGS = {
+    "mid_lead": ("meas tran held_edge find miss at=$&t_hold", "meas tran held_edge find miss at=$&t_voltage"),
+    "after_mid_fall": ("let t_hold = t_early\n", "let t_hold = t_top + 1n\n"),
+}
+
+
+@pytest.mark.parametrize("late", sorted(LATE_READINGS))
+def test_reading_after_the_top_plate_opens_is_caught(tmp_path, late):
+    old, new = LATE_READINGS[late]
+    assert old in MEASURE.read_text()
+    values = run_case(tmp_path, 160e-6, measure_edit=lambda text: text.replace(old, new))
+    assert len(held_misses(values, 160e-6)) == 18
+
+
 def test_missing_phase_fails(tmp_path):
     drop = lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vphi1e "))
     with pytest.raises(spice_run.SimulationError):
@@ -106,9 +149,32 @@ def test_decision_held_fails(tmp_path):
                                      "vd d 0 {vdd}")
     with pytest.raises(spice_run.SimulationError, match="same reference"):
         run_case(tmp_path, edit=hold)
+    assert figures(simulate(tmp_path, edit=hold))["sample_level_pct"] == [100.0]
 
 
 def test_missing_measurement_file_fails(tmp_path):
     moved = lambda text: text.replace("benches/sample_measure.spice", "benches/no_such_measure.spice")
     with pytest.raises(spice_run.SimulationError):
         run_case(tmp_path, edit=moved)
+
+
+# Garbled runs: no phi1e edge at all (2.2 periods, so no pair is read), a run that stops
+# after five pairs (later meas fail and would keep their last values), and no phi1e source.
+# With no offset every held error of the case lies below 0.1 %, so a stale one would pass.
+GARBLED = {
+    "no_pair": lambda text: text.replace(".tran 1n {20.2*period}", ".tran 1n {2.2*period}"),
+    "stopped": lambda text: text.replace(".tran 1n {20.2*period}", ".tran 1n {12.2*period}"),
+    "no_phase": lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vphi1e ")),
+}
+
+
+@pytest.mark.parametrize("garble", sorted(GARBLED))
+def test_garbled_run_fails_both_rows(tmp_path, garble):
+    values = figures(simulate(tmp_path, 0.0, edit=GARBLED[garble]))
+    for name, limit in (("sample_level_pct", 0.005), ("sample_err_pct", 0.1)):
+        printed = values.get(name, [])
+        print(f"{garble}: {name} {printed}")
+        assert not printed or max(printed) > limit
+    assert values.get("sample_level_pct", [100.0]) == [100.0]
+    with pytest.raises(spice_run.SimulationError):
+        run_case(tmp_path, 0.0, edit=GARBLED[garble])

@@ -1,6 +1,6 @@
 * sample known answer: ideal switches, RC input and a planted top-node capacitance
 
-* The test fills in @ROOT@, @OFFSET@ and @KICK@ (V). Each bottom plate settles from the
+* The test fills in @MEASURE@, @OFFSET@ and @KICK@ (V). Each bottom plate settles from the
 * last reference through rin with tau = rin*(cs + ck), so Cs1 holds a known share of that
 * reference when phi1e opens, and the p plate settles the offset above its source. Then a
 * kick through ck moves the floating plates, which the held reading must not see.
@@ -70,5 +70,5 @@ xi1 b1p b1n vb phi1e phi2e sampler
 
 .option reltol=1e-5
 .tran 1n {20.2*period}
-.include @ROOT@/benches/sample_measure.spice
+.include @MEASURE@
 .end
