@@ -19,8 +19,8 @@ xcsn3 tsn botn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 xcsn4 tsn botn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
 * input switches on the late phase, five gates a side
-* The bottom plate must recover from the top-plate switch's kick within the 3 to 4 ns
-* early-phase lead, and near mid-scale at ss_cold both devices of a gate are weak there.
+* Near mid-scale at ss_cold both devices of a gate are weak, and three gates a side left a
+* held error of 0.0058 % of full scale that follows the input level, over its 0.005 % row.
 xsip1 vinp botp phi1 phi1b vdd vss prindel_tg
 xsip2 vinp botp phi1 phi1b vdd vss prindel_tg
 xsip3 vinp botp phi1 phi1b vdd vss prindel_tg

@@ -125,7 +125,7 @@ The gain table stopped at 0.6 and 1.2 V a side and the states were never clipped
 
 ## Sampling error near mid-scale, slow and cold
 
-The sample bench's five levels (0.5 of full scale apart) gave every entry under 4.4e-5 of full scale except 3.09e-4 at mid-scale at ss_cold. With nine levels (-1, -0.5, -0.25, -0.1, 0, +0.1, +0.25, +0.5, +1) the bench reads 0.1207 % at -0.1 after vrefp and -0.112 % at +0.1 after vrefn at ss_cold, so sample_err_pct misses its 0.1 % limit there (sample, ss_cold, int1 extracted). The input gates track the plate from the previous reference for about ten time constants at mid-rail when slow and cold, so a small change of their conductance with level changes the error several times. The error follows the previous decision, so it multiplies the bitstream's high-frequency content by a function of the input level, and the model's SNDR at ss_cold falls from 74.5 dB to 64.4 dB (lowest of 8 seeds, model bench, ss_cold). With the sampling table set to zero the same parameters read 78.6 dB. The fix belongs to the input switches (a wider gate or a boosted one at mid-rail) and has not been made.
+Every sample figure in this entry is a reading of the voltage across Cs1 midway through the early-phase lead, at reltol 1e-4, which is not the charge held (see Sample bench read the voltage across Cs1 after its charge was fixed). The sample bench's five levels (0.5 of full scale apart) gave every entry under 4.4e-5 of full scale except 3.09e-4 at mid-scale at ss_cold (voltage across Cs1). With nine levels (-1, -0.5, -0.25, -0.1, 0, +0.1, +0.25, +0.5, +1) the bench read 0.1207 % at -0.1 after vrefp and -0.112 % at +0.1 after vrefn at ss_cold, so sample_err_pct missed its 0.1 % limit there (voltage across Cs1, sample, ss_cold, int1 extracted, two gates a side). The input gates track the plate from the previous reference for about ten time constants at mid-rail when slow and cold, so a small change of their conductance with level changes the error several times. The error follows the previous decision, so it multiplies the bitstream's high-frequency content by a function of the input level, and with that reading as its sampling table the model's SNDR at ss_cold fell from 74.5 dB to 64.4 dB (lowest of 8 seeds, model bench, ss_cold). With the sampling table set to zero the same parameters read 78.6 dB.
 
 ## Settling against step size and corner capacitors
 
@@ -135,12 +135,32 @@ The model took one settling factor from the full-scale step. The settle bench no
 
 Under signoff's start-up file every DC point of the leak bench converges only through gmin stepping, and with gmin = 1e-15 the tt figure falls from 4.8 pA to 0.02 pA. Adding rshunt = 1e15 and gmin = 1e-15 to the deck still stepped at all 143 points and read 0.015 pA at tt in 88 s. The figure is therefore labelled an upper bound in the leak row, the deck and the model bench's leak1, which takes the same figure.
 
-## Input switches too weak near mid-scale, slow and cold
+## Sample bench read the voltage across Cs1 after its charge was fixed
 
-With the sample bench's finer levels, Cs1 kept 0.1207 % of full scale at -0.1 of full scale after vrefp at ss_cold (sample, extracted first integrator), against the 0.1 % row, and the model read 64.4 dB there (model, lowest of eight seeds). The five levels of the earlier table stepped over that region. The error is about the same after either reference and changes sign with the input, so it is not the previous reference left on Cs1. The top-plate switch's charge kicks the bottom plate when phi1e opens, and the plate must recover through the input switches within the 3 to 4 ns lead before phi1 opens. Near 0.86 to 0.94 V at 1.62 V and -40 C both devices of a gate are weak, so the recovery is short of complete by an amount that follows the input level. The model turns that into distortion of the tone.
+With the sample bench's finer levels and two input gates a side, the bench read 0.1207 % of full scale at -0.1 of full scale after vrefp at ss_cold (voltage across Cs1, sample, ss_cold, extracted first integrator), against the 0.1 % row, and the model read 64.4 dB there (model, lowest of eight seeds). That bench read the plate difference midway through the early-phase lead, after phi1e had opened the top plates. From phi1e's fall the charge on the top-plate node is fixed. The bottom plates then recover from phi1e's kick through the input gates, and this moves the voltage across Cs1 by the top node's parasitic share (about 49 fF against 586 fF, extracted) without moving any charge. The model took that voltage as the charge sampled, so it turned an error that the integrator never sees into distortion. The gates were first blamed for recovering too slowly, and three and then five gates a side were tried on that reading. A third gate a side read 0.0432 % (voltage across Cs1, sample, ss_cold, extracted) and the model 66.3 dB at ss_cold (model, lowest of eight seeds), or 78.8 dB with the sample table set to zero. On the schematic, three, four and five gates a side read 0.0183, 0.0088 and 0.0058 % (voltage across Cs1, sample, ss_cold).
 
-A third gate a side read 0.0432 % (sample, ss_cold, extracted), but the model still read 66.3 dB at ss_cold (model, lowest of eight seeds), and 78.8 dB with the sample table set to zero on the same parameters. On the schematic, three, four and five gates a side read 0.0183, 0.0088 and 0.0058 % (sample, ss_cold). Five gates a side were kept, in the schematic and in the drawn switch column, whose outer column now matches the inner one in height. The phases bench carries the four extra gates on phi1.
+The bench now reads the plate difference just before phi1e starts to fall, while phi1e and phi1eb are still within 5 % of their rails, at reltol 1e-5. Each level is read after vrefp and after vrefn, and the pair is split into a level part (the mean of the two readings) and a reference part (half their difference). The level part is a static nonlinearity and is held to 0.005 % of full scale by its own row (sample_level_pct), and the mid-lead reading is still printed as sample_voltage_pct. tests/test_sample_known.py checks the reading against ideal switches with a kick planted after phi1e opens.
+
+The table gives the largest held error, the largest level part and the largest voltage across Cs1 (sample, int1 extracted), and the model's SNDR as lowest, mean and spread of eight seeds (model bench at the same corner, int1, amp1 and amp2 extracted, its sampling table from its own sample run). Every figure comes from a run at that gate count, with the outer switch column drawn to match and LVS clean.
+
+| Gates a side | Corner | Held error | Level part | Voltage across Cs1 | Model SNDR lowest, mean, spread |
+|---|---|---|---|---|---|
+| 2 | tt | 0.0010 % | 0.0010 % | 0.0027 % | 77.5, 78.2, 1.3 dB |
+| 2 | ss_cold | 0.0959 % | 0.0275 % | 0.1208 % | 73.8, 74.2, 0.6 dB |
+| 2 | ff_hot | 0.0008 % | 0.0008 % | 0.0016 % | 77.0, 77.5, 0.9 dB |
+| 3 | tt | 0.0010 % | 0.0010 % | 0.0023 % | 77.7, 78.2, 0.8 dB |
+| 3 | ss_cold | 0.0160 % | 0.0058 % | 0.0433 % | 77.0, 77.6, 1.2 dB |
+| 3 | ff_hot | 0.0007 % | 0.0007 % | 0.0011 % | 77.0, 77.4, 1.4 dB |
+| 5 | tt | 0.0011 % | 0.0011 % | 0.0018 % | 77.5, 78.3, 2.0 dB |
+| 5 | ss_cold | 0.0015 % | 0.0014 % | 0.0270 % | 77.6, 78.1, 1.1 dB |
+| 5 | ff_hot | 0.0006 % | 0.0006 % | 0.0006 % | 77.1, 77.5, 0.8 dB |
+
+The held error at ss_cold is largest at -0.1 of full scale after vrefp and follows the previous reference, which the gates' conductance near mid-rail leaves on the plates when slow and cold. Two and three gates a side meet the 0.1 % row on the held error but miss the 0.005 % row on its level part at ss_cold, and five gates meet both rows at every corner, so five gates a side are kept. Every count reads at least 71 dB in the model at its worst corner. Four gates a side were not simulated on the extracted layout. The phases bench carries the five gates a side on phi1. With five gates, phases at tt reads a gap of 6.61 to 6.62 ns and a lead of 3.08 to 3.15 ns (schematic), and settle at ss_cold reads 265.0 ns (int1 extracted, phases schematic).
 
 ## Sign-off run over its aim after the input switches and the model's seeds
 
 The clean-clone `.ci/run` took about 35.5 minutes on 8 cores, against the 30 minutes aimed at and 25.2 minutes in the run before this version. mod_sine took 23.4 minutes for 2112 cycles beside the other rows (18.6 minutes before), because each input of the first integrator now carries five transmission gates instead of two, and the model bench takes 3.5 to 5 minutes a corner instead of 2 to 3 (eight seeds, a wider amp_dc sweep, nine sampling levels and four settling steps). The planted model fault reruns that bench at every corner, so the three faults took 11.0 minutes. No 64-cycle mod_dc was run before and after the switch change, so the cost a cycle is known only from mod_sine's run time. Not mended yet.
+
+## Sample bench passed a run with no readings
+
+The largest level part started from -1 and was printed as it stood when no pair had been read, which passes the 0.005 % row, and a failed meas kept the value of the edge before it. On the known-answer case (ideal switches, tests/cases/sample_held_known.sp) stopped after 2.2 periods, the measurement printed sample_level_pct = -1. Stopped after 12.2 periods with a 160 uV offset, it printed the last edge read, 0.0677 %, as the held error of each of the eight edges after it. Every meas now starts from an unset mark. An edge that keeps the mark prints sample_err_pct = 100, and sample_level_pct reads 100 unless all nine pairs were read, each at one level and after both references. tests/test_sample_known.py runs both cases and one without phi1e, and checks that a held reading moved to the mid-lead time, or to 1 ns after phi1e's mid-level fall, misses every known answer.
