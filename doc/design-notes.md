@@ -137,7 +137,7 @@ Under signoff's start-up file every DC point of the leak bench converges only th
 
 ## Sample bench read the voltage across Cs1 after its charge was fixed
 
-With the sample bench's finer levels and two input gates a side, the bench read 0.1207 % of full scale at -0.1 of full scale after vrefp at ss_cold (voltage across Cs1, sample, ss_cold, extracted first integrator), against the 0.1 % row, and the model read 64.4 dB there (model, lowest of eight seeds). That bench read the plate difference midway through the early-phase lead, after phi1e had opened the top plates. From phi1e's fall the charge on the top-plate node is fixed. The bottom plates then recover from phi1e's kick through the input gates, and this moves the voltage across Cs1 by the top node's parasitic share (about 49 fF against 586 fF, extracted) without moving any charge. The model took that voltage as the charge sampled, so it turned an error that the integrator never sees into distortion. The gates were first blamed for recovering too slowly, and three and then five gates a side were tried on that reading. A third gate a side read 0.0432 % (voltage across Cs1, sample, ss_cold, extracted) and the model 66.3 dB at ss_cold (model, lowest of eight seeds), or 78.8 dB with the sample table set to zero. On the schematic, three, four and five gates a side read 0.0183, 0.0088 and 0.0058 % (voltage across Cs1, sample, ss_cold).
+With the sample bench's finer levels and two input gates a side, the bench read 0.1207 % of full scale at -0.1 of full scale after vrefp at ss_cold (voltage across Cs1, sample, ss_cold, extracted first integrator), against the 0.1 % row, and the model read 64.4 dB there (model, lowest of eight seeds). That bench read the plate difference midway through the early-phase lead, after phi1e had opened the top plates. From phi1e's fall the charge on the top-plate node is fixed. The bottom plates then recover from phi1e's kick through the input gates, and this moves the voltage across Cs1 by the top node's parasitic share of its capacitance without moving any charge. The model took that voltage as the charge sampled, so it turned an error that the integrator never sees into distortion. The gates were first blamed for recovering too slowly, and three and then five gates a side were tried on that reading. A third gate a side read 0.0432 % (voltage across Cs1, sample, ss_cold, extracted) and the model 66.3 dB at ss_cold (model, lowest of eight seeds), or 78.8 dB with the sample table set to zero. On the schematic, three, four and five gates a side read 0.0183, 0.0088 and 0.0058 % (voltage across Cs1, sample, ss_cold).
 
 The bench now reads the plate difference just before phi1e starts to fall, while phi1e and phi1eb are still within 5 % of their rails, at reltol 1e-5. Each level is read after vrefp and after vrefn, and the pair is split into a level part (the mean of the two readings) and a reference part (half their difference). The level part is a static nonlinearity and is held to 0.005 % of full scale by its own row (sample_level_pct), and the mid-lead reading is still printed as sample_voltage_pct. tests/test_sample_known.py checks the reading against ideal switches with a kick planted after phi1e opens.
 
