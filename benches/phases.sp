@@ -20,7 +20,7 @@ xclkbuf clksrc 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 xdut clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vddp 0 prindel_phases
 
-* Load phi1 with its 21 switches
+* Load phi1 with its 17 switches
 xsw1_0 sw1_a0 sw1_b0 phi1 phi1b vdd 0 prindel_tg
 csw1_a0 sw1_a0 0 10f
 csw1_b0 sw1_b0 0 10f
@@ -72,20 +72,8 @@ csw1_b15 sw1_b15 0 10f
 xsw1_16 sw1_a16 sw1_b16 phi1 phi1b vdd 0 prindel_tg
 csw1_a16 sw1_a16 0 10f
 csw1_b16 sw1_b16 0 10f
-xsw1_17 sw1_a17 sw1_b17 phi1 phi1b vdd 0 prindel_tg
-csw1_a17 sw1_a17 0 10f
-csw1_b17 sw1_b17 0 10f
-xsw1_18 sw1_a18 sw1_b18 phi1 phi1b vdd 0 prindel_tg
-csw1_a18 sw1_a18 0 10f
-csw1_b18 sw1_b18 0 10f
-xsw1_19 sw1_a19 sw1_b19 phi1 phi1b vdd 0 prindel_tg
-csw1_a19 sw1_a19 0 10f
-csw1_b19 sw1_b19 0 10f
-xsw1_20 sw1_a20 sw1_b20 phi1 phi1b vdd 0 prindel_tg
-csw1_a20 sw1_a20 0 10f
-csw1_b20 sw1_b20 0 10f
 
-* Load phi1e with its 14 switches
+* Load phi1e with its 4 switches
 xsw1e_0 sw1e_a0 sw1e_b0 phi1e phi1eb vdd 0 prindel_tg
 csw1e_a0 sw1e_a0 0 10f
 csw1e_b0 sw1e_b0 0 10f
@@ -98,38 +86,8 @@ csw1e_b2 sw1e_b2 0 10f
 xsw1e_3 sw1e_a3 sw1e_b3 phi1e phi1eb vdd 0 prindel_tg
 csw1e_a3 sw1e_a3 0 10f
 csw1e_b3 sw1e_b3 0 10f
-xsw1e_4 sw1e_a4 sw1e_b4 phi1e phi1eb vdd 0 prindel_tg
-csw1e_a4 sw1e_a4 0 10f
-csw1e_b4 sw1e_b4 0 10f
-xsw1e_5 sw1e_a5 sw1e_b5 phi1e phi1eb vdd 0 prindel_tg
-csw1e_a5 sw1e_a5 0 10f
-csw1e_b5 sw1e_b5 0 10f
-xsw1e_6 sw1e_a6 sw1e_b6 phi1e phi1eb vdd 0 prindel_tg
-csw1e_a6 sw1e_a6 0 10f
-csw1e_b6 sw1e_b6 0 10f
-xsw1e_7 sw1e_a7 sw1e_b7 phi1e phi1eb vdd 0 prindel_tg
-csw1e_a7 sw1e_a7 0 10f
-csw1e_b7 sw1e_b7 0 10f
-xsw1e_8 sw1e_a8 sw1e_b8 phi1e phi1eb vdd 0 prindel_tg
-csw1e_a8 sw1e_a8 0 10f
-csw1e_b8 sw1e_b8 0 10f
-xsw1e_9 sw1e_a9 sw1e_b9 phi1e phi1eb vdd 0 prindel_tg
-csw1e_a9 sw1e_a9 0 10f
-csw1e_b9 sw1e_b9 0 10f
-xsw1e_10 sw1e_a10 sw1e_b10 phi1e phi1eb vdd 0 prindel_tg
-csw1e_a10 sw1e_a10 0 10f
-csw1e_b10 sw1e_b10 0 10f
-xsw1e_11 sw1e_a11 sw1e_b11 phi1e phi1eb vdd 0 prindel_tg
-csw1e_a11 sw1e_a11 0 10f
-csw1e_b11 sw1e_b11 0 10f
-xsw1e_12 sw1e_a12 sw1e_b12 phi1e phi1eb vdd 0 prindel_tg
-csw1e_a12 sw1e_a12 0 10f
-csw1e_b12 sw1e_b12 0 10f
-xsw1e_13 sw1e_a13 sw1e_b13 phi1e phi1eb vdd 0 prindel_tg
-csw1e_a13 sw1e_a13 0 10f
-csw1e_b13 sw1e_b13 0 10f
 
-* Load phi2e with its 14 switches
+* Load phi2e with its 4 switches
 xsw2e_0 sw2e_a0 sw2e_b0 phi2e phi2eb vdd 0 prindel_tg
 csw2e_a0 sw2e_a0 0 10f
 csw2e_b0 sw2e_b0 0 10f
@@ -142,38 +100,8 @@ csw2e_b2 sw2e_b2 0 10f
 xsw2e_3 sw2e_a3 sw2e_b3 phi2e phi2eb vdd 0 prindel_tg
 csw2e_a3 sw2e_a3 0 10f
 csw2e_b3 sw2e_b3 0 10f
-xsw2e_4 sw2e_a4 sw2e_b4 phi2e phi2eb vdd 0 prindel_tg
-csw2e_a4 sw2e_a4 0 10f
-csw2e_b4 sw2e_b4 0 10f
-xsw2e_5 sw2e_a5 sw2e_b5 phi2e phi2eb vdd 0 prindel_tg
-csw2e_a5 sw2e_a5 0 10f
-csw2e_b5 sw2e_b5 0 10f
-xsw2e_6 sw2e_a6 sw2e_b6 phi2e phi2eb vdd 0 prindel_tg
-csw2e_a6 sw2e_a6 0 10f
-csw2e_b6 sw2e_b6 0 10f
-xsw2e_7 sw2e_a7 sw2e_b7 phi2e phi2eb vdd 0 prindel_tg
-csw2e_a7 sw2e_a7 0 10f
-csw2e_b7 sw2e_b7 0 10f
-xsw2e_8 sw2e_a8 sw2e_b8 phi2e phi2eb vdd 0 prindel_tg
-csw2e_a8 sw2e_a8 0 10f
-csw2e_b8 sw2e_b8 0 10f
-xsw2e_9 sw2e_a9 sw2e_b9 phi2e phi2eb vdd 0 prindel_tg
-csw2e_a9 sw2e_a9 0 10f
-csw2e_b9 sw2e_b9 0 10f
-xsw2e_10 sw2e_a10 sw2e_b10 phi2e phi2eb vdd 0 prindel_tg
-csw2e_a10 sw2e_a10 0 10f
-csw2e_b10 sw2e_b10 0 10f
-xsw2e_11 sw2e_a11 sw2e_b11 phi2e phi2eb vdd 0 prindel_tg
-csw2e_a11 sw2e_a11 0 10f
-csw2e_b11 sw2e_b11 0 10f
-xsw2e_12 sw2e_a12 sw2e_b12 phi2e phi2eb vdd 0 prindel_tg
-csw2e_a12 sw2e_a12 0 10f
-csw2e_b12 sw2e_b12 0 10f
-xsw2e_13 sw2e_a13 sw2e_b13 phi2e phi2eb vdd 0 prindel_tg
-csw2e_a13 sw2e_a13 0 10f
-csw2e_b13 sw2e_b13 0 10f
 
-* Load phi2 with its 10 switches
+* Load phi2 with its 7 switches
 xsw2_0 sw2_a0 sw2_b0 phi2 phi2b vdd 0 prindel_tg
 csw2_a0 sw2_a0 0 10f
 csw2_b0 sw2_b0 0 10f
@@ -195,15 +123,6 @@ csw2_b5 sw2_b5 0 10f
 xsw2_6 sw2_a6 sw2_b6 phi2 phi2b vdd 0 prindel_tg
 csw2_a6 sw2_a6 0 10f
 csw2_b6 sw2_b6 0 10f
-xsw2_7 sw2_a7 sw2_b7 phi2 phi2b vdd 0 prindel_tg
-csw2_a7 sw2_a7 0 10f
-csw2_b7 sw2_b7 0 10f
-xsw2_8 sw2_a8 sw2_b8 phi2 phi2b vdd 0 prindel_tg
-csw2_a8 sw2_a8 0 10f
-csw2_b8 sw2_b8 0 10f
-xsw2_9 sw2_a9 sw2_b9 phi2 phi2b vdd 0 prindel_tg
-csw2_a9 sw2_a9 0 10f
-csw2_b9 sw2_b9 0 10f
 
 * Load phi2 with the DAC gating
 xgate0 phi2 vdd 0 0 vdd vdd gate0 sky130_fd_sc_hd__nand2_1

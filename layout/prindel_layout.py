@@ -808,9 +808,7 @@ MIRROR.update({n: p for p, n in list(MIRROR.items())})
 # switch columns beside the amplifier, bottom cell first: bottom strip, top strip, phase.
 # Each phase group sits above the last stub of the nearer buses, so no stub crosses a bus.
 INNER_COLUMN = [("vb", "tsp", "phi1e"), ("tsp", "xp", "phi2e"), ("xp", "yp", "rst"), ("bpb", "yn", "phi2")]
-OUTER_COLUMN = [("botp", "vinp", "phi1"), ("vinp", "botp", "phi1"), ("botp", "vinp", "phi1"), ("vinp", "botp", "phi1"),
-                ("botp", "vinp", "phi1"), ("vrefn", "bpb", "phi1"),
-                ("vrefp", "bpa", "phi1"), ("bpa", "yp", "phi2")]
+OUTER_COLUMN = [("botp", "vinp", "phi1"), ("vinp", "botp", "phi1"), ("botp", "vinp", "phi1"), ("vinp", "botp", "phi1"), ("vrefn", "bpb", "phi1"), ("vrefp", "bpa", "phi1"), ("bpa", "yp", "phi2")]
 
 # met3 tracks over each column, offset from its left edge and clear of the stubs
 INNER_TRACKS = {"bpb": 1580, "yp": 2380, "tpb": 3180, "tpa": 3980, "xp": 4780, "tsp": 5580, "yn": 6380, "vb": 7180}

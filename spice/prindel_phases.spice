@@ -21,9 +21,9 @@ xearly1bn early1b early1a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.188
 xearly1bp early1b early1a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wider for equal rise and fall
 xearly1cn early1c early1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one output stage
 xearly1cp early1c early1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider for equal rise and fall
-xphi1en phi1e early1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 14 switch nfets and 20 fF wire
+xphi1en phi1e early1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 switch nfets and 20 fF wire, with margin
 xphi1ep phi1e early1b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wider for equal rise and fall
-xphi1ebn phi1eb early1c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 14 switch pfets and 20 fF wire
+xphi1ebn phi1eb early1c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 4 switch pfets and 20 fF wire, with margin
 xphi1ebp phi1eb early1c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider for equal rise and fall
 
 * The lead and gap delays are long nfets discharging a gate capacitance. Their current
@@ -37,9 +37,9 @@ xmain1an main1a slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xmain1ap main1a slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider for equal rise and fall
 xmain1bn main1b main1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one output stage
 xmain1bp main1b main1a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider for equal rise and fall
-xphi1n phi1 main1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 14 switch nfets, the comparator clock and wire
+xphi1n phi1 main1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 17 switch nfets, the comparator clock and wire
 xphi1p phi1 main1a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wider for equal rise and fall
-xphi1bn phi1b main1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 14 switch pfets, the gap delay gate and wire
+xphi1bn phi1b main1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 17 switch pfets, the gap delay gate and wire
 xphi1bp phi1b main1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider for equal rise and fall
 
 * Flag phase 1 done one gap after phi1b, its last output, has risen
@@ -62,9 +62,9 @@ xearly2bn early2b early2a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.188
 xearly2bp early2b early2a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wider for equal rise and fall
 xearly2cn early2c early2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one output stage
 xearly2cp early2c early2b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider for equal rise and fall
-xphi2en phi2e early2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 14 switch nfets and 20 fF wire
+xphi2en phi2e early2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 switch nfets and 20 fF wire, with margin
 xphi2ep phi2e early2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wider for equal rise and fall
-xphi2ebn phi2eb early2c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 14 switch pfets and 20 fF wire
+xphi2ebn phi2eb early2c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 4 switch pfets and 20 fF wire, with margin
 xphi2ebp phi2eb early2c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider for equal rise and fall
 
 * Drive the main outputs, their fall held back by the lead delay
@@ -75,9 +75,9 @@ xmain2an main2a slow2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xmain2ap main2a slow2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider for equal rise and fall
 xmain2bn main2b main2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one output stage
 xmain2bp main2b main2a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider for equal rise and fall
-xphi2n phi2 main2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 switch nfets, four NAND inputs and wire
+xphi2n phi2 main2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 switch nfets, four NAND inputs and wire
 xphi2p phi2 main2a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wider for equal rise and fall
-xphi2bn phi2b main2b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 10 switch pfets, the gap delay gate and wire
+xphi2bn phi2b main2b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 7 switch pfets, the gap delay gate and wire
 xphi2bp phi2b main2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider for equal rise and fall
 
 * Flag phase 2 done one gap after phi2b, its last output, has risen

@@ -155,7 +155,17 @@ The table gives the largest held error, the largest level part and the largest v
 | 5 | ss_cold | 0.0015 % | 0.0014 % | 0.0270 % | 77.6, 78.1, 1.1 dB |
 | 5 | ff_hot | 0.0006 % | 0.0006 % | 0.0006 % | 77.1, 77.5, 0.8 dB |
 
-The held error at ss_cold is largest at -0.1 of full scale after vrefp and follows the previous reference, which the gates' conductance near mid-rail leaves on the plates when slow and cold. Two and three gates a side meet the 0.1 % row on the held error but miss the 0.005 % row on its level part at ss_cold, and five gates meet both rows at every corner, so five gates a side are kept. Every count reads at least 71 dB in the model at its worst corner. Four gates a side were not simulated on the extracted layout. The phases bench carries the five gates a side on phi1. With five gates, phases at tt reads a gap of 6.61 to 6.62 ns and a lead of 3.08 to 3.15 ns (schematic), and settle at ss_cold reads 265.0 ns (int1 extracted, phases schematic).
+The held error at ss_cold is largest at -0.1 of full scale after vrefp and follows the previous reference, which the gates' conductance near mid-rail leaves on the plates when slow and cold. Two and three gates a side meet the 0.1 % row on the held error but miss the 0.005 % row on its level part at ss_cold, and five gates meet both rows at every corner. Every count reads at least 71 dB in the model at its worst corner.
+
+The table above was made before the first integrator's Ccm top plates joined Cs1's (Simulation time of the whole modulator, below). On that integrator five gates a side read a held error of 0.0031 % and a level part of 0.0031 % at ss_cold, now largest at +0.5 of full scale, and the model 78.1 dB there, while three gates still read a level part of 0.0059 %. Four gates a side, drawn and LVS clean, read the following (sample, int1 extracted, and the model bench at ss_cold).
+
+| Gates a side | Corner | Held error | Level part | Voltage across Cs1 | Model SNDR lowest, mean, spread |
+|---|---|---|---|---|---|
+| 4 | tt | 0.0009 % | 0.0009 % | 0.0030 % | not run at this count |
+| 4 | ss_cold | 0.0042 % | 0.0029 % | 0.0376 % | 77.3, 78.2, 1.5 dB |
+| 4 | ff_hot | 0.0008 % | 0.0008 % | 0.0008 % | not run at this count |
+
+Four gates a side are the fewest that meet both sample rows at every corner, so four are kept, in the schematic and in the drawn outer switch column. The phases bench carries the core's real load: 17 switches on phi1, 4 on phi1e, 4 on phi2e and 7 on phi2. With four gates it reads a gap of 6.46 to 8.20 ns and a lead of 3.03 to 4.01 ns over the corners (phases, schematic), and settle at ss_cold reads 262.6 ns (int1 extracted, phases schematic).
 
 ## Sign-off run over its aim after the input switches and the model's seeds
 
