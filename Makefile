@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/prindel.toml
 DRAWN := signoff/int1.toml
 
-.PHONY: all sim test unit layout signoff pending diagram clean crossings sweep plots porting noise-check offset-mc chop-step chop-sqnr
+.PHONY: all sim test unit layout signoff pending diagram clean crossings sweep model-check plots porting noise-check offset-mc chop-step chop-sqnr
 
 all: test
 
@@ -100,13 +100,41 @@ noise-check: layout
 
 # model sweeps over input level at every corner, DC input at typical, and overload recovery
 # on the model at every corner and on transistors at typical, recorded in doc/model-sweep.md
+# The transistor overload deck runs first and alone, because beside the model benches, whose
+# block decks run at once, it missed its 15 minutes. A model run fails the target unless its
+# own table shows every row measured and every binding row met; a missed stretch row passes.
 sweep:
-	@mkdir -p build/sweep
-	@# sim exits 1 on the stretch row, which the model misses; sweep.py fails on a run that wrote nothing
-	for corner in tt ss_cold ff_hot; do \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 --out build/sweep/model_$$corner; done; true
-	$(SIGNOFF) sim crossings/prindel_crossings.toml overload --corner tt -j 1 --out build/sweep/overload_tt
+	@mkdir -p build/sweep; failed=""; \
+	echo "sweep: transistor overload record at tt"; start=$$(date +%s); \
+	$(SIGNOFF) sim crossings/prindel_crossings.toml overload --corner tt -j 1 --out build/sweep/overload_tt \
+	  > build/sweep/overload_tt.log 2>&1 || failed="$$failed overload_tt"; \
+	echo "sweep: overload_tt took $$(( $$(date +%s) - start )) s"; grep -v "^Not a sign-off" build/sweep/overload_tt.log; \
+	for corner in tt ss_cold ff_hot; do echo "sweep: model bench at $$corner"; start=$$(date +%s); \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 --out build/sweep/model_$$corner \
+	    > build/sweep/model_$$corner.log 2>&1; \
+	  echo "sweep: model_$$corner took $$(( $$(date +%s) - start )) s"; \
+	  $(PYTHON) model/run_status.py build/sweep/model_$$corner || failed="$$failed model_$$corner"; done; \
+	if [ -n "$$failed" ]; then echo "sweep: failed:$$failed"; exit 1; fi
 	$(PYTHON) model/sweep.py --runs build/sweep
+
+# the model restarted every cycle from the transistors' states on the mod_sine record at
+# ss_cold and ff_hot, into doc/model-check.md
+# The model benches give the parameters, then both transistor records (about 25 minutes
+# each) run side by side. The check runs and writes its record even after a failed step.
+model-check: layout
+	@mkdir -p build/model-check; rm -f build/model-check/times.txt; failed=""; \
+	timed() { name=$$1; shift; start=$$(date +%s); "$$@" > build/model-check/$$name.log 2>&1; status=$$?; \
+	  echo "$$name $$(( $$(date +%s) - start ))" >> build/model-check/times.txt; \
+	  echo "model-check: $$name took $$(( $$(date +%s) - start )) s"; return $$status; }; \
+	for corner in ss_cold ff_hot; do echo "model-check: model bench at $$corner"; \
+	  timed model_$$corner $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 --out build/model-check/model_$$corner; \
+	  $(PYTHON) model/run_status.py build/model-check/model_$$corner || failed="$$failed model_$$corner"; done; \
+	echo "model-check: transistor records at ss_cold and ff_hot"; \
+	timed transistors $(SIGNOFF) sim crossings/prindel_crossings.toml model_check --corner ss_cold,ff_hot -j 2 \
+	  --out build/model-check/transistors || failed="$$failed transistors"; \
+	grep -v "^Not a sign-off" build/model-check/transistors.log; \
+	$(PYTHON) model/model_check.py --runs build/model-check --times build/model-check/times.txt || failed="$$failed check"; \
+	if [ -n "$$failed" ]; then echo "model-check: failed:$$failed"; exit 1; fi
 
 # state lost at one chop transition, extracted first amplifier, logs in build/chop
 chop-step: layout

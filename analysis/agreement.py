@@ -6,15 +6,15 @@ from analysis import bitstream
 from analysis.model_params import REFERENCE_V
 
 
-def read_states(path, t0, period, count):
-    """Return y1 and y2 in reference units at t0 + k period from a wrdata file of y1p, y1n, y2p, y2n."""
+def read_table(path, pairs):
+    """Return the rows of a wrdata file of pairs time and value pairs as an array, time increasing."""
     rows = []
     for number, line in enumerate(open(path).read().splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 8:
-            raise ValueError(f"{path}:{number}: expected four time and value pairs, found {len(fields)} columns")
+        if len(fields) != 2 * pairs:
+            raise ValueError(f"{path}:{number}: expected {pairs} time and value pairs, found {len(fields)} columns")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
@@ -22,9 +22,17 @@ def read_states(path, t0, period, count):
     if not rows:
         raise ValueError(f"{path}: no data")
     data = np.array(rows)
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: time does not increase")
+    return data
+
+
+def read_states(path, t0, period, count):
+    """Return y1 and y2 in reference units at t0 + k period from a wrdata file of y1p, y1n, y2p, y2n."""
+    data = read_table(path, 4)
+    time = data[:, 0]
     instants = t0 + period * np.arange(count)
     if instants[0] < time[0] or instants[-1] > time[-1]:
         raise ValueError(f"{path}: sample instants leave the record")

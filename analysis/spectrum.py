@@ -41,6 +41,41 @@ def band_edge_bin(count, fs, band_hz):
     return int(math.floor(band_hz * count / fs * (1.0 + 1e-12)))
 
 
+def band_power(values, tone_bin, fs, band_hz=8000.0):
+    """Return the Hann-windowed in-band power of a record as (signal, noise, dc).
+
+    Signal is the tone bin and its two neighbours, noise every other bin from
+    bin 2 up to the band edge, and dc bins 0 and 1 where they are not signal.
+    Powers are |DFT|^2 sums of the windowed record, so two records of one
+    length compare directly.
+    """
+    if int(tone_bin) != tone_bin:
+        raise ValueError(f"tone bin {tone_bin} is not an integer")
+    tone_bin = int(tone_bin)
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0:
+        raise ValueError("record must be a non-empty one-dimensional sequence")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("record holds a value that is not finite")
+    count = len(values)
+    last = band_edge_bin(count, fs, band_hz)
+
+    # check the tone against the band
+    if last < DC_BINS:
+        raise ValueError(f"a record of {count} samples resolves no bin of the band")
+    if not 1 <= tone_bin <= last - SIGNAL_HALF_WIDTH:
+        raise ValueError(f"tone bin {tone_bin} and its neighbours do not fit in bins 1 .. {last}")
+
+    # split the band into signal, noise and dc bins
+    power = np.abs(np.fft.rfft(values * hann(count))) ** 2
+    signal_bins = np.arange(tone_bin - SIGNAL_HALF_WIDTH, tone_bin + SIGNAL_HALF_WIDTH + 1)
+    noise_bins = np.setdiff1d(np.arange(DC_BINS, last + 1), signal_bins)
+    dc_bins = np.setdiff1d(np.arange(DC_BINS), signal_bins)
+    if len(noise_bins) == 0:
+        raise ValueError(f"a record of {count} samples leaves no noise bin in the band")
+    return float(power[signal_bins].sum()), float(power[noise_bins].sum()), float(power[dc_bins].sum())
+
+
 def sndr_db(bits, tone_bin, fs, band_hz=8000.0):
     """Return the in-band SNDR in dB of a +-1 bitstream carrying a coherent tone.
 
@@ -51,26 +86,7 @@ def sndr_db(bits, tone_bin, fs, band_hz=8000.0):
     """
     if int(tone_bin) != tone_bin:
         raise ValueError(f"tone bin {tone_bin} is not an integer")
-    tone_bin = int(tone_bin)
-    bits = binary(bits)
-    count = len(bits)
-    last = band_edge_bin(count, fs, band_hz)
-
-    # check the tone against the band
-    if last < DC_BINS:
-        raise ValueError(f"a record of {count} samples resolves no bin of the band")
-    if not 1 <= tone_bin <= last - SIGNAL_HALF_WIDTH:
-        raise ValueError(f"tone bin {tone_bin} and its neighbours do not fit in bins 1 .. {last}")
-
-    # split the band into signal and noise bins
-    power = np.abs(np.fft.rfft(bits * hann(count))) ** 2
-    signal_bins = np.arange(tone_bin - SIGNAL_HALF_WIDTH, tone_bin + SIGNAL_HALF_WIDTH + 1)
-    noise_bins = np.setdiff1d(np.arange(DC_BINS, last + 1), signal_bins)
-    if len(noise_bins) == 0:
-        raise ValueError(f"a record of {count} samples leaves no noise bin in the band")
-
-    signal = power[signal_bins].sum()
-    noise = power[noise_bins].sum()
+    signal, noise, _ = band_power(binary(bits), tone_bin, fs, band_hz)
 
     # reject a bitstream whose in-band noise is only rounding
     if noise <= signal * 10.0 ** (NOISE_FLOOR_DB / 10.0):

@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Model against transistors on the mod_sine record at ss_cold and ff_hot"""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from analysis import agreement, bitstream, ideal_loop, model_check, model_params, model_run, spectrum  # noqa: E402
+
+CORNERS = ("ss_cold", "ff_hot")
+PERIOD = 625e-9
+FS = 1.0 / PERIOD
+SETTLE = 64
+COUNT = 2048
+LAST = SETTLE + COUNT      # cycles 1 .. LAST drive the model
+TONE_BIN = 3
+AMPLITUDE = 0.5
+PHASE_DEG = 45.0
+AGREE_READ_AT = 0.25       # the agree bench's instant, for comparison
+MARGIN_MIN_DB = 6.0
+
+
+def supply(run):
+    """Return the supply of a transistor run from its deck."""
+    found = re.search(r"^\.param vdd=([0-9.eE+-]+)\s*$", (run / "run.sp").read_text(), re.MULTILINE)
+    if not found:
+        raise ValueError(f"{run / 'run.sp'}: no .param vdd line")
+    return float(found.group(1))
+
+
+def one_step(folder, params, compiled, run, read_at, vdd):
+    """Return the model's and the transistors' y1 after each counted cycle, states read at read_at."""
+    instants = (1 + read_at + np.arange(LAST)) * PERIOD
+    y1, y2 = agreement.read_states(run / "states.txt", instants[0], PERIOD, LAST)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "decisions.txt").write_text("".join(f"{bit}\n" for bit in agreement.decisions(
+        run / "bits.txt", PERIOD, LAST, vdd)))
+    (folder / "anchors.txt").write_text("".join(f"{a:.9e} {b:.9e}\n" for a, b in zip(y1, y2)))
+    _, states = model_run.run_model(folder, params, COUNT, SETTLE + 1, compiled=compiled, bin=TONE_BIN,
+                                    amplitude=AMPLITUDE, phase=PHASE_DEG, decisions="decisions.txt",
+                                    anchors="anchors.txt", states="states.txt")
+    return [row[0] for row in states], y1[SETTLE:LAST], [row[1] for row in states], y2[SETTLE:LAST]
+
+
+def check_corner(runs, corner, compiled):
+    """Return the figures of one corner, or raise on a missing or unreadable run."""
+    run = runs / "transistors" / "spec" / "model_check" / corner
+    params_path = runs / f"model_{corner}" / "spec" / "model" / corner / "model" / "params.txt"
+    for path in (run / "bits.txt", run / "states.txt", run / "phases.txt", params_path):
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} missing; `make model-check` runs both benches first")
+    vdd = supply(run)
+    params = dict(model_params.read(params_path), noise1=0.0)
+    work = runs / "check" / corner
+
+    # read instants against the phases
+    print(f"model_check: {corner}: phases of {run}", flush=True)
+    leads = model_check.check_instants(run / "phases.txt",
+                                       (1 + model_check.READ_AT + np.arange(LAST)) * PERIOD, vdd)
+
+    # one step a cycle from the transistors' states and decisions, noise off
+    model_y1, transistor_y1, model_y2, transistor_y2 = one_step(work / "steps", params, compiled, run,
+                                                                model_check.READ_AT, vdd)
+    bits = bitstream.read_bits(run / "bits.txt", (SETTLE + 0.5) * PERIOD, PERIOD, COUNT, vdd)
+    error = model_check.step_error(model_y1, transistor_y1, params["a1"])
+    figures = model_check.margin(error, bits, TONE_BIN, FS)
+
+    # the same at the agree bench's instant
+    early = one_step(work / "steps_early", params, compiled, run, AGREE_READ_AT, vdd)
+    early_figures = model_check.margin(model_check.step_error(early[0], early[1], params["a1"]), bits, TONE_BIN, FS)
+
+    # closed loop on the same record and tone
+    model_bits, _ = model_run.run_model(work / "closed", params, COUNT, SETTLE, compiled=compiled, bin=TONE_BIN,
+                                        amplitude=AMPLITUDE, phase=PHASE_DEG)
+    ideal = ideal_loop.record(COUNT, TONE_BIN, AMPLITUDE, math.radians(PHASE_DEG), SETTLE)
+    figures.update(
+        read_lead_ns=(1e9 * leads.min(), 1e9 * leads.max()),
+        early_margin_db=early_figures["margin_db"],
+        y1_rms_pct=agreement.rms_difference_pct(model_y1, transistor_y1),
+        y2_rms_pct=agreement.rms_difference_pct(model_y2, transistor_y2),
+        sndr_transistors_db=spectrum.sndr_db(bits, TONE_BIN, FS),
+        sndr_model_db=spectrum.sndr_db([2 * bit - 1 for bit in model_bits], TONE_BIN, FS),
+        sndr_ideal_db=spectrum.sndr_db(ideal, TONE_BIN, FS),
+        a1=params["a1"], run=run, params=params_path,
+    )
+    return figures
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def report(results, times):
+    """Return doc/model-check.md for the corners' figures."""
+    lines = [
+        "# Model check on the sine record (written by `make model-check`, model/model_check.py)", "",
+        "The model is restarted every cycle from the transistors' y1 and y2 and given the transistors' decision, "
+        "with its noise off, on the mod_sine record: a -6 dBFS tone in bin 3 (2343.75 Hz) at 45 degrees, 64 "
+        "settling and 2048 counted cycles, the same fixture. The transistor runs are benches/model_check.sp in "
+        "crossings/prindel_crossings.toml (first integrator and amplifiers extracted, the rest schematic, "
+        "noiseless). The model's parameters come from the model bench at the same corner (params.txt of its run). "
+        "The step error is the model's next y1 less the transistors', divided by a1, an input-referred error a "
+        "cycle. It is windowed like the bitstream (periodic Hann), and its power in the SNDR's noise bins "
+        "(bins 2 to 10 without the tone's three) must lie at least 6 dB below the transistors' in-band noise and "
+        "distortion in the same bins.", "",
+        "| Corner | Margin (dB) | Step error in band (dBFS) | Transistors' noise and distortion (dBFS) | "
+        "SNDR, transistors (dB) | SNDR, model, noise off (dB) | SNDR, ideal loop (dB) | Result |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, figures in results.items():
+        if isinstance(figures, Exception):
+            lines.append(f"| {corner} | no result | | | | | | failed: {figures} |")
+            continue
+        verdict = "met" if figures["margin_db"] >= MARGIN_MIN_DB else "missed"
+        lines.append(f"| {corner} | {figures['margin_db']:.1f} | {figures['error_dbfs']:.1f} | "
+                     f"{figures['noise_dbfs']:.1f} | {figures['sndr_transistors_db']:.1f} | "
+                     f"{figures['sndr_model_db']:.1f} | {figures['sndr_ideal_db']:.1f} | {verdict} |")
+    lines += ["", "The transistors' SNDR is that of the record's own bitstream. The model's is its own closed loop "
+              "on the same record and tone, and the ideal loop's is the difference equation's with the same "
+              "tone and settling, as mod_sine's post script computes it. One 2048-cycle SNDR spreads by about "
+              "2.6 dB (1 sigma), so these three figures are shown beside the margin and do not judge the model.", "",
+              "## Runs", "",
+              "| Corner | Transistor run | Model parameters | a1 | States read, ahead of phi1e's fall (ns) |",
+              "|---|---|---|---|---|"]
+    for corner, figures in results.items():
+        if isinstance(figures, Exception):
+            continue
+        low, high = figures["read_lead_ns"]
+        lines.append(f"| {corner} | {shown(figures['run'])} | {shown(figures['params'])} | {figures['a1']:.5f} | "
+                     f"{low:.1f} to {high:.1f} |")
+    if times:
+        lines += ["", "Run times of the last `make model-check`: " +
+                  ", ".join(f"{name} {seconds / 60:.1f} min" for name, seconds in times) + "."]
+    lines += ["", "## Reading the states", "",
+              "Each state is read 306.25 ns after the rising clock edge, in phi1 with phi2e low and a few ns before "
+              "phi1e falls. The check fails unless every read instant of the record lies so against the run's "
+              "own phi1e and phi2e. There y1 has recovered from the switching at the start of phi1, and Cs2 "
+              "samples it, so it is the state that the next integration starts from, and, a cycle later, the "
+              "one that it ends at. At ss_cold y1 is still settling a quarter period into phi1, which is where "
+              "the agree bench reads it at tt.", "",
+              "| Corner | Step error's tone bins (dBFS) | DC bins (dBFS) | Margin, states read at 0.25 T (dB) | "
+              "y1 step RMS (% of reference) | y2 step RMS (% of reference) |",
+              "|---|---|---|---|---|---|"]
+    for corner, figures in results.items():
+        if isinstance(figures, Exception):
+            continue
+        lines.append(f"| {corner} | {figures['error_tone_dbfs']:.1f} | {figures['error_dc_dbfs']:.1f} | "
+                     f"{figures['early_margin_db']:.1f} | {figures['y1_rms_pct']:.4f} | {figures['y2_rms_pct']:.4f} |")
+    lines += ["", "The tone's and DC bins are left out of the margin, because a gain or offset difference "
+              "between model and transistors moves only those bins and no SNDR figure counts them."]
+    return "\n".join(lines) + "\n"
+
+
+def read_times(path):
+    if path is None:
+        return []
+    times = []
+    for line in Path(path).read_text().splitlines():
+        name, seconds = line.split()
+        times.append((name, float(seconds)))
+    return times
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default=str(ROOT / "build" / "model-check"),
+                        help="folder of the transistor runs (transistors) and the model bench runs (model_CORNER)")
+    parser.add_argument("--times", help="'name seconds' lines of the runs, for the record")
+    parser.add_argument("--doc", default=str(ROOT / "doc" / "model-check.md"), help="record to write")
+    args = parser.parse_args()
+    runs = Path(args.runs)
+    compiled = model_run.compile_model(runs / "check" / "compiled")
+
+    results = {}
+    for corner in CORNERS:
+        try:
+            results[corner] = check_corner(runs, corner, compiled)
+        except (OSError, ValueError, subprocess.CalledProcessError, model_run.ModelError) as error:
+            print(f"model_check: {corner}: error: {error}", flush=True)
+            results[corner] = error
+            continue
+        figures = results[corner]
+        print(f"model_check {corner}: margin_db = {figures['margin_db']:.2f}, step error {figures['error_dbfs']:.1f} "
+              f"dBFS against noise and distortion {figures['noise_dbfs']:.1f} dBFS; SNDR transistors "
+              f"{figures['sndr_transistors_db']:.2f}, model {figures['sndr_model_db']:.2f}, ideal "
+              f"{figures['sndr_ideal_db']:.2f} dB", flush=True)
+
+    Path(args.doc).write_text(report(results, read_times(args.times)))
+    print(f"model_check: {shown(args.doc)} written")
+    missed = [corner for corner, figures in results.items()
+              if isinstance(figures, Exception) or figures["margin_db"] < MARGIN_MIN_DB]
+    if missed:
+        print(f"model_check: failed or under {MARGIN_MIN_DB:.0f} dB at {', '.join(missed)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,141 @@
+"""Model check measurement tests"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from analysis import ideal_loop, model_check, spectrum
+
+ROOT = Path(__file__).resolve().parent.parent
+FS = 1.6e6
+PERIOD = 625e-9
+COUNT = 2048
+TONE_BIN = 3
+A1 = 0.2487
+
+
+def loop_bits():
+    return ideal_loop.record(COUNT, TONE_BIN, 0.5, math.radians(45.0), 64)
+
+
+def sine(tone_bin, amplitude):
+    return amplitude * np.sin(2.0 * math.pi * tone_bin * np.arange(COUNT) / COUNT + 0.3)
+
+
+def test_planted_step_error_reads_its_own_power():
+    # a step error of 1e-4 of full scale at bin 7 reads -80 dBFS through a1
+    rng = np.random.default_rng(5)
+    transistor = rng.uniform(-0.5, 0.5, COUNT)
+    planted = sine(7, 1e-4)
+    error = model_check.step_error(transistor + A1 * planted, transistor, A1)
+    assert np.allclose(error, planted)
+
+    bits = loop_bits()
+    figures = model_check.margin(error, bits, TONE_BIN, FS)
+    _, noise, _ = spectrum.band_power(bits, TONE_BIN, FS)
+    reference = model_check.full_scale_power(COUNT, TONE_BIN, FS, 8000.0)
+    assert figures["error_dbfs"] == pytest.approx(-80.0, abs=0.01)
+    assert figures["noise_dbfs"] == pytest.approx(10.0 * math.log10(noise / reference), abs=1e-9)
+    assert figures["margin_db"] == pytest.approx(figures["noise_dbfs"] + 80.0, abs=0.01)
+
+
+def test_error_sign_and_scale():
+    error = model_check.step_error([0.30, 0.10], [0.25, 0.15], 0.25)
+    assert error == pytest.approx([0.2, -0.2])
+
+
+def test_tone_and_dc_errors_stay_out_of_the_margin():
+    bits = loop_bits()
+    in_band = sine(7, 1e-4)
+    figures = model_check.margin(in_band + sine(TONE_BIN, 1e-2) + 1e-2, bits, TONE_BIN, FS)
+    assert figures["error_dbfs"] == pytest.approx(-80.0, abs=0.01)
+    assert figures["error_tone_dbfs"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["error_dc_dbfs"] > -40.0
+
+
+def test_larger_error_gives_smaller_margin_in_both_orders():
+    bits = loop_bits()
+    small = model_check.margin(sine(9, 1e-5), bits, TONE_BIN, FS)["margin_db"]
+    large = model_check.margin(sine(9, 2e-5), bits, TONE_BIN, FS)["margin_db"]
+    assert small - large == pytest.approx(20.0 * math.log10(2.0), abs=0.01)
+
+
+@pytest.mark.parametrize("error, bits", [
+    (np.zeros(COUNT), None),
+    (np.ones(COUNT - 1), None),
+    (np.full(COUNT, np.nan), None),
+    (sine(7, 1e-4), np.zeros(COUNT)),
+])
+def test_margin_refuses_bad_records(error, bits):
+    with pytest.raises(ValueError):
+        model_check.margin(error, loop_bits() if bits is None else bits, TONE_BIN, FS)
+
+
+@pytest.mark.parametrize("model, transistor, a1", [
+    ([0.1, 0.2], [0.1], 0.25),
+    ([0.1, math.inf], [0.1, 0.2], 0.25),
+    ([0.1, 0.2], [0.1, 0.2], 0.0),
+    ([], [], 0.25),
+])
+def test_step_error_refuses_bad_input(model, transistor, a1):
+    with pytest.raises(ValueError):
+        model_check.step_error(model, transistor, a1)
+
+
+def write_phases(path, cycles, vdd=1.8, lines=None):
+    # phi1e high 15 to 313 ns, phi2e high 322 to 626 ns of each cycle, 1 ns edges
+    times, phi1e, phi2e = [0.0], [0.0], [vdd]
+    for cycle in range(cycles):
+        start = cycle * PERIOD
+        for at, one, two in ((1.5e-9, 0.0, vdd), (2.5e-9, 0.0, 0.0), (15e-9, 0.0, 0.0), (16e-9, vdd, 0.0),
+                             (313e-9, vdd, 0.0), (314e-9, 0.0, 0.0), (322e-9, 0.0, 0.0), (323e-9, 0.0, vdd)):
+            times.append(start + at)
+            phi1e.append(one)
+            phi2e.append(two)
+    rows = [f" {t:.15e}  {a:.15e}  {t:.15e}  {b:.15e} " for t, a, b in zip(times, phi1e, phi2e)]
+    path.write_text("\n".join(lines if lines is not None else rows) + "\n")
+    return path
+
+
+def test_instants_at_the_end_of_phi1_pass(tmp_path):
+    path = write_phases(tmp_path / "phases.txt", 12)
+    leads = model_check.check_instants(path, (1 + model_check.READ_AT + np.arange(10)) * PERIOD, 1.8)
+    assert leads == pytest.approx(np.full(10, 313.5e-9 - 306.25e-9), abs=1e-12)
+
+
+@pytest.mark.parametrize("read_at", [0.25, 0.6, 0.0, 0.505])
+def test_instants_elsewhere_fail(tmp_path, read_at):
+    path = write_phases(tmp_path / "phases.txt", 12)
+    with pytest.raises(ValueError):
+        model_check.check_instants(path, (1 + read_at + np.arange(10)) * PERIOD, 1.8)
+
+
+def test_instants_past_the_record_fail(tmp_path):
+    path = write_phases(tmp_path / "phases.txt", 4)
+    with pytest.raises(ValueError, match="leave the record"):
+        model_check.check_instants(path, (1 + model_check.READ_AT + np.arange(10)) * PERIOD, 1.8)
+
+
+@pytest.mark.parametrize("lines", [["0 1.8 0 0", "1e-9 1.8 1e-9"], ["0 1.8 0 0", "x y z w"], []])
+def test_garbled_or_empty_phases_fail(tmp_path, lines):
+    path = write_phases(tmp_path / "phases.txt", 1, lines=lines)
+    with pytest.raises(ValueError):
+        model_check.check_instants(path, [0.5e-9], 1.8)
+
+
+def test_missing_phases_fail(tmp_path):
+    with pytest.raises(OSError):
+        model_check.check_instants(tmp_path / "none.txt", [1e-6], 1.8)
+
+
+def test_command_fails_without_runs(tmp_path):
+    doc = tmp_path / "model-check.md"
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "model_check.py"), "--runs", str(tmp_path / "runs"),
+                             "--doc", str(doc)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "missing" in result.stdout
+    assert "no result" in doc.read_text()
