@@ -164,10 +164,19 @@ def read_times(path):
     if path is None:
         return []
     times = []
-    for line in Path(path).read_text().splitlines():
-        name, seconds = line.split()
-        times.append((name, float(seconds)))
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        try:
+            name, seconds = line.split()
+            times.append((name, float(seconds)))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a line of name and seconds") from None
     return times
+
+
+def missed(results):
+    """Return the corners that failed or whose margin is under MARGIN_MIN_DB."""
+    return [corner for corner, figures in results.items()
+            if isinstance(figures, Exception) or not figures["margin_db"] >= MARGIN_MIN_DB]
 
 
 def main():
@@ -194,12 +203,16 @@ def main():
               f"{figures['sndr_transistors_db']:.2f}, model {figures['sndr_model_db']:.2f}, ideal "
               f"{figures['sndr_ideal_db']:.2f} dB", flush=True)
 
-    Path(args.doc).write_text(report(results, read_times(args.times)))
+    try:
+        times, timed = read_times(args.times), True
+    except (OSError, ValueError) as error:
+        print(f"model_check: error: {error}", flush=True)
+        times, timed = [], False
+    Path(args.doc).write_text(report(results, times))
     print(f"model_check: {shown(args.doc)} written")
-    missed = [corner for corner, figures in results.items()
-              if isinstance(figures, Exception) or figures["margin_db"] < MARGIN_MIN_DB]
-    if missed:
-        print(f"model_check: failed or under {MARGIN_MIN_DB:.0f} dB at {', '.join(missed)}")
+    failed = missed(results) + ([] if timed else ["run times"])
+    if failed:
+        print(f"model_check: failed or under {MARGIN_MIN_DB:.0f} dB: {', '.join(failed)}")
         return 1
     return 0
 

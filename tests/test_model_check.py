@@ -1,5 +1,6 @@
 """Model check measurement tests"""
 
+import importlib.util
 import math
 import subprocess
 import sys
@@ -11,6 +12,9 @@ import pytest
 from analysis import ideal_loop, model_check, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = importlib.util.spec_from_file_location("model_check_script", ROOT / "model" / "model_check.py")
+check = importlib.util.module_from_spec(SCRIPT)
+SCRIPT.loader.exec_module(check)
 FS = 1.6e6
 PERIOD = 625e-9
 COUNT = 2048
@@ -139,3 +143,65 @@ def test_command_fails_without_runs(tmp_path):
     assert result.returncode == 1
     assert "missing" in result.stdout
     assert "no result" in doc.read_text()
+
+
+def test_full_scale_reference():
+    assert model_check.full_scale_power(COUNT, TONE_BIN, FS, 8000.0) == pytest.approx(COUNT ** 2 * 3 / 32, rel=1e-9)
+
+
+@pytest.mark.parametrize("cycle", [0, 9])
+def test_one_early_phi1e_fall_fails_first_or_last(tmp_path, cycle):
+    # phi1e of one read cycle falls 10 ns early, before the read
+    path = write_phases(tmp_path / "phases.txt", 12)
+    rows = path.read_text().splitlines()
+    fall = 1 + 8 * (cycle + 1) + 5
+    for index in (fall - 1, fall):
+        fields = rows[index].split()
+        fields[0] = fields[2] = f"{float(fields[0]) - 10e-9:.15e}"
+        rows[index] = " ".join(fields)
+    path.write_text("\n".join(rows) + "\n")
+    instants = (1 + model_check.READ_AT + np.arange(10)) * PERIOD
+    with pytest.raises(ValueError, match=f"at {instants[cycle]:.9g} s phi1e is not high"):
+        model_check.check_instants(path, instants, 1.8)
+
+
+def test_one_early_read_fails_first_or_last(tmp_path):
+    path = write_phases(tmp_path / "phases.txt", 12)
+    for early in (0, 9):
+        instants = (1 + model_check.READ_AT + np.arange(10)) * PERIOD
+        instants[early] -= 30e-9
+        with pytest.raises(ValueError, match="before phi1e falls"):
+            model_check.check_instants(path, instants, 1.8)
+
+
+def figures(margin):
+    return {"margin_db": margin}
+
+
+@pytest.mark.parametrize("results, expected", [
+    ({"ss_cold": figures(7.5), "ff_hot": figures(12.0)}, []),
+    ({"ss_cold": figures(4.0), "ff_hot": figures(12.0)}, ["ss_cold"]),
+    ({"ss_cold": figures(12.0), "ff_hot": figures(4.0)}, ["ff_hot"]),
+    ({"ss_cold": ValueError("no run"), "ff_hot": figures(12.0)}, ["ss_cold"]),
+    ({"ss_cold": figures(12.0), "ff_hot": figures(math.nan)}, ["ff_hot"]),
+])
+def test_missed_corners_in_both_orders(results, expected):
+    assert check.missed(results) == expected
+
+
+def test_supply_from_the_deck(tmp_path):
+    (tmp_path / "run.sp").write_text("* model_check\n.param vdd=1.62\n.param corner_temp=-40\n")
+    assert check.supply(tmp_path) == pytest.approx(1.62)
+    (tmp_path / "run.sp").write_text("* model_check\n.param vdd=low\n")
+    with pytest.raises(ValueError):
+        check.supply(tmp_path)
+    with pytest.raises(OSError):
+        check.supply(tmp_path / "none")
+
+
+def test_garbled_run_times_fail(tmp_path):
+    (tmp_path / "times.txt").write_text("model_ss_cold 312\ntransistors\n")
+    with pytest.raises(ValueError, match=":2:"):
+        check.read_times(tmp_path / "times.txt")
+    (tmp_path / "times.txt").write_text("model_ss_cold 312\ntransistors 1500\n")
+    assert check.read_times(tmp_path / "times.txt") == [("model_ss_cold", 312.0), ("transistors", 1500.0)]

@@ -92,3 +92,21 @@ def test_repeating_bitstream_fails():
     bits = ideal_loop.record(2048, 8, 0.5, math.pi / 2, settle=64)
     with pytest.raises(ValueError, match="no noise"):
         spectrum.sndr_db(bits, 8, FS)
+
+
+def test_band_power_known_answers():
+    # periodic Hann: a sine of amplitude A puts A N/4 in its bin and A N/8 in each neighbour
+    count = 2048
+    points = np.arange(count)
+    tone = 0.5 * np.sin(2.0 * math.pi * 3 * points / count + 0.7)
+    stray = 0.01 * np.sin(2.0 * math.pi * 7 * points / count)
+    signal, noise, dc = spectrum.band_power(tone + stray + 0.02, 3, FS)
+    assert signal == pytest.approx(0.5 ** 2 * count ** 2 * 3 / 32, rel=1e-9)
+    assert noise == pytest.approx(0.01 ** 2 * count ** 2 * 3 / 32, rel=1e-9)
+    assert dc == pytest.approx(0.02 ** 2 * count ** 2 * 5 / 16, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [[], [[0.1, 0.2]] * 2048, [math.nan] * 2048])
+def test_band_power_refuses_bad_records(values):
+    with pytest.raises(ValueError):
+        spectrum.band_power(values, 3, FS)
