@@ -103,19 +103,21 @@ noise-check: layout
 # The transistor overload deck runs first and alone, because beside the model benches, whose
 # block decks run at once, it missed its 15 minutes. A model run fails the target unless its
 # own table shows every row measured and every binding row met; a missed stretch row passes.
-sweep:
-	@mkdir -p build/sweep; failed=""; \
+sweep: layout
+	@mkdir -p build/sweep; rm -f build/sweep/times.txt; failed=""; \
 	echo "sweep: transistor overload record at tt"; start=$$(date +%s); \
 	$(SIGNOFF) sim crossings/prindel_crossings.toml overload --corner tt -j 1 --out build/sweep/overload_tt \
 	  > build/sweep/overload_tt.log 2>&1 || failed="$$failed overload_tt"; \
+	echo "overload_tt $$(( $$(date +%s) - start ))" >> build/sweep/times.txt; \
 	echo "sweep: overload_tt took $$(( $$(date +%s) - start )) s"; grep -v "^Not a sign-off" build/sweep/overload_tt.log; \
 	for corner in tt ss_cold ff_hot; do echo "sweep: model bench at $$corner"; start=$$(date +%s); \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 --out build/sweep/model_$$corner \
 	    > build/sweep/model_$$corner.log 2>&1; \
+	  echo "model_$$corner $$(( $$(date +%s) - start ))" >> build/sweep/times.txt; \
 	  echo "sweep: model_$$corner took $$(( $$(date +%s) - start )) s"; \
 	  $(PYTHON) model/run_status.py build/sweep/model_$$corner || failed="$$failed model_$$corner"; done; \
 	if [ -n "$$failed" ]; then echo "sweep: failed:$$failed"; exit 1; fi
-	$(PYTHON) model/sweep.py --runs build/sweep
+	$(PYTHON) model/sweep.py --runs build/sweep --times build/sweep/times.txt
 
 # the model restarted every cycle from the transistors' states on the mod_sine record at
 # ss_cold and ff_hot, into doc/model-check.md

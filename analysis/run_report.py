@@ -55,3 +55,17 @@ def failures(folder):
         elif measured not in PASSING and not stretch:
             failed.append(f"{row}: {status} ({worst})")
     return failed
+
+
+def run_times(path):
+    """Return the (name, seconds) lines of a run-time file, or [] without one."""
+    if path is None:
+        return []
+    times = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        try:
+            name, seconds = line.split()
+            times.append((name, float(seconds)))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a line of name and seconds") from None
+    return times

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analysis import agreement, bitstream, ideal_loop, model_check, model_params, model_run, spectrum  # noqa: E402
+from analysis import agreement, bitstream, ideal_loop, model_check, model_params, model_run, run_report, spectrum  # noqa: E402
 
 CORNERS = ("ss_cold", "ff_hot")
 PERIOD = 625e-9
@@ -160,19 +160,6 @@ def report(results, times):
     return "\n".join(lines) + "\n"
 
 
-def read_times(path):
-    if path is None:
-        return []
-    times = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        try:
-            name, seconds = line.split()
-            times.append((name, float(seconds)))
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a line of name and seconds") from None
-    return times
-
-
 def missed(results):
     """Return the corners that failed or whose margin is under MARGIN_MIN_DB."""
     return [corner for corner, figures in results.items()
@@ -204,7 +191,7 @@ def main():
               f"{figures['sndr_ideal_db']:.2f} dB", flush=True)
 
     try:
-        times, timed = read_times(args.times), True
+        times, timed = run_report.run_times(args.times), True
     except (OSError, ValueError) as error:
         print(f"model_check: error: {error}", flush=True)
         times, timed = [], False

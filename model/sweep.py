@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analysis import agreement, model_params, model_run, recovery, spectrum  # noqa: E402
+from analysis import agreement, model_params, model_run, recovery, run_report, spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CYCLES = 65536
@@ -54,8 +54,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=str(ROOT / "build" / "sweep"),
                         help="folder of the model bench runs (model_CORNER) and the transistor overload run (overload_tt)")
+    parser.add_argument("--times", help="'name seconds' lines of the runs, for the record")
     args = parser.parse_args()
     runs = Path(args.runs)
+    times = run_report.run_times(args.times)
     compiled = model_run.compile_model(runs / "compiled")
 
     # parameters of every corner
@@ -126,9 +128,12 @@ def main():
         return "no result" if math.isnan(sndr) else f"{sndr:.1f}"
 
     lines = ["# Model sweeps", "",
-             "These records come from model/sweep.py (`make sweep`), which first runs the model bench at every "
-             "corner and the transistor overload deck at tt. The model's noise is an estimate from .noise and kT/C, "
-             "drawn with seed 1 here. The capacitors take the MIM values of each corner.", "",
+             "This file is written by model/sweep.py at the end of `make sweep`, which first runs the transistor "
+             "overload deck at tt and then the model bench at every corner. The model's noise is an estimate from "
+             ".noise and kT/C, drawn with seed 1 here. The capacitors take the MIM values of each corner.", "",
+             f"The records below come from the runs in {shown(runs)}" +
+             (" (" + ", ".join(f"{name} {seconds / 60:.1f} min" for name, seconds in times) + ")" if times else "") +
+             ".", "",
              "## SNDR against input level", "",
              f"Each level is a {CYCLES}-cycle record of a tone in bin {TONE_BIN} (1.0 kHz), Hann-windowed, 8 kHz band. "
              "Parameters come from the model bench runs " +
@@ -168,7 +173,12 @@ def main():
               "amplifiers extracted, noiseless."]
     (ROOT / "doc" / "model-sweep.md").write_text("\n".join(lines) + "\n")
     print("sweep: doc/model-sweep.md written")
+    missing = [f"{corner} {level} dBFS" for corner in CORNERS for level, sndr in levels[corner] if math.isnan(sndr)]
+    if missing:
+        print(f"sweep: no SNDR at {', '.join(missing)}")
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -197,11 +197,3 @@ def test_supply_from_the_deck(tmp_path):
         check.supply(tmp_path)
     with pytest.raises(OSError):
         check.supply(tmp_path / "none")
-
-
-def test_garbled_run_times_fail(tmp_path):
-    (tmp_path / "times.txt").write_text("model_ss_cold 312\ntransistors\n")
-    with pytest.raises(ValueError, match=":2:"):
-        check.read_times(tmp_path / "times.txt")
-    (tmp_path / "times.txt").write_text("model_ss_cold 312\ntransistors 1500\n")
-    assert check.read_times(tmp_path / "times.txt") == [("model_ss_cold", 312.0), ("transistors", 1500.0)]

@@ -68,3 +68,21 @@ def test_command_exit_codes(tmp_path):
     assert subprocess.run(command + [str(passing)], capture_output=True).returncode == 0
     assert subprocess.run(command + [str(failing)], capture_output=True).returncode == 1
     assert subprocess.run(command + [str(tmp_path / "none")], capture_output=True).returncode == 1
+
+
+def test_run_times(tmp_path):
+    (tmp_path / "times.txt").write_text("model_ss_cold 312\ntransistors 1500\n")
+    assert run_report.run_times(tmp_path / "times.txt") == [("model_ss_cold", 312.0), ("transistors", 1500.0)]
+    assert run_report.run_times(None) == []
+
+
+@pytest.mark.parametrize("text", ["model_ss_cold 312\ntransistors\n", "model_ss_cold 312 s\n", "model_tt fast\n"])
+def test_garbled_run_times_fail(tmp_path, text):
+    (tmp_path / "times.txt").write_text(text)
+    with pytest.raises(ValueError):
+        run_report.run_times(tmp_path / "times.txt")
+
+
+def test_missing_run_times_fail(tmp_path):
+    with pytest.raises(OSError):
+        run_report.run_times(tmp_path / "none.txt")
