@@ -25,7 +25,10 @@ TONE_BIN = 3
 AMPLITUDE = 0.5
 PHASE_DEG = 45.0
 AGREE_READ_AT = 0.25       # the agree bench's instant, for comparison
+DECISION_AT = 0.02         # just after the comparator's decision
+READ_NS = 1e9 * model_check.READ_AT * PERIOD
 MARGIN_MIN_DB = 6.0
+TERMS = (("sample", "sample_"), ("settle", "settle1_"))
 
 
 def supply(run):
@@ -77,13 +80,26 @@ def check_corner(runs, corner, compiled):
     early = one_step(work / "steps_early", params, compiled, run, AGREE_READ_AT, vdd)
     early_figures = model_check.margin(model_check.step_error(early[0], early[1], params["a1"]), bits, TONE_BIN, FS)
 
+    # the same with one table of the first integrator set to zero, to show which term sets the margin
+    without = {}
+    for term, prefix in TERMS:
+        bare = {name: (0.0 if name.startswith(prefix) else value) for name, value in params.items()}
+        steps = one_step(work / f"steps_no_{term}", bare, compiled, run, model_check.READ_AT, vdd)
+        without[term] = model_check.margin(model_check.step_error(steps[0], steps[1], params["a1"]), bits,
+                                           TONE_BIN, FS)["margin_db"]
+
     # closed loop on the same record and tone
     model_bits, _ = model_run.run_model(work / "closed", params, COUNT, SETTLE, compiled=compiled, bin=TONE_BIN,
                                         amplitude=AMPLITUDE, phase=PHASE_DEG)
     ideal = ideal_loop.record(COUNT, TONE_BIN, AMPLITUDE, math.radians(PHASE_DEG), SETTLE)
+    decided_y2 = agreement.read_states(run / "states.txt", (1 + DECISION_AT) * PERIOD, PERIOD, LAST)[1]
+    held_y2 = agreement.read_states(run / "states.txt", (1 + model_check.READ_AT) * PERIOD, PERIOD, LAST)[1]
     figures.update(
+        y1_early_pct=agreement.rms_difference_pct(early[1], transistor_y1),
+        y2_decision_pct=agreement.rms_difference_pct(decided_y2, held_y2),
         read_lead_ns=(1e9 * leads.min(), 1e9 * leads.max()),
         early_margin_db=early_figures["margin_db"],
+        without=without,
         y1_rms_pct=agreement.rms_difference_pct(model_y1, transistor_y1),
         y2_rms_pct=agreement.rms_difference_pct(model_y2, transistor_y2),
         sndr_transistors_db=spectrum.sndr_db(bits, TONE_BIN, FS),
@@ -102,61 +118,72 @@ def shown(path):
 def report(results, times):
     """Return doc/model-check.md for the corners' figures."""
     lines = [
-        "# Model check on the sine record (written by `make model-check`, model/model_check.py)", "",
-        "The model is restarted every cycle from the transistors' y1 and y2 and given the transistors' decision, "
-        "with its noise off, on the mod_sine record: a -6 dBFS tone in bin 3 (2343.75 Hz) at 45 degrees, 64 "
-        "settling and 2048 counted cycles, the same fixture. The transistor runs are benches/model_check.sp in "
-        "crossings/prindel_crossings.toml (first integrator and amplifiers extracted, the rest schematic, "
-        "noiseless). The model's parameters come from the model bench at the same corner (params.txt of its run). "
-        "The step error is the model's next y1 less the transistors', divided by a1, an input-referred error a "
-        "cycle. It is windowed like the bitstream (periodic Hann), and its power in the SNDR's noise bins "
+        "# Model check on the sine record", "",
+        "This file is written by model/model_check.py at the end of `make model-check`. Do not edit it by hand.", "",
+        "The check restarts the model every cycle from the transistors' y1 and y2, gives it the transistors' "
+        "decision, and turns its noise off. The record is that of mod_sine: a -6 dBFS tone in bin 3 (2343.75 Hz) "
+        "at 45 degrees, 64 settling and 2048 counted cycles, on the same fixture, with the first integrator and "
+        "both amplifiers extracted and the rest schematic (benches/model_check.sp in "
+        "crossings/prindel_crossings.toml). The model's parameters come from the model bench at the same corner. "
+        "The step error is the model's next y1 less the transistors', divided by a1, which refers it to the "
+        "input. It is windowed like the bitstream (periodic Hann), and its power in the SNDR's noise bins "
         "(bins 2 to 10 without the tone's three) must lie at least 6 dB below the transistors' in-band noise and "
         "distortion in the same bins.", "",
         "| Corner | Margin (dB) | Step error in band (dBFS) | Transistors' noise and distortion (dBFS) | "
         "SNDR, transistors (dB) | SNDR, model, noise off (dB) | SNDR, ideal loop (dB) | Result |",
         "|---|---|---|---|---|---|---|---|",
     ]
+    good = {corner: figures for corner, figures in results.items() if not isinstance(figures, Exception)}
     for corner, figures in results.items():
-        if isinstance(figures, Exception):
+        if corner not in good:
             lines.append(f"| {corner} | no result | | | | | | failed: {figures} |")
             continue
         verdict = "met" if figures["margin_db"] >= MARGIN_MIN_DB else "missed"
         lines.append(f"| {corner} | {figures['margin_db']:.1f} | {figures['error_dbfs']:.1f} | "
                      f"{figures['noise_dbfs']:.1f} | {figures['sndr_transistors_db']:.1f} | "
                      f"{figures['sndr_model_db']:.1f} | {figures['sndr_ideal_db']:.1f} | {verdict} |")
-    lines += ["", "The transistors' SNDR is that of the record's own bitstream. The model's is its own closed loop "
-              "on the same record and tone, and the ideal loop's is the difference equation's with the same "
-              "tone and settling, as mod_sine's post script computes it. One 2048-cycle SNDR spreads by about "
-              "2.6 dB (1 sigma), so these three figures are shown beside the margin and do not judge the model.", "",
+    lines += ["", "The transistors' SNDR is that of the record's own bitstream (the transistor run below). The "
+              "model's is its own closed loop on the same record and tone with the same corner's parameters, and "
+              "the ideal loop's is the difference equation's with the same tone and settling, as mod_sine's post "
+              "script computes it. One 2048-cycle SNDR spreads by about 2.6 dB (1 sigma), so these three figures "
+              "are shown beside the margin and do not judge the model.", "",
               "## Runs", "",
-              "| Corner | Transistor run | Model parameters | a1 | States read, ahead of phi1e's fall (ns) |",
-              "|---|---|---|---|---|"]
-    for corner, figures in results.items():
-        if isinstance(figures, Exception):
-            continue
-        low, high = figures["read_lead_ns"]
-        lines.append(f"| {corner} | {shown(figures['run'])} | {shown(figures['params'])} | {figures['a1']:.5f} | "
-                     f"{low:.1f} to {high:.1f} |")
+              "| Corner | Transistor run | Model parameters | a1 |",
+              "|---|---|---|---|"]
+    for corner, figures in good.items():
+        lines.append(f"| {corner} | {shown(figures['run'])} | {shown(figures['params'])} | {figures['a1']:.5f} |")
     if times:
         lines += ["", "Run times of the last `make model-check`: " +
                   ", ".join(f"{name} {seconds / 60:.1f} min" for name, seconds in times) + "."]
-    lines += ["", "## Reading the states", "",
-              "Each state is read 306.25 ns after the rising clock edge, in phi1 with phi2e low and a few ns before "
-              "phi1e falls. The check fails unless every read instant of the record lies so against the run's "
-              "own phi1e and phi2e. There y1 has recovered from the switching at the start of phi1, and Cs2 "
-              "samples it, so it is the state that the next integration starts from, and, a cycle later, the "
-              "one that it ends at. At ss_cold y1 is still settling a quarter period into phi1, which is where "
-              "the agree bench reads it at tt.", "",
-              "| Corner | Step error's tone bins (dBFS) | DC bins (dBFS) | Margin, states read at 0.25 T (dB) | "
-              "y1 step RMS (% of reference) | y2 step RMS (% of reference) |",
+    lines += ["", "## Terms", "",
+              "The margin is computed again with one of the first integrator's tables set to zero, so that you can "
+              "see which term the result rests on.", "",
+              "| Corner | Margin (dB) | Sampling table set to zero (dB) | Settling table set to zero (dB) | "
+              "Step error's tone bins (dBFS) | DC bins (dBFS) |",
               "|---|---|---|---|---|---|"]
-    for corner, figures in results.items():
-        if isinstance(figures, Exception):
-            continue
-        lines.append(f"| {corner} | {figures['error_tone_dbfs']:.1f} | {figures['error_dc_dbfs']:.1f} | "
-                     f"{figures['early_margin_db']:.1f} | {figures['y1_rms_pct']:.4f} | {figures['y2_rms_pct']:.4f} |")
+    for corner, figures in good.items():
+        lines.append(f"| {corner} | {figures['margin_db']:.1f} | {figures['without']['sample']:.1f} | "
+                     f"{figures['without']['settle']:.1f} | {figures['error_tone_dbfs']:.1f} | "
+                     f"{figures['error_dc_dbfs']:.1f} |")
     lines += ["", "The tone's and DC bins are left out of the margin, because a gain or offset difference "
-              "between model and transistors moves only those bins and no SNDR figure counts them."]
+              "between model and transistors moves only those bins and no SNDR figure counts them.", "",
+              "## Reading the states", "",
+              f"Each state is read {READ_NS:.2f} ns after the rising clock edge, in phi1 with phi2e low and at "
+              f"most {model_check.LEAD_MAX * 1e9:.0f} ns before phi1e falls, and the check fails unless every read "
+              "instant of the record lies so against the run's own phi1e and phi2e. Cs2 takes y1 when phi1e "
+              "falls, so y1 there is the state that the second integrator samples and that the next integration "
+              "starts from. The comparator decides on y2 at the rising edge of phi1, while the second integrator "
+              "holds, and y2 is read later in the same phase. The table compares these reads with the agree "
+              "bench's instant, a quarter period after the rising edge, and with y2 just after the decision.", "",
+              "| Corner | Read ahead of phi1e's fall (ns) | y1 at 0.25 T less y1 at the read, RMS (% of reference) | "
+              "Margin with states read at 0.25 T (dB) | y2 at 0.02 T less y2 at the read, RMS (% of reference) | "
+              "y1 step RMS (% of reference) | y2 step RMS (% of reference) |",
+              "|---|---|---|---|---|---|---|"]
+    for corner, figures in good.items():
+        low, high = figures["read_lead_ns"]
+        lines.append(f"| {corner} | {low:.1f} to {high:.1f} | {figures['y1_early_pct']:.4f} | "
+                     f"{figures['early_margin_db']:.1f} | {figures['y2_decision_pct']:.4f} | "
+                     f"{figures['y1_rms_pct']:.4f} | {figures['y2_rms_pct']:.4f} |")
     return "\n".join(lines) + "\n"
 
 

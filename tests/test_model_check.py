@@ -197,3 +197,18 @@ def test_supply_from_the_deck(tmp_path):
         check.supply(tmp_path)
     with pytest.raises(OSError):
         check.supply(tmp_path / "none")
+
+
+def test_report_gives_each_corner_its_verdict():
+    figures = {"margin_db": 4.2, "error_dbfs": -85.0, "noise_dbfs": -89.2, "sndr_transistors_db": 80.6,
+               "sndr_model_db": 69.2, "sndr_ideal_db": 78.8, "a1": 0.2457, "run": ROOT / "build" / "run",
+               "params": ROOT / "build" / "params.txt", "without": {"sample": 9.0, "settle": 4.0},
+               "error_tone_dbfs": -70.0, "error_dc_dbfs": -80.0, "read_lead_ns": (7.0, 8.0), "y1_early_pct": 0.01,
+               "early_margin_db": 3.0, "y2_decision_pct": 0.02, "y1_rms_pct": 0.02, "y2_rms_pct": 0.5}
+    text = check.report({"ss_cold": figures, "ff_hot": ValueError("states.txt missing")}, [("transistors", 1500.0)])
+    assert "| ss_cold | 4.2 | -85.0 | -89.2 | 80.6 | 69.2 | 78.8 | missed |" in text
+    assert "| ff_hot | no result | | | | | | failed: states.txt missing |" in text
+    assert "| ss_cold | 4.2 | 9.0 | 4.0 |" in text
+    assert "transistors 25.0 min" in text
+    passing = check.report({"ff_hot": dict(figures, margin_db=6.0)}, [])
+    assert "| ff_hot | 6.0 |" in passing and "| met |" in passing
