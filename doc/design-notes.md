@@ -144,3 +144,13 @@ A third gate a side read 0.0432 % (sample, ss_cold, extracted), but the model st
 ## Sign-off run over its aim after the input switches and the model's seeds
 
 The clean-clone `.ci/run` took about 35.5 minutes on 8 cores, against the 30 minutes aimed at and 25.2 minutes in the run before this version. mod_sine took 23.4 minutes for 2112 cycles beside the other rows (18.6 minutes before), because each input of the first integrator now carries five transmission gates instead of two, and the model bench takes 3.5 to 5 minutes a corner instead of 2 to 3 (eight seeds, a wider amp_dc sweep, nine sampling levels and four settling steps). The planted model fault reruns that bench at every corner, so the three faults took 11.0 minutes. No 64-cycle mod_dc was run before and after the switch change, so the cost a cycle is known only from mod_sine's run time. Not mended yet.
+
+## Model against transistors on the sine record, slow and cold
+
+`make model-check` restarts the model every cycle from the transistors' states on the mod_sine record, with the transistors' decisions and the model's noise off, and compares the in-band power of the step error (the model's next y1 less the transistors', over a1) with the transistors' own in-band noise and distortion. The margin reads -11.7 dB at ss_cold against the 6 dB required, and 16.9 dB at ff_hot (doc/model-check.md, model_check at ss_cold and ff_hot, first integrator and amplifiers extracted, with parameters from the model bench at each corner). On the same record and tone the transistors read 80.6 dB at ss_cold and the model 69.2 dB. Most of the in-band error is the tone's third harmonic (bins 8 to 10).
+
+The sampling table is the main cause. With it set to zero the margin at ss_cold reads -1.7 dB, and with the held-charge readings of the reworked sample bench at ss_cold (level part at most 0.0014 % of full scale, against 0.027 % in the table the model bench took) it reads -1.3 dB and the model's own SNDR on the record 78.4 dB. The sample bench in this version reads the plate difference halfway between the phi1e and phi1 edges, after the bottom plate has been kicked by the top-plate switch, and the model turns that level-dependent reading into distortion. The fix is the held-charge reading of the sample bench, which is not on this branch.
+
+The settling table costs a further 1.6 dB. With the held sampling readings and the settling table set to zero the margin reads 0.4 dB. The settle bench reads the output 285 ns after phi2e rises in a stretched phase (the window is 300 ns at ss_cold), and the output is not the state that stays once phi2e opens. The transistors integrate about 0.1 % of the reference more than the model with the settling table at zero, and the excess grows with |u - v| above 1. A fit of the step error shows a term in y1 squared as well. Neither is in the model, and neither has been traced to a circuit cause. The margin therefore rests on the sampling table first and on the settling table and this excess after it, and the model check at ss_cold stays failed until they are mended. At ff_hot the margin moves by at most 0.2 dB with either table.
+
+States are read 306.25 ns after the rising clock edge, 7.7 ns before phi1e falls at ss_cold. At a quarter period, where the agree bench reads them, y1 at ss_cold still differs from that value by 0.044 % RMS, though the margin reads the same. The comparator decides before the second integrator has settled at ss_cold: y2 1 ns before phi1e rises differs from its held value by 0.47 % RMS (0.03 % at ff_hot). The one-step check takes the transistors' decisions, so this does not enter the margin.
