@@ -5,12 +5,14 @@ import math
 import numpy as np
 
 from analysis import agreement, spectrum
+from analysis.model_params import REFERENCE_V
 
 # States are read 306.25 ns into each cycle, near the end of phi1. y1 has recovered from
 # the phase switching there and Cs2 samples it, so it is the state that the next
 # integration starts from and the one that the last integration ended at.
 READ_AT = 0.49
 LEAD_MAX = 20e-9           # latest read before phi1e falls
+DECISION_LEAD = 1e-9       # y2 read this far ahead of phi1e's rise
 HIGH_FRACTION = 0.8
 LOW_FRACTION = 0.2
 
@@ -59,6 +61,30 @@ def check_instants(path, instants, vdd):
                                              < phi1e_falls[following])):
         raise ValueError(f"{path}: phi2e rises before phi1e falls")
     return leads
+
+
+def before_phi1(path, instants, vdd, lead=DECISION_LEAD):
+    """Return, for each instant, the instant lead ahead of the last rise of phi1e before it.
+
+    There the second integrator holds and the comparator has not started, so y2 is what it decides on.
+    """
+    data = agreement.read_table(path, 2)
+    rises, _ = crossings(data[:, 0], data[:, 1], 0.5 * vdd)
+    instants = np.asarray(instants, dtype=float)
+    index = np.searchsorted(rises, instants) - 1
+    if instants.size == 0 or np.any(index < 0):
+        raise ValueError(f"{path}: phi1e does not rise before every instant")
+    return rises[index] - lead
+
+
+def states_at(path, instants):
+    """Return y1 and y2 in reference units at the given instants from a wrdata file of y1p, y1n, y2p, y2n."""
+    data = agreement.read_table(path, 4)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or instants.min() < data[0, 0] or instants.max() > data[-1, 0]:
+        raise ValueError(f"{path}: instants leave the record")
+    y1p, y1n, y2p, y2n = (np.interp(instants, data[:, 0], data[:, column]) for column in (1, 3, 5, 7))
+    return (y1p - y1n) / REFERENCE_V, (y2p - y2n) / REFERENCE_V
 
 
 def step_error(model_y1, transistor_y1, a1):

@@ -25,7 +25,6 @@ TONE_BIN = 3
 AMPLITUDE = 0.5
 PHASE_DEG = 45.0
 AGREE_READ_AT = 0.25       # the agree bench's instant, for comparison
-DECISION_AT = 0.02         # just after the comparator's decision
 READ_NS = 1e9 * model_check.READ_AT * PERIOD
 MARGIN_MIN_DB = 6.0
 TERMS = (("sample", "sample_"), ("settle", "settle1_"))
@@ -92,8 +91,9 @@ def check_corner(runs, corner, compiled):
     model_bits, _ = model_run.run_model(work / "closed", params, COUNT, SETTLE, compiled=compiled, bin=TONE_BIN,
                                         amplitude=AMPLITUDE, phase=PHASE_DEG)
     ideal = ideal_loop.record(COUNT, TONE_BIN, AMPLITUDE, math.radians(PHASE_DEG), SETTLE)
-    decided_y2 = agreement.read_states(run / "states.txt", (1 + DECISION_AT) * PERIOD, PERIOD, LAST)[1]
-    held_y2 = agreement.read_states(run / "states.txt", (1 + model_check.READ_AT) * PERIOD, PERIOD, LAST)[1]
+    reads = (1 + model_check.READ_AT + np.arange(LAST)) * PERIOD
+    decided_y2 = model_check.states_at(run / "states.txt", model_check.before_phi1(run / "phases.txt", reads, vdd))[1]
+    held_y2 = model_check.states_at(run / "states.txt", reads)[1]
     figures.update(
         y1_early_pct=agreement.rms_difference_pct(early[1], transistor_y1),
         y2_decision_pct=agreement.rms_difference_pct(decided_y2, held_y2),
@@ -174,9 +174,10 @@ def report(results, times):
               "falls, so y1 there is the state that the second integrator samples and that the next integration "
               "starts from. The comparator decides on y2 at the rising edge of phi1, while the second integrator "
               "holds, and y2 is read later in the same phase. The table compares these reads with the agree "
-              "bench's instant, a quarter period after the rising edge, and with y2 just after the decision.", "",
+              "bench's instant, a quarter period after the rising edge, and y2 with its value 1 ns before phi1e "
+              "rises, just ahead of the decision.", "",
               "| Corner | Read ahead of phi1e's fall (ns) | y1 at 0.25 T less y1 at the read, RMS (% of reference) | "
-              "Margin with states read at 0.25 T (dB) | y2 at 0.02 T less y2 at the read, RMS (% of reference) | "
+              "Margin with states read at 0.25 T (dB) | y2 before phi1e rises less y2 at the read, RMS (% of reference) | "
               "y1 step RMS (% of reference) | y2 step RMS (% of reference) |",
               "|---|---|---|---|---|---|---|"]
     for corner, figures in good.items():

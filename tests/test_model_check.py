@@ -212,3 +212,32 @@ def test_report_gives_each_corner_its_verdict():
     assert "transistors 25.0 min" in text
     passing = check.report({"ff_hot": dict(figures, margin_db=6.0)}, [])
     assert "| ff_hot | 6.0 |" in passing and "| met |" in passing
+
+
+def write_states(path, times, y1, y2):
+    rows = [f" {t:.15e}  {0.9 + 0.4 * a:.15e}  {t:.15e}  {0.9 - 0.4 * a:.15e}  {t:.15e}  {0.9 + 0.4 * b:.15e}"
+            f"  {t:.15e}  {0.9 - 0.4 * b:.15e}" for t, a, b in zip(times, y1, y2)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_y2_before_phi1_known_answer(tmp_path):
+    phases = write_phases(tmp_path / "phases.txt", 12)
+    reads = (1 + model_check.READ_AT + np.arange(10)) * PERIOD
+    instants = model_check.before_phi1(phases, reads, 1.8)
+    assert instants == pytest.approx((1 + np.arange(10)) * PERIOD + 15.5e-9 - 1e-9, abs=1e-12)
+
+    # y2 ramps at 1 of the reference a microsecond, y1 falls at half that
+    times = np.linspace(0.0, 12 * PERIOD, 1001)
+    states = write_states(tmp_path / "states.txt", times, -0.5e6 * times, 1e6 * times)
+    y1, y2 = model_check.states_at(states, instants)
+    assert y2 == pytest.approx(1e6 * instants, abs=1e-9)
+    assert y1 == pytest.approx(-0.5e6 * instants, abs=1e-9)
+
+
+def test_y2_before_phi1_fails_without_a_rise(tmp_path):
+    phases = write_phases(tmp_path / "phases.txt", 2)
+    with pytest.raises(ValueError):
+        model_check.before_phi1(phases, [5e-9], 1.8)
+    with pytest.raises(ValueError):
+        model_check.states_at(write_states(tmp_path / "states.txt", [0.0, 1e-6], [0, 0], [0, 0]), [2e-6])

@@ -151,6 +151,6 @@ The clean-clone `.ci/run` took about 35.5 minutes on 8 cores, against the 30 min
 
 The sampling table is the main cause. With it set to zero the margin at ss_cold reads -1.7 dB, and with the held-charge readings of the reworked sample bench at ss_cold (level part at most 0.0014 % of full scale, against 0.027 % in the table the model bench took) it reads -1.3 dB and the model's own SNDR on the record 78.4 dB. The sample bench in this version reads the plate difference halfway between the phi1e and phi1 edges, after the bottom plate has been kicked by the top-plate switch, and the model turns that level-dependent reading into distortion. The fix is the held-charge reading of the sample bench, which is not on this branch.
 
-The settling table costs a further 1.6 dB. With the held sampling readings and the settling table set to zero the margin reads 0.4 dB. The settle bench reads the output 285 ns after phi2e rises in a stretched phase (the window is 300 ns at ss_cold), and the output is not the state that stays once phi2e opens. The transistors integrate about 0.1 % of the reference more than the model with the settling table at zero, and the excess grows with |u - v| above 1. A fit of the step error shows a term in y1 squared as well. Neither is in the model, and neither has been traced to a circuit cause. The margin therefore rests on the sampling table first and on the settling table and this excess after it, and the model check at ss_cold stays failed until they are mended. At ff_hot the margin moves by at most 0.2 dB with either table.
+The settling table costs a further 1.6 dB. With the held sampling readings and the settling table set to zero the margin reads 0.4 dB. The settle bench reads the output voltage 285 ns after phi2e rises in a stretched phase, while the window is 300 ns at ss_cold and what stays is the charge held when phi2e opens. That reading has not been compared with the held state. The transistors integrate about 0.1 % of the reference more than the model with the settling table at zero, and the excess grows with |u - v| above 1. A fit of the step error shows a term in y1 squared as well. Neither is in the model, and neither has been traced to a circuit cause. The margin therefore rests on the sampling table first and on the settling table and this excess after it, and the model check at ss_cold stays failed until they are mended. At ff_hot the margin moves by at most 0.2 dB with either table.
 
 States are read 306.25 ns after the rising clock edge, 7.7 ns before phi1e falls at ss_cold. At a quarter period, where the agree bench reads them, y1 at ss_cold still differs from that value by 0.044 % RMS, though the margin reads the same. The comparator decides before the second integrator has settled at ss_cold: y2 1 ns before phi1e rises differs from its held value by 0.47 % RMS (0.03 % at ff_hot). The one-step check takes the transistors' decisions, so this does not enter the margin.
