@@ -103,6 +103,7 @@ noise-check: layout
 # The transistor overload deck runs first and alone, because beside the model benches, whose
 # block decks run at once, it missed its 15 minutes. A model run fails the target unless its
 # own table shows every row measured and every binding row met; a missed stretch row passes.
+# The record is written after a failed run too, and names it.
 sweep: layout
 	@mkdir -p build/sweep; rm -f build/sweep/times.txt; failed=""; \
 	echo "sweep: transistor overload record at tt"; start=$$(date +%s); \
@@ -116,8 +117,8 @@ sweep: layout
 	  echo "model_$$corner $$(( $$(date +%s) - start ))" >> build/sweep/times.txt; \
 	  echo "sweep: model_$$corner took $$(( $$(date +%s) - start )) s"; \
 	  $(PYTHON) model/run_status.py build/sweep/model_$$corner || failed="$$failed model_$$corner"; done; \
+	$(PYTHON) model/sweep.py --runs build/sweep --times build/sweep/times.txt --failed "$$failed" || failed="$$failed record"; \
 	if [ -n "$$failed" ]; then echo "sweep: failed:$$failed"; exit 1; fi
-	$(PYTHON) model/sweep.py --runs build/sweep --times build/sweep/times.txt
 
 # the model restarted every cycle from the transistors' states on the mod_sine record at
 # ss_cold and ff_hot, into doc/model-check.md

@@ -55,9 +55,11 @@ def main():
     parser.add_argument("--runs", default=str(ROOT / "build" / "sweep"),
                         help="folder of the model bench runs (model_CORNER) and the transistor overload run (overload_tt)")
     parser.add_argument("--times", help="'name seconds' lines of the runs, for the record")
+    parser.add_argument("--failed", default="", help="runs of the target that failed, recorded and failing this script")
     args = parser.parse_args()
     runs = Path(args.runs)
     times = run_report.run_times(args.times)
+    failed = args.failed.split()
     compiled = model_run.compile_model(runs / "compiled")
 
     # parameters of every corner
@@ -107,17 +109,25 @@ def main():
 
     # the same record on transistors at tt, against the tt model's envelope
     states = runs / "overload_tt" / "spec" / "overload" / "tt" / "states.txt"
-    y1, y2 = agreement.read_states(states, 1.25 * PERIOD, PERIOD, RECORD)
-    transistor = list(zip(y1, y2))
-    transistor_cycles = recovery.recovery_cycles(transistor, overload["tt"][0], after)
-    print(f"sweep: tt overload on transistors: recovery {describe(transistor_cycles)} cycles", flush=True)
+    try:
+        y1, y2 = agreement.read_states(states, 1.25 * PERIOD, PERIOD, RECORD)
+    except (OSError, ValueError) as error:
+        print(f"sweep: tt overload on transistors: {error}", flush=True)
+        transistor, transistor_cycles = None, None
+        if "overload_tt" not in failed:
+            failed.append("overload_tt")
+    else:
+        transistor = list(zip(y1, y2))
+        transistor_cycles = recovery.recovery_cycles(transistor, overload["tt"][0], after)
+        print(f"sweep: tt overload on transistors: recovery {describe(transistor_cycles)} cycles", flush=True)
     with open(runs / "overload.csv", "w", newline="") as file:
         writer = csv.writer(file)
         writer.writerow(("cycle", *[f"{name}_{corner}" for corner in CORNERS for name in ("y1", "y2")],
                          "y1_transistors_tt", "y2_transistors_tt"))
         for index in range(RECORD):
+            measured = ("", "") if transistor is None else (f"{transistor[index][0]:.6f}", f"{transistor[index][1]:.6f}")
             writer.writerow((index + 1, *[f"{overload[corner][1][index][k]:.6f}" for corner in CORNERS for k in (0, 1)],
-                             f"{transistor[index][0]:.6f}", f"{transistor[index][1]:.6f}"))
+                             *measured))
     print(f"sweep: records in {runs}")
 
     # record for the documents, misses too
@@ -134,6 +144,8 @@ def main():
              f"The records below come from the runs in {shown(runs)}" +
              (" (" + ", ".join(f"{name} {seconds / 60:.1f} min" for name, seconds in times) + ")" if times else "") +
              ".", "",
+             *([f"These runs failed: {', '.join(failed)}. Their rows below say so, and `make sweep` failed."] +
+               [""] if failed else []),
              "## SNDR against input level", "",
              f"Each level is a {CYCLES}-cycle record of a tone in bin {TONE_BIN} (1.0 kHz), Hann-windowed, 8 kHz band. "
              "Parameters come from the model bench runs " +
@@ -164,9 +176,14 @@ def main():
         lines.append(f"| model, {corner} | {bounds[0][0]:+.3f} to {bounds[0][1]:+.3f} | {bounds[1][0]:+.3f} to "
                      f"{bounds[1][1]:+.3f} | {peak[0]:.3f}, {peak[1]:.3f} | {describe(cycles)} |")
     bounds = overload["tt"][0]
-    peak = [max(abs(row[k]) for row in transistor[BURST_FROM - 1:]) for k in (0, 1)]
-    lines.append(f"| transistors, tt ({shown(states)}) | {bounds[0][0]:+.3f} to {bounds[0][1]:+.3f} | "
-                 f"{bounds[1][0]:+.3f} to {bounds[1][1]:+.3f} | {peak[0]:.3f}, {peak[1]:.3f} | {describe(transistor_cycles)} |")
+    if transistor is None:
+        lines.append(f"| transistors, tt ({shown(states.parent)}) | {bounds[0][0]:+.3f} to {bounds[0][1]:+.3f} | "
+                     f"{bounds[1][0]:+.3f} to {bounds[1][1]:+.3f} | no record | failed, the run wrote no states |")
+    else:
+        peak = [max(abs(row[k]) for row in transistor[BURST_FROM - 1:]) for k in (0, 1)]
+        lines.append(f"| transistors, tt ({shown(states)}) | {bounds[0][0]:+.3f} to {bounds[0][1]:+.3f} | "
+                     f"{bounds[1][0]:+.3f} to {bounds[1][1]:+.3f} | {peak[0]:.3f}, {peak[1]:.3f} | "
+                     f"{describe(transistor_cycles)} |")
     lines += ["", "States are differential, in units of the 0.8 V reference, read each cycle a quarter period after "
               "the rising clock edge on transistors and at the rising edge in the model. The transistor run is "
               "crossings/prindel_crossings.toml's overload bench (benches/overload.sp), first integrator and "
@@ -176,8 +193,9 @@ def main():
     missing = [f"{corner} {level} dBFS" for corner in CORNERS for level, sndr in levels[corner] if math.isnan(sndr)]
     if missing:
         print(f"sweep: no SNDR at {', '.join(missing)}")
-        return 1
-    return 0
+    if failed:
+        print(f"sweep: failed runs: {', '.join(failed)}")
+    return 1 if missing or failed else 0
 
 
 if __name__ == "__main__":
