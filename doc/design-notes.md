@@ -154,3 +154,7 @@ The sampling table is the main cause. With it set to zero the margin at ss_cold 
 The settling table costs a further 1.6 dB. With the held sampling readings and the settling table set to zero the margin reads 0.4 dB. The settle bench reads the output voltage 285 ns after phi2e rises in a stretched phase, while the window is 300 ns at ss_cold and what stays is the charge held when phi2e opens. That reading has not been compared with the held state. The transistors integrate about 0.1 % of the reference more than the model with the settling table at zero, and the excess grows with |u - v| above 1. A fit of the step error shows a term in y1 squared as well. Neither is in the model, and neither has been traced to a circuit cause. The margin therefore rests on the sampling table first and on the settling table and this excess after it, and the model check at ss_cold stays failed until they are mended. At ff_hot the margin moves by at most 0.2 dB with either table.
 
 States are read 306.25 ns after the rising clock edge, 7.7 ns before phi1e falls at ss_cold. At a quarter period, where the agree bench reads them, y1 at ss_cold still differs from that value by 0.044 % RMS, though the margin reads the same. The comparator decides before the second integrator has settled at ss_cold: y2 1 ns before phi1e rises differs from its held value by 0.47 % RMS (0.03 % at ff_hot). The one-step check takes the transistors' decisions, so this does not enter the margin.
+
+## Overload record past its 15 minutes
+
+The transistor overload deck (crossings/prindel_crossings.toml, overload at tt, first integrator and amplifiers extracted) had not finished after 15 minutes, run alone as the first step of `make sweep`, so it wrote no states and the sweep failed. It took 6.3 minutes alone with two input gates a side. The 301 cycles of the deck should take about 3.3 minutes at mod_sine's rate (2112 cycles in 23.3 minutes in the model check's transistor runs), so the burst of 1.5 of full scale, not the wider input switches alone, must be slowing the simulation. The cause has not been found. doc/model-sweep.md records the model's sweeps of that run and names the overload run as failed.

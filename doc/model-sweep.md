@@ -1,6 +1,10 @@
 # Model sweeps
 
-These records come from model/sweep.py (`make sweep`), which first runs the model bench at every corner and the transistor overload deck at tt. The model's noise is an estimate from .noise and kT/C, drawn with seed 1 here. The capacitors take the MIM values of each corner.
+This file is written by model/sweep.py at the end of `make sweep`, which first runs the transistor overload deck at tt and then the model bench at every corner. The model's noise is an estimate from .noise and kT/C, drawn with seed 1 here. The capacitors take the MIM values of each corner.
+
+The records below come from the runs in build/sweep (overload_tt 15.1 min, model_tt 2.5 min, model_ss_cold 1.8 min, model_ff_hot 3.1 min).
+
+These runs failed: overload_tt. Their rows below say so, and `make sweep` failed.
 
 ## SNDR against input level
 
@@ -8,26 +12,26 @@ Each level is a 65536-cycle record of a tone in bin 41 (1.0 kHz), Hann-windowed,
 
 | Level (dBFS) | SNDR tt (dB) | SNDR ss_cold (dB) | SNDR ff_hot (dB) |
 |---|---|---|---|
-| -80 | 7.2 | 5.6 | 2.1 |
-| -75 | 10.3 | 11.7 | 7.4 |
-| -70 | 16.4 | 14.3 | 14.7 |
-| -65 | 20.2 | 21.1 | 19.8 |
-| -60 | 25.2 | 24.8 | 23.7 |
-| -55 | 30.1 | 29.6 | 28.6 |
-| -50 | 35.3 | 34.8 | 33.4 |
-| -45 | 37.8 | 37.8 | 36.8 |
-| -40 | 44.6 | 44.9 | 43.7 |
-| -35 | 49.5 | 49.8 | 49.5 |
-| -30 | 54.9 | 56.0 | 54.9 |
-| -25 | 60.6 | 59.9 | 59.8 |
-| -20 | 65.8 | 65.1 | 64.9 |
-| -15 | 70.4 | 62.8 | 69.4 |
-| -10 | 75.2 | 63.7 | 74.6 |
-| -6 | 78.3 | 64.5 | 77.1 |
-| -3 | 79.1 | 68.2 | 79.3 |
-| -2 | 78.6 | 69.1 | 79.4 |
-| -1 | 74.4 | 67.9 | 74.5 |
-| 0 | 47.4 | 47.5 | 47.6 |
+| -80 | 7.7 | 5.8 | 5.8 |
+| -75 | 12.9 | 12.0 | 11.0 |
+| -70 | 16.7 | 16.4 | 16.2 |
+| -65 | 18.9 | 20.8 | 19.9 |
+| -60 | 23.8 | 25.1 | 22.9 |
+| -55 | 30.4 | 31.1 | 28.9 |
+| -50 | 34.4 | 34.7 | 34.2 |
+| -45 | 37.9 | 37.6 | 37.6 |
+| -40 | 45.1 | 45.3 | 44.7 |
+| -35 | 50.6 | 51.1 | 49.0 |
+| -30 | 55.8 | 55.3 | 54.5 |
+| -25 | 60.2 | 60.8 | 59.4 |
+| -20 | 65.8 | 65.3 | 65.1 |
+| -15 | 70.6 | 65.9 | 69.9 |
+| -10 | 75.2 | 66.9 | 74.3 |
+| -6 | 77.9 | 68.8 | 78.3 |
+| -3 | 80.1 | 72.8 | 79.2 |
+| -2 | 79.0 | 72.7 | 78.3 |
+| -1 | 74.3 | 69.7 | 74.3 |
+| 0 | 46.9 | 47.7 | 47.6 |
 
 ## Density against DC input
 
@@ -40,12 +44,12 @@ Density over 256 cycles from cycle 32, at tt:
 | -0.8 | 0.1016 | 0.1000 |
 | -0.7 | 0.1523 | 0.1500 |
 | -0.6 | 0.1992 | 0.2000 |
-| -0.5 | 0.2500 | 0.2500 |
+| -0.5 | 0.2539 | 0.2500 |
 | -0.4 | 0.3008 | 0.3000 |
 | -0.3 | 0.3516 | 0.3500 |
 | -0.2 | 0.3984 | 0.4000 |
 | -0.1 | 0.4492 | 0.4500 |
-| +0.0 | 0.4961 | 0.5000 |
+| +0.0 | 0.5000 | 0.5000 |
 | +0.1 | 0.5508 | 0.5500 |
 | +0.2 | 0.6016 | 0.6000 |
 | +0.3 | 0.6484 | 0.6500 |
@@ -65,9 +69,9 @@ The recovery is the count of cycles from cycle 185, the first after the burst, t
 
 | Run | y1 envelope | y2 envelope | Largest y1 and y2 after the burst's start | Recovery (cycles) |
 |---|---|---|---|---|
-| model, tt | -0.635 to +0.615 | -0.445 to +0.428 | 2.202, 2.124 | 26 |
-| model, ss_cold | -0.625 to +0.635 | -0.405 to +0.446 | 1.792, 1.759 | 28 |
-| model, ff_hot | -0.627 to +0.605 | -0.424 to +0.409 | 2.152, 2.010 | 23 |
-| transistors, tt (build/sweep/overload_tt/spec/overload/tt/states.txt) | -0.635 to +0.615 | -0.445 to +0.428 | 2.199, 2.171 | 34 |
+| model, tt | -0.641 to +0.605 | -0.460 to +0.404 | 2.202, 2.124 | 26 |
+| model, ss_cold | -0.641 to +0.619 | -0.459 to +0.436 | 1.792, 1.759 | 28 |
+| model, ff_hot | -0.628 to +0.599 | -0.438 to +0.394 | 2.152, 2.010 | 23 |
+| transistors, tt (build/sweep/overload_tt/spec/overload/tt) | -0.641 to +0.605 | -0.460 to +0.404 | no record | failed, the run wrote no states |
 
 States are differential, in units of the 0.8 V reference, read each cycle a quarter period after the rising clock edge on transistors and at the rising edge in the model. The transistor run is crossings/prindel_crossings.toml's overload bench (benches/overload.sp), first integrator and amplifiers extracted, noiseless.
