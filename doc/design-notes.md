@@ -157,4 +157,4 @@ States are read 306.25 ns after the rising clock edge, 7.7 ns before phi1e falls
 
 ## Overload record past its 15 minutes
 
-The transistor overload deck (crossings/prindel_crossings.toml, overload at tt, first integrator and amplifiers extracted) had not finished after 15 minutes, run alone as the first step of `make sweep`, so it wrote no states and the sweep failed. It took 6.3 minutes alone with two input gates a side. The 301 cycles of the deck should take about 3.3 minutes at mod_sine's rate (2112 cycles in 23.3 minutes in the model check's transistor runs), so the burst of 1.5 of full scale, not the wider input switches alone, must be slowing the simulation. The cause has not been found. doc/model-sweep.md records the model's sweeps of that run and names the overload run as failed.
+The transistor overload deck (crossings/prindel_crossings.toml, overload at tt, first integrator and amplifiers extracted) had not finished after 15 minutes, run alone as the first step of `make sweep`, so it wrote no states and the sweep failed. It took 6.3 minutes alone with two input gates a side. The 301 cycles of the deck should take about 3.3 minutes at mod_sine's rate (2112 cycles in 23.3 minutes in the model check's transistor runs), so the burst of 1.5 of full scale, not the wider input switches alone, is probably what slows the simulation. The cause has not been found. doc/model-sweep.md records the model's sweeps of that run and names the overload run as failed.
