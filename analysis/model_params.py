@@ -79,18 +79,20 @@ def sample_tables(values):
 
 
 def settle_tables(values):
-    """Return the share of each step left at the phi2e close, by step size (settle1_0, ...).
+    """Return the share of each step left when phi2e opens, by step size (settle1_0, ...).
 
-    The full-scale step (u - v = 2) is settle_window_ppm, the smaller ones settle_size_ppm
-    beside settle_size. The share is positive when the output falls short of its final value.
+    Every step is settle_size_ppm beside settle_size, read at the opening of a normal phase.
+    The share is positive when the output falls short of its final value.
     """
-    shares = {2.0: -first(values, "settle_window_ppm")[0] * 1e-6}
+    shares = {}
     sizes, ppms = values.get("settle_size", []), values.get("settle_size_ppm", [])
     if len(sizes) != len(ppms):
         raise ParameterError(f"settle: {len(sizes)} step sizes and {len(ppms)} errors")
     for size, ppm in zip(sizes, ppms):
         if not math.isfinite(ppm):
             raise ParameterError(f"settle: error {ppm} at a step of {size}")
+        if round(size, 3) in shares:
+            raise ParameterError(f"settle: a step of {size} printed twice")
         shares[round(size, 3)] = -ppm * 1e-6
     missing = [size for size in SETTLE_SIZES if size not in shares]
     if missing or len(shares) != len(SETTLE_SIZES):

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 BLOCKS = {
     "amp_dc": ["gain_curve_db", "gain_db", "rail_low_v", "rail_high_v", "span_low_v", "span_high_v"],
-    "settle": ["settle_window_ppm", "settle_step_v", "settle_size", "settle_size_ppm"],
+    "settle": ["settle_step_v", "settle_size", "settle_size_ppm"],
     "sample": ["sample_miss_pct", "sample_level", "sample_after_v"],
     "leak": ["leak_na"],
     "offset": ["offset_mv"],

@@ -78,7 +78,8 @@ def test_sample_tables_refuse_an_unknown_level():
 
 
 def settle_values():
-    return {"settle_window_ppm": [-250.0], "settle_size": [1.0, 0.5, 0.25], "settle_size_ppm": [-40.0, 10.0, 0.0]}
+    return {"settle_window_ppm": [-900.0], "settle_size": [2.0, 1.0, 0.5, 0.25],
+            "settle_size_ppm": [-250.0, -40.0, 10.0, 0.0]}
 
 
 def test_settle_tables_by_step_size_positive_when_short():
@@ -97,6 +98,10 @@ def test_settle_tables_need_every_step():
         model_params.settle_tables(values)
     values = settle_values()
     values["settle_size_ppm"][0] = float("nan")
+    with pytest.raises(model_params.ParameterError):
+        model_params.settle_tables(values)
+    values = settle_values()
+    values["settle_size"][1] = 2.0
     with pytest.raises(model_params.ParameterError):
         model_params.settle_tables(values)
 
