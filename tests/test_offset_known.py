@@ -24,9 +24,10 @@ GATE_GAIN = -1.5
 
 # Extra capacitance on the two straight Ccm (vrefp into xp, vrefn into xn) carries
 # plant (vrefp - vrefn - y1) into the summing nodes differentially, and on the two
-# crossed Ccm plant (vrefn - vrefp - y1). y1 after each integration averages zero in the
-# centred order, -a1 (vrefp - vrefn)/2 when the decision alternates, and stays near zero
-# with both references at 0.9 V, where the plant reads as nothing.
+# crossed Ccm, whose bottom plates take the other output, minus that. y1 after each
+# integration averages zero in the centred order, -a1 (vrefp - vrefn)/2 when the decision
+# alternates, and stays near zero with both references at 0.9 V, where the plant reads
+# as nothing.
 PLANT_F = 2.5e-15
 REFERENCE_SPAN_V = 1.3 - 0.5
 MEAN_Y1_V = {"offset_mv": -0.25 * REFERENCE_SPAN_V / 2, "offset_centred_mv": 0.0}
@@ -140,7 +141,7 @@ def test_ccm_plate_reads_with_real_references(tmp_path, baseline, plates, sign):
     assert 1e3 * PLANT_F * REFERENCE_SPAN_V / cs == pytest.approx(4.0, abs=0.05)
     measured = offsets_mv(tmp_path, plates=plates)
     for name, mean_y1 in MEAN_Y1_V.items():
-        expected_mv = 1e3 * PLANT_F * (sign * REFERENCE_SPAN_V - mean_y1) / cs
+        expected_mv = sign * 1e3 * PLANT_F * (REFERENCE_SPAN_V - mean_y1) / cs
         assert measured[name] - baseline[name] == pytest.approx(expected_mv, abs=0.2), name
     assert measured["offset_tied_mv"] - baseline["offset_tied_mv"] == pytest.approx(0, abs=0.2)
 
