@@ -2,7 +2,7 @@
 
 Prindel is signed off at three corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, res and cap high) and ff_hot (ff, 125 C, 1.98 V, res and cap low), with the offset's 30 mismatch samples at tt only. The specification's ranges also allow corners where process, supply and passives do not move together. Each block's shortest bench is run once at those crossings, outside CI, and the offset's mismatch run is repeated at both extreme corners. None of these runs is part of `make test`.
 
-Every figure on this page except the 100-sample offset run at tt is from the schematic (`signoff sim ... --schematic`), from one `make crossings` run of the schematics committed with this page, which no longer carry the estimated wire loads of the drawn cells (amp1, amp2, tg and int1). Each table names its corner and supply, and each row its bench.
+Every figure on this page except the offset runs with real references and the 100-sample offset run at tt is from the schematic (`signoff sim ... --schematic`), from one `make crossings` run of the schematics committed with this page, which no longer carry the estimated wire loads of the drawn cells (amp1, amp2, tg and int1). Each table names its corner and supply, and each row its bench.
 
 ## Corners
 
@@ -126,7 +126,31 @@ Each run is `signoff sim signoff/prindel.toml offset --samples 30 --corner CORNE
 | ss_cold (-40 C, 1.62 V) | -0.030 mV | 0.787 mV | -2.39 mV | +2.33 mV | +-4 mV | met |
 | ff_hot (125 C, 1.98 V) | -0.059 mV | 0.801 mV | -2.46 mV | +2.34 mV | +-4 mV | met |
 
-The stretch row (+-2 mV) is missed at both corners, as it is at tt. The samples follow the order of the devices in the netlist, so a change that reorders a bench's instances draws a new set with the same seeds.
+These runs were made with both references tied to 0.9 V and v held at +1, before the bench drove its real references, so they are today's offset_tied_mv on the schematic. The stretch row (+-2 mV) is missed at both corners, as it is at tt. The samples follow the order of the devices in the netlist, so a change that reorders a bench's instances draws a new set with the same seeds.
+
+## First-integrator offset with real references
+
+The offset bench reads its row figure (offset_mv) with vrefp = 1.3 V and vrefn = 0.5 V and the decision alternating every cycle. On the same mismatch draw it prints the reading with both references tied to 0.9 V and v held at +1 (offset_tied_mv), which is how the row was read before, and the order +1, -1, -1, +1 (offset_centred_mv). Each run simulates the extracted first integrator with the phase generator on its schematic, on seeds 1 to 30:
+
+    signoff sim signoff/prindel.toml offset --corner tt -j 2 --out build/offset-tt
+    signoff sim signoff/prindel.toml offset --corner ss_cold --samples 30 -j 1 --out build/offset-ss_cold
+    signoff sim signoff/prindel.toml offset --corner ff_hot --samples 30 -j 1 --out build/offset-ff_hot
+
+The tt run is the row's own 30-sample run and took 16.5 minutes on two cores, and each extreme corner took about 30 minutes on one core. Mean and sigma (n - 1) are taken from the 30 samples' logs, and the row's bound agrees with the one that signoff prints. Only offset_mv is judged, and the other two readings are held to the same limit here for comparison.
+
+| Corner | Reading | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| tt (27 C, 1.8 V) | offset_mv | +1.011 mV | 1.053 mV | -2.15 mV | +4.17 mV | +-4 mV | missed |
+| tt (27 C, 1.8 V) | offset_tied_mv | +0.152 mV | 1.068 mV | -3.05 mV | +3.36 mV | +-4 mV | within |
+| tt (27 C, 1.8 V) | offset_centred_mv | +0.202 mV | 1.054 mV | -2.96 mV | +3.36 mV | +-4 mV | within |
+| ss_cold (-40 C, 1.62 V) | offset_mv | +1.275 mV | 1.041 mV | -1.85 mV | +4.40 mV | +-4 mV | missed |
+| ss_cold (-40 C, 1.62 V) | offset_tied_mv | +0.198 mV | 1.007 mV | -2.82 mV | +3.22 mV | +-4 mV | within |
+| ss_cold (-40 C, 1.62 V) | offset_centred_mv | +0.231 mV | 1.042 mV | -2.89 mV | +3.36 mV | +-4 mV | within |
+| ff_hot (125 C, 1.98 V) | offset_mv | +1.291 mV | 1.100 mV | -2.01 mV | +4.59 mV | +-4 mV | missed |
+| ff_hot (125 C, 1.98 V) | offset_tied_mv | +0.166 mV | 1.113 mV | -3.17 mV | +3.51 mV | +-4 mV | within |
+| ff_hot (125 C, 1.98 V) | offset_centred_mv | +0.230 mV | 1.101 mV | -3.07 mV | +3.53 mV | +-4 mV | within |
+
+The alternating order reads higher than the centred one by the same amount in every sample: +0.809, +1.044 and +1.061 mV at tt, ss_cold and ff_hot, each with a sigma of 0.012 mV over the samples. That is the amplifier's finite gain on a y1 that averages -0.1 V, which the modulator does not have (doc/design-notes.md, Offset hidden by references tied to the common mode). The real references add +0.050, +0.034 and +0.064 mV on average to the tied reading (centred less tied), with a sigma of 0.10, 0.20 and 0.10 mV. At tt, offset_tied_mv has the bounds that the README's results table gives for the row (-3.05 to +3.36 mV), which were read with tied references. The 100-sample run below was made with tied references and has not been repeated.
 
 ## First-integrator offset over 100 samples at tt
 
