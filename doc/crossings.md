@@ -130,27 +130,37 @@ These runs were made with both references tied to 0.9 V and v held at +1, before
 
 ## First-integrator offset with real references
 
-The offset bench reads its row figure (offset_mv) with vrefp = 1.3 V and vrefn = 0.5 V and the decision alternating every cycle. On the same mismatch draw it prints the reading with both references tied to 0.9 V and v held at +1 (offset_tied_mv), which is how the row was read before, and the order +1, -1, -1, +1 (offset_centred_mv). Each run simulates the extracted first integrator with the phase generator on its schematic, on seeds 1 to 30:
+The offset bench reads its row figure (offset_mv) with vrefp = 1.3 V and vrefn = 0.5 V and the decision alternating every cycle. On the same mismatch draw it prints the reading with both references tied to 0.9 V and v held at +1 (offset_tied_mv), which is how the row was read before, and the order +1, -1, -1, +1 (offset_centred_mv). Each run simulates the extracted first integrator with the phase generator on its schematic, on seeds 1 to 30. Mean and sigma (n - 1) are taken from the 30 samples' logs, and the row's bound agrees with the one that signoff prints. Only offset_mv is judged, and the other two readings are held to the same limit here for comparison.
+
+The first integrator of this version, whose Ccm top plates join Cs1's, was run at tt alone. The run is the row's own and took 12 minutes on two cores:
+
+    signoff sim signoff/prindel.toml offset --corner tt -j 2 --out build/offset-tt-merged
+
+| Corner | Reading | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| tt (27 C, 1.8 V) | offset_mv | +0.800 mV | 0.700 mV | -1.30 mV | +2.90 mV | +-4 mV | met |
+| tt (27 C, 1.8 V) | offset_tied_mv | -0.054 mV | 0.686 mV | -2.11 mV | +2.00 mV | +-4 mV | within |
+| tt (27 C, 1.8 V) | offset_centred_mv | +0.008 mV | 0.697 mV | -2.08 mV | +2.10 mV | +-4 mV | within |
+
+The stretch row (+-2 mV) is missed. The runs below were made on the first integrator before that change, with its own top-plate switches on each Ccm. The tt run took 16.5 minutes on two cores, and each extreme corner about 30 minutes on one core. They have not been repeated on this version.
 
     signoff sim signoff/prindel.toml offset --corner tt -j 2 --out build/offset-tt
     signoff sim signoff/prindel.toml offset --corner ss_cold --samples 30 -j 1 --out build/offset-ss_cold
     signoff sim signoff/prindel.toml offset --corner ff_hot --samples 30 -j 1 --out build/offset-ff_hot
-
-The tt run is the row's own 30-sample run and took 16.5 minutes on two cores, and each extreme corner took about 30 minutes on one core. Mean and sigma (n - 1) are taken from the 30 samples' logs, and the row's bound agrees with the one that signoff prints. Only offset_mv is judged, and the other two readings are held to the same limit here for comparison.
 
 | Corner | Reading | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit | Status |
 |---|---|---|---|---|---|---|---|
 | tt (27 C, 1.8 V) | offset_mv | +1.011 mV | 1.053 mV | -2.15 mV | +4.17 mV | +-4 mV | missed |
 | tt (27 C, 1.8 V) | offset_tied_mv | +0.152 mV | 1.068 mV | -3.05 mV | +3.36 mV | +-4 mV | within |
 | tt (27 C, 1.8 V) | offset_centred_mv | +0.202 mV | 1.054 mV | -2.96 mV | +3.36 mV | +-4 mV | within |
-| ss_cold (-40 C, 1.62 V) | offset_mv | +1.275 mV | 1.041 mV | -1.85 mV | +4.40 mV | +-4 mV | missed |
+| ss_cold (-40 C, 1.62 V) | offset_mv | +1.275 mV | 1.041 mV | -1.85 mV | +4.40 mV | +-4 mV | outside |
 | ss_cold (-40 C, 1.62 V) | offset_tied_mv | +0.198 mV | 1.007 mV | -2.82 mV | +3.22 mV | +-4 mV | within |
 | ss_cold (-40 C, 1.62 V) | offset_centred_mv | +0.231 mV | 1.042 mV | -2.89 mV | +3.36 mV | +-4 mV | within |
-| ff_hot (125 C, 1.98 V) | offset_mv | +1.291 mV | 1.100 mV | -2.01 mV | +4.59 mV | +-4 mV | missed |
+| ff_hot (125 C, 1.98 V) | offset_mv | +1.291 mV | 1.100 mV | -2.01 mV | +4.59 mV | +-4 mV | outside |
 | ff_hot (125 C, 1.98 V) | offset_tied_mv | +0.166 mV | 1.113 mV | -3.17 mV | +3.51 mV | +-4 mV | within |
 | ff_hot (125 C, 1.98 V) | offset_centred_mv | +0.230 mV | 1.101 mV | -3.07 mV | +3.53 mV | +-4 mV | within |
 
-The alternating order reads higher than the centred one by the same amount in every sample: +0.809, +1.044 and +1.061 mV at tt, ss_cold and ff_hot, each with a sigma of 0.012 mV over the samples. That is the amplifier's finite gain on a y1 that averages -0.1 V, which the modulator does not have (doc/design-notes.md, Offset hidden by references tied to the common mode). The real references add +0.050, +0.034 and +0.064 mV on average to the tied reading (centred less tied), with a sigma of 0.10, 0.20 and 0.10 mV. At tt, offset_tied_mv has the bounds that the README's results table gives for the row (-3.05 to +3.36 mV), which were read with tied references. The 100-sample run below was made with tied references and has not been repeated.
+The alternating order reads higher than the centred one by nearly the same amount in every sample: +0.792 mV at tt on this version, and +0.809, +1.044 and +1.061 mV at tt, ss_cold and ff_hot before, each with a sigma of 0.012 to 0.013 mV over the samples. That is the amplifier's finite gain on a y1 that averages -0.1 V, which the modulator does not have (doc/design-notes.md, Offset hidden by references tied to the common mode). The real references add +0.063 mV on average to the tied reading at tt on this version (centred less tied, sigma 0.10 mV), and +0.050, +0.034 and +0.064 mV before (sigma 0.10, 0.20 and 0.10 mV). The offset row binds at tt alone, so the extreme corners' figures are recorded and bind nothing. The 100-sample run below was made with tied references and has not been repeated.
 
 ## First-integrator offset over 100 samples at tt
 

@@ -171,6 +171,6 @@ The largest level part started from -1 and was printed as it stood when no pair 
 
 The offset bench tied both references to the 0.9 V input common mode and held v = +1, so every Ccm bottom plate sampled 0.9 V and the DAC switched no charge. A mismatch between the Ccm charged to vrefp and those charged to vrefn, or between the DAC's switches, could not show. The bench now drives vrefp = 1.3 V and vrefn = 0.5 V through the fixture's 200 Ohm and alternates the decision every cycle (+1, -1, +1, -1), so the DAC's charge cancels over the four integrations. On the same mismatch draw it repeats the reading with the order +1, -1, -1, +1 (offset_centred_mv) and with the old tied references (offset_tied_mv).
 
-With the real references the offset row reads -2.15 to +4.17 mV at tt (mean +1.01 mV, sigma 1.05 mV) and misses its +-4 mV limit. The tied reading on the same samples is -3.05 to +3.36 mV, the figure the row gave before. The references themselves move the offset little: the centred reading less the tied one averages +0.05 mV with a sigma of 0.10 mV over the samples. The shift comes from the order. From reset, an alternating decision takes y1 to -0.195 V and back to zero twice, so y1 averages -0.1 V after the integrations. The amplifier's finite gain leaves -y1/A on the summing node, which Cs1 and both Ccm top plates carry into Cf1 as an input of (Cs1 + 2 Ccm)/Cs1 times that. It adds +0.809 mV to every sample (sigma 0.012 mV), which matches a gain of 45 dB. In the modulator y1 averages b2 times the mean decision, which is zero at zero input, so the same term is a gain error and not an offset. The order +1, -1, -1, +1 returns y1 through zero and reads -2.96 to +3.36 mV (mean +0.20 mV, sigma 1.05 mV). All these figures come from one run (offset, tt, 30 samples, int1 extracted, phases schematic). The same runs at ss_cold and ff_hot (offset, 30 samples each, int1 extracted) read -1.85 to +4.40 mV and -2.01 to +4.59 mV, with a bias of +1.044 and +1.061 mV, while their tied readings stay within -3.17 to +3.51 mV (doc/crossings.md). Without mismatch the bias reads +0.73 mV on the schematic at tt (tests/test_offset_known.py, baseline case).
+On the first integrator with its own Ccm top-plate switches, the offset row read -2.15 to +4.17 mV at tt with the real references (mean +1.01 mV, sigma 1.05 mV) and missed its +-4 mV limit. The tied reading on the same samples was -3.05 to +3.36 mV, the figure the row gave before. The references themselves move the offset little: the centred reading less the tied one averaged +0.05 mV with a sigma of 0.10 mV over the samples. The shift comes from the order. From reset, an alternating decision takes y1 to -0.195 V and back to zero twice, so y1 averages -0.1 V after the integrations. The amplifier's finite gain leaves -y1/A on the summing node, which Cs1 and both Ccm top plates carry into Cf1 as an input of (Cs1 + 2 Ccm)/Cs1 times that. It added +0.809 mV to every sample (sigma 0.012 mV), which matches a gain of 45 dB. In the modulator y1 averages b2 times the mean decision, which is zero at zero input, so the same term is a gain error and not an offset. The order +1, -1, -1, +1 returns y1 through zero and read -2.96 to +3.36 mV. At ss_cold and ff_hot the same integrator read -1.85 to +4.40 mV and -2.01 to +4.59 mV, with a bias of +1.044 and +1.061 mV (doc/crossings.md). Without mismatch the bias reads +0.73 mV on the schematic at tt (tests/test_offset_known.py, baseline case).
 
-The row still judges the alternating order, so it stands in signoff/pending. No fix has been made. The bias would average out between two alternating runs started with opposite decisions. To meet the row as it stands, the amplifier's gain at tt would need to rise from about 45 dB to about 47 dB, or the random offset would need to fall. The model now takes its offset from offset_centred_mv, because it applies the amplifier's finite gain itself.
+The bench was not changed for the bias, because the row judges the alternating order. Once the Ccm top plates were joined to Cs1's, which removes eight switches from the summing nodes, the sigma fell to 0.70 mV and the row reads -1.30 to +2.90 mV at tt (mean +0.80 mV), inside its limit with the bias of +0.792 mV included. The centred and tied readings of that run are -2.08 to +2.10 mV and -2.11 to +2.00 mV. These figures come from the offset bench at tt on 30 samples, with int1 extracted and the phases on the schematic. The bias would average out between two alternating runs started with opposite decisions. The model takes its offset from offset_centred_mv, because it applies the amplifier's finite gain itself.
