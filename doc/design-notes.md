@@ -177,8 +177,6 @@ The new mod_cost bench (crossings/prindel_crossings.toml) times the transient of
 
 The largest level part started from -1 and was printed as it stood when no pair had been read, which passes the 0.005 % row, and a failed meas kept the value of the edge before it. On the known-answer case (ideal switches, tests/cases/sample_held_known.sp) stopped after 2.2 periods, the measurement printed sample_level_pct = -1. Stopped after 12.2 periods with a 160 uV offset, it printed the last edge read, 0.0677 %, as the held error of each of the eight edges after it. Every meas now starts from an unset mark. An edge that keeps the mark prints sample_err_pct = 100, and sample_level_pct reads 100 unless all nine pairs were read, each at one level and after both references. tests/test_sample_known.py runs both cases and one without phi1e, and checks that a held reading moved to the mid-lead time, or to 1 ns after phi1e's mid-level fall, misses every known answer.
 
-The clean-clone `.ci/run` took about 35.5 minutes on 8 cores, against the 30 minutes aimed at and 25.2 minutes in the run before this version. mod_sine took 23.4 minutes for 2112 cycles beside the other rows (18.6 minutes before), because each input of the first integrator now carries five transmission gates instead of two, and the model bench takes 3.5 to 5 minutes a corner instead of 2 to 3 (eight seeds, a wider amp_dc sweep, nine sampling levels and four settling steps). The planted model fault reruns that bench at every corner, so the three faults took 11.0 minutes. No 64-cycle mod_dc was run before and after the switch change, so the cost a cycle is known only from mod_sine's run time. Not mended yet.
-
 ## Model against transistors on the sine record, slow and cold
 
 `make model-check` restarts the model every cycle from the transistors' states on the mod_sine record, with the transistors' decisions and the model's noise off, and compares the in-band power of the step error (the model's next y1 less the transistors', over a1) with the transistors' own in-band noise and distortion. The margin reads -11.7 dB at ss_cold against the 6 dB required, and 16.9 dB at ff_hot (doc/model-check.md, model_check at ss_cold and ff_hot, first integrator and amplifiers extracted, with parameters from the model bench at each corner). On the same record and tone the transistors read 80.6 dB at ss_cold and the model 69.2 dB. Most of the in-band error is the tone's third harmonic (bins 8 to 10).
@@ -192,3 +190,11 @@ States are read 306.25 ns after the rising clock edge, 7.7 ns before phi1e falls
 ## Overload record past its 15 minutes
 
 The transistor overload deck (crossings/prindel_crossings.toml, overload at tt, first integrator and amplifiers extracted) had not finished after 15 minutes, run alone as the first step of `make sweep`, so it wrote no states and the sweep failed. It took 6.3 minutes alone with two input gates a side. The 301 cycles of the deck should take about 3.3 minutes at mod_sine's rate (2112 cycles in 23.3 minutes in the model check's transistor runs), so the burst of 1.5 of full scale, not the wider input switches alone, is probably what slows the simulation. The cause has not been found. doc/model-sweep.md records the model's sweeps of that run and names the overload run as failed.
+
+## Offset hidden by references tied to the common mode
+
+The offset bench tied both references to the 0.9 V input common mode and held v = +1, so every Ccm bottom plate sampled 0.9 V and the DAC switched no charge. A mismatch between the Ccm charged to vrefp and those charged to vrefn, or between the DAC's switches, could not show. The bench now drives vrefp = 1.3 V and vrefn = 0.5 V through the fixture's 200 Ohm and alternates the decision every cycle (+1, -1, +1, -1), so the DAC's charge cancels over the four integrations. On the same mismatch draw it repeats the reading with the order +1, -1, -1, +1 (offset_centred_mv) and with the old tied references (offset_tied_mv).
+
+On the first integrator with its own Ccm top-plate switches, the offset row read -2.15 to +4.17 mV at tt with the real references (mean +1.01 mV, sigma 1.05 mV) and missed its +-4 mV limit. The tied reading on the same samples was -3.05 to +3.36 mV, the figure the row gave before. The references themselves move the offset little: the centred reading less the tied one averaged +0.05 mV with a sigma of 0.10 mV over the samples. The shift comes from the order. From reset, an alternating decision takes y1 to -0.195 V and back to zero twice, so y1 averages -0.1 V after the integrations. The amplifier's finite gain leaves -y1/A on the summing node, which Cs1 and both Ccm top plates carry into Cf1 as an input of (Cs1 + 2 Ccm)/Cs1 times that. It added +0.809 mV to every sample (sigma 0.012 mV), which matches a gain of 45 dB. In the modulator y1 averages b2 times the mean decision, which is zero at zero input, so the same term is a gain error and not an offset. The order +1, -1, -1, +1 returns y1 through zero and read -2.96 to +3.36 mV. At ss_cold and ff_hot the same integrator read -1.85 to +4.40 mV and -2.01 to +4.59 mV, with a bias of +1.044 and +1.061 mV (doc/crossings.md). Without mismatch the bias reads +0.73 mV on the schematic at tt (tests/test_offset_known.py, baseline case).
+
+The bench was not changed for the bias, because the row judges the alternating order. Once the Ccm top plates were joined to Cs1's, which removes eight switches from the summing nodes, the sigma fell to 0.70 mV and the row reads -1.30 to +2.90 mV at tt (mean +0.80 mV), inside its limit with the bias of +0.792 mV included. The centred and tied readings of that run are -2.08 to +2.10 mV and -2.11 to +2.00 mV. These figures come from the offset bench at tt on 30 samples, with int1 extracted and the phases on the schematic. The bias would average out between two alternating runs started with opposite decisions. The model takes its offset from offset_centred_mv, because it applies the amplifier's finite gain itself.
