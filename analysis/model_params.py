@@ -124,13 +124,8 @@ def leak_per_cycle(values, cf1):
 
 
 def offset_fs(values):
-    """Return the input-referred offset in full-scale units.
-
-    The offset bench's alternating decision holds y1 below zero, so its row figure carries the
-    amplifier's finite gain, which the model applies itself. The centred order's y1 averages
-    zero, as the modulator's does.
-    """
-    return first(values, "offset_centred_mv")[0] * 1e-3 / REFERENCE_V
+    """Return the input-referred offset in full-scale units."""
+    return first(values, "offset_mv")[0] * 1e-3 / REFERENCE_V
 
 
 def noise_terms(temp_c, inband_v, node_v, cs1, ccm1):

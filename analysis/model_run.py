@@ -13,7 +13,7 @@ BLOCKS = {
     "settle": ["settle_step_v", "settle_size", "settle_size_ppm"],
     "sample": ["sample_miss_pct", "sample_level", "sample_after_v"],
     "leak": ["leak_na"],
-    "offset": ["offset_centred_mv"],
+    "offset": ["offset_mv"],
     "loop_pm": ["loop_node_noise_uv"],
     "amp_noise": ["noise_inband_uv", "noise_white_nv"],
 }

@@ -114,16 +114,16 @@ def test_leak_takes_the_larger_side():
 
 
 def test_offset_keeps_its_sign():
-    assert model_params.offset_fs({"offset_centred_mv": [-8.0], "offset_mv": [4.0]}) == pytest.approx(-0.01)
+    assert model_params.offset_fs({"offset_mv": [-8.0], "offset_tied_mv": [4.0]}) == pytest.approx(-0.01)
 
 
 def test_missing_or_garbled_values_fail():
     with pytest.raises(model_params.ParameterError):
         model_params.offset_fs({})
     with pytest.raises(model_params.ParameterError):
-        model_params.offset_fs({"offset_mv": [1.0]})
+        model_params.offset_fs({"offset_tied_mv": [1.0]})
     with pytest.raises(model_params.ParameterError):
-        model_params.offset_fs({"offset_centred_mv": [float("nan")]})
+        model_params.offset_fs({"offset_mv": [float("nan")]})
 
 
 def test_ktc_of_the_sampling_phase():

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "offset_planted.sp"
 INT1 = ROOT / "spice" / "prindel_int1.spice"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-READINGS = ("offset_mv", "offset_centred_mv", "offset_tied_mv")
+READINGS = ("offset_plus_first_mv", "offset_minus_first_mv", "offset_mv", "offset_tied_mv")
 
 # A source raising inverter A's gates above xp trips A with xp that much lower,
 # and both Cs and the two Ccm top plates of that input carry the difference, so
@@ -25,12 +25,13 @@ GATE_GAIN = -1.5
 # Extra capacitance on the two straight Ccm (vrefp into xp, vrefn into xn) carries
 # plant (vrefp - vrefn - y1) into the summing nodes differentially, and on the two
 # crossed Ccm, whose bottom plates take the other output, minus that. y1 after each
-# integration averages zero in the centred order, -a1 (vrefp - vrefn)/2 when the decision
-# alternates, and stays near zero with both references at 0.9 V, where the plant reads
-# as nothing.
+# integration averages -a1 (vrefp - vrefn)/2 when the alternation starts at v = +1, as much
+# above zero when it starts at v = -1, and zero in their mean. With both references at 0.9 V
+# the plant reads as nothing.
 PLANT_F = 2.5e-15
 REFERENCE_SPAN_V = 1.3 - 0.5
-MEAN_Y1_V = {"offset_mv": -0.25 * REFERENCE_SPAN_V / 2, "offset_centred_mv": 0.0}
+MEAN_Y1_V = {"offset_plus_first_mv": -0.25 * REFERENCE_SPAN_V / 2, "offset_minus_first_mv": 0.25 * REFERENCE_SPAN_V / 2,
+             "offset_mv": 0.0}
 STRAIGHT = ("xcpa", "xcna")
 CROSSED = ("xcpb", "xcnb")
 
@@ -158,20 +159,21 @@ def test_missing_ccm_fails(tmp_path, monkeypatch):
         int1_with_plate_capacitance(tmp_path / "int1.spice", STRAIGHT)
 
 
-GOOD_LOG = "offset_mv = 8.8e-01\noffset_centred_mv = 7.0e-02\noffset_tied_mv = 5.9e-03\n"
+GOOD_LOG = ("offset_plus_first_mv = 8.8e-01\noffset_minus_first_mv = -7.0e-01\noffset_mv = 9.0e-02\n"
+            "offset_tied_mv = 5.9e-03\n")
 
 
 def test_readings_parse():
-    assert read_readings(GOOD_LOG) == {"offset_mv": 0.88, "offset_centred_mv": 0.07,
-                                       "offset_tied_mv": 0.0059}
+    assert read_readings(GOOD_LOG) == {"offset_plus_first_mv": 0.88, "offset_minus_first_mv": -0.7,
+                                       "offset_mv": 0.09, "offset_tied_mv": 0.0059}
 
 
 @pytest.mark.parametrize("log, message", [
     (GOOD_LOG.replace("offset_tied_mv = 5.9e-03\n", ""), "offset_tied_mv printed 0 times"),
     (GOOD_LOG + "offset_mv = 1.0\n", "offset_mv printed 2 times"),
-    (GOOD_LOG.replace("7.0e-02", "7.0e-0x"), "offset_centred_mv unreadable"),
-    (GOOD_LOG.replace("8.8e-01", "nan"), "offset_mv not finite"),
-    ("", "offset_mv printed 0 times"),
+    (GOOD_LOG.replace("-7.0e-01", "-7.0e-0x"), "offset_minus_first_mv unreadable"),
+    (GOOD_LOG.replace("9.0e-02", "nan"), "offset_mv not finite"),
+    ("", "offset_plus_first_mv printed 0 times"),
 ])
 def test_garbled_readings_fail(log, message):
     with pytest.raises(AssertionError, match=message):
