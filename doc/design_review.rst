@@ -241,3 +241,51 @@ The plan was reviewed against the requirements before design work, and a second 
      - The bit is resolved to 0 or 1 at the input register.
      - reset test with an unknown bit after release.
      - Not built yet. The decimator is later work.
+   * - G1
+     - The sample bench read the voltage across Cs1 midway through the early-phase lead, after the top plates had started to float, so the bottom plates' recovery from phi1e's kick moved the reading without moving charge. At ss_cold it printed 0.027 % where the held charge was off by about 0.0015 %, and the model turned the spurious table into distortion (69.2 dB against 80.6 dB on transistors on one record).
+     - Serious
+     - The bench reads the plate difference just before phi1e starts to fall, at reltol 1e-5, and still prints the old reading as sample_voltage_pct. The model takes the held reading. The input gates were chosen again on it.
+     - sample rows at every corner (int1 extracted); tests/test_sample_known.py (ideal switches with a kick planted after phi1e opens); model row at every corner.
+     - Built. With four gates a side the held error reads at most 0.0042 % at ss_cold, where the old reading gives 0.0376 % (sample, int1 extracted), and the model's lowest seed reads 77.1 to 77.9 dB over the corners (model bench, `make sweep` runs).
+   * - G2
+     - The model was compared with the transistors only at tt, on DC density and one-step states, where the spurious sampling table is near zero.
+     - Serious
+     - `make model-check` runs the mod_sine record at ss_cold and ff_hot with y1 and y2 saved, restarts the model every cycle from the transistors' states with their decision, and requires the in-band step error 6 dB under the transistors' noise and distortion.
+     - `make model-check`, doc/model-check.md.
+     - Not met at ss_cold. The margin reads 3.2 dB at ss_cold and 30.0 dB at ff_hot (`make model-check`, int1 and amplifiers extracted). At ss_cold the step error is the transistors' second and third harmonics, about 60 % of their in-band noise and distortion, whose circuit cause is not traced (doc/design-notes.md, Model against transistors on the sine record, slow and cold). It stands in signoff/pending, and the model's ss_cold figures carry that caveat.
+   * - G3
+     - CI ran 35.5 minutes against its aim of 30, set by mod_sine (23.4 minutes) and the model fault, which reran the model bench's seven block decks one after another at every corner.
+     - Serious
+     - The model and agree benches run their block decks and records at once, one single-thread ngspice each at a lower priority. Both integrators' top-plate switches were merged (24 switches fewer) and the input gates cut to four a side. The drawn configuration runs beside the rows.
+     - CI time in the README from a clean-clone run; mod_cost (crossings/prindel_crossings.toml) before and after each change.
+     - @G3@
+   * - G4
+     - doc/model-sweep.md predated the five gates, its rerun failed when the overload deck hit its 15 minutes, and `make sweep` ended its model runs with `; true`, so a crash there was hidden.
+     - Minor
+     - The overload deck runs first and alone with 40 minutes. Each model run is judged from its own report, where only a missed stretch row may pass, and the record is written even after a failed run, naming it.
+     - `make sweep`, doc/model-sweep.md.
+     - Built. The last `make sweep` passed, the overload deck taking 152 s alone and the three model benches 2.1 to 3.2 minutes each (doc/model-sweep.md).
+   * - G5
+     - The offset bench tied both references to the input common mode, so a mismatch between the Ccm charged to vrefp and to vrefn, or between the DAC's switches, never appeared.
+     - Serious
+     - The bench runs with vrefp = 1.3 V and vrefn = 0.5 V and the decision alternating every cycle, as the mean of the alternation started at v = +1 and at v = -1, which cancels the finite gain's share of about 0.8 mV. The tied reading is printed beside.
+     - offset row (30 samples, tt, int1 extracted); tests/test_offset_known.py (planted gate and input sources and planted Ccm plate capacitance); `make offset-mc`.
+     - Built. The row reads -2.26 to +2.85 mV at tt (30 samples) and `make offset-mc` -3.00 to +2.91 mV (100 samples), against -3.05 to +2.83 mV tied on the same 100 samples (doc/crossings.md).
+   * - H1
+     - The 0.1 % sample row cannot choose the input gates, because an error that follows the input level costs 0.7 dB at 0.005 % and 7 dB at 0.0185 %, while one that follows the previous reference costs nothing measurable up to 0.3 %.
+     - Serious
+     - The bench prints the level part (mean after either reference) and the reference part at every level, and an own row holds the level part within 0.005 % at every corner. The gates are the fewest a side that hold it, from records of two, three, four and five.
+     - sample_level_pct at every corner; model row; doc/design-notes.md, Sample bench read the voltage across Cs1 after its charge was fixed.
+     - Built. Two and three gates a side read a level part of 0.0275 % and 0.0058 % at ss_cold, four 0.0029 % and five 0.0031 %, so four are kept, drawn and LVS clean (doc/design-notes.md).
+   * - H2
+     - Two SNDR figures from 2048-cycle records cannot judge the model, because one record's SNDR spreads by about 2.6 dB and the difference of two by 3.4 to 3.9 dB.
+     - Serious
+     - The one-step check of G2 judges the model, with both SNDR figures printed beside and not judged.
+     - `make model-check`, doc/model-check.md.
+     - As G2.
+   * - H5
+     - CI cannot hold 30 minutes once the next steps land, because each of the three serial terms (analog configurations, rows, faults) grows with them.
+     - Serious
+     - The analog configuration runs beside the rows, the faults' model bench runs its decks at once, and mod_sine is cut towards 18 minutes by a smaller netlist.
+     - CI time in the README, by term, from a clean-clone run.
+     - @H5@

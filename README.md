@@ -42,7 +42,7 @@ Power spreads widely over the corners because the self-biased inverters run in w
 
 ![Drawn first integrator](doc/int1_layout.png)
 
-The drawn first integrator measures 119.0 x 203.8 um (doc/int1_layout.png, rendered from build/gds/prindel_int1.gds by `python3 layout/render.py build/gds/prindel_int1.gds doc/int1_layout.png 700`). Its 44 unit capacitors of 125 fF sit in a common-centroid array with a ring of dummy units, the amplifier below it, and the 32 switches in columns beside the amplifier. The four common-mode capacitors form a common-centroid quad at the top of the array (xcpa and xcpb over xcnb and xcna), with top-plate lanes of equal reach. The amplifier's inverter rows read dummy, C, A B B A, C, dummy, one pfet row over one nfet row, with two fingers to each inverter. N-taps stand beside the inverter row and beside M1, because the 50 um pfet fingers would otherwise lie more than 15 um from a tap. Every tap strip of both amplifiers carries mcon and met1 along its length, so no tap hangs on a long run of local interconnect.
+The drawn first integrator measures 119.0 x 203.8 um (doc/int1_layout.png, rendered from build/gds/prindel_int1.gds by `python3 layout/render.py build/gds/prindel_int1.gds doc/int1_layout.png 700`). Its 44 unit capacitors of 125 fF sit in a common-centroid array with a ring of dummy units, the amplifier below it, and the 22 switches in columns beside the amplifier. The four common-mode capacitors form a common-centroid quad at the top of the array (xcpa and xcpb over xcnb and xcna), with top-plate lanes of equal reach that join Cs1's top plates at the inner switch columns. The amplifier's inverter rows read dummy, C, A B B A, C, dummy, one pfet row over one nfet row, with two fingers to each inverter. N-taps stand beside the inverter row and beside M1, because the 50 um pfet fingers would otherwise lie more than 15 um from a tap. Every tap strip of both amplifiers carries mcon and met1 along its length, so no tap hangs on a long run of local interconnect.
 
 ## Loop
 
@@ -56,13 +56,15 @@ Full scale is +-0.8 V differential (vrefp = 1.3 V, vrefn = 0.5 V). Each integrat
 
 ## Model
 
-model/prindel_model.sv is a real-number model of the core with one update a clock cycle. Each integrator applies its capacitor ratios and its amplifier's gain against output level, and clips its state where the inverters' outputs stop. The first integrator adds the error left at the end of phi2e against step size, Cs1's sampling error against input level (nine levels, finer near mid-scale), the summing-node leak, the offset and one Gaussian noise draw a cycle. The comparator decides on the sign of y2, and the DAC feeds back the same reference to both integrators. The model bench (benches/model_bench.py) runs amp_dc, settle, sample, leak, offset, loop_pm and amp_noise at its corner on the same netlists as the rows, takes the capacitors from the integrators' schematics at the corner's MIM values, and runs the model in Icarus over 65536 cycles at -6 dBFS with eight fixed seeds. It prints each seed's SNDR, their mean and spread, and sndr_db as the lowest, which is what the row judges. a1 comes from the settle bench's settled full-scale step, because the amplifier's overlap and the wiring add capacitance across Cf1.
+model/prindel_model.sv is a real-number model of the core with one update a clock cycle. Each integrator applies its capacitor ratios and its amplifier's gain against output level, and clips its state where the inverters' outputs stop. The first integrator adds the share of a step left when phi2e opens against step size, the error of the charge held on Cs1 when phi1e opens against input level and the previous reference (nine levels, finer near mid-scale), the summing-node leak, the offset and one Gaussian noise draw a cycle. The comparator decides on the sign of y2, and the DAC feeds back the same reference to both integrators. The model bench (benches/model_bench.py) runs amp_dc, settle, sample, leak, offset, loop_pm and amp_noise at its corner on the same netlists as the rows, takes the capacitors from the integrators' schematics at the corner's MIM values, and runs the model in Icarus over 65536 cycles at -6 dBFS with eight fixed seeds. The block decks run at once, one single-thread ngspice each, and so do the eight records. The settle bench reads each step where a normal phase 2 opens, the sample bench reads the plate difference just before phi1e starts to fall, and the offset bench gives the mean of the two alternating decision orders, so each table holds what the integrator carries into the next phase. It prints each seed's SNDR, their mean and spread, and sndr_db as the lowest, which is what the row judges. a1 comes from the settle bench's settled full-scale step, because the amplifier's overlap and the wiring add capacitance across Cf1.
 
 The noise is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis. It sums the sampling-phase kT/C of Cs1 and both Ccm of an input, the amplifier's in-band input noise, and the summing node's noise in the first integrator's integration-phase loop. Only the charge that Cs1 and the two Ccm top plates carry away when phi2e opens stays in the integrator, so the summing-node noise is referred to the input by (Cs1 + 2 Ccm)/Cs1. `make noise-check` checks that referral by transient with seeded gate sources on the extracted first integrator (doc/design-notes.md, Wideband noise referred from the wrong node). The leak bench's DC points converge only through the simulator's gmin stepping, so its figure, and the model's leak taken from it, is an upper bound.
 
 The model can also chop the first integrator (`chop_period`, `chop_loss` in its parameter file), which doc/chop.md uses to set the chopper's loss budget.
 
-The agree bench (benches/agree_bench.py) runs the whole modulator on transistors at DC inputs of -0.5, 0 and +0.5 of full scale for 290 cycles at tt, and compares the 256-cycle density with the model's. A density that close to (1 + u)/2 says little about the model's parameters, so the bench also restarts both model integrators from the transistors' y1 and y2 every cycle, applies the transistors' decision, and compares the step that follows with the transistors' next states.
+The agree bench (benches/agree_bench.py) runs the whole modulator on transistors at DC inputs of -0.5, 0 and +0.5 of full scale for 290 cycles at tt, and compares the 256-cycle density with the model's. A density that close to (1 + u)/2 says little about the model's parameters, so the bench also restarts both model integrators from the transistors' y1 and y2 every cycle, applies the transistors' decision, and compares the step that follows with the transistors' next states. Its three transistor records run at once beside the block decks.
+
+`make model-check` does the same on the mod_sine record at ss_cold and ff_hot, where a one-record SNDR cannot judge the model: the model's next y1 less the transistors', over a1 and windowed like the bitstream, must lie at least 6 dB under the transistors' in-band noise and distortion. doc/model-check.md holds the margins, written by model/model_check.py.
 
 ## Pins
 
@@ -82,31 +84,32 @@ The agree bench (benches/agree_bench.py) runs the whole modulator on transistors
 |---|---|
 | spice/ | one block a file: prindel_amp1, prindel_amp2, prindel_tg, prindel_int1, prindel_int2, prindel_dac, prindel_comp, prindel_phases, prindel_core, and prindel_chop and prindel_chopclk, the chopper and its divider, which the core does not use |
 | layout/ | prindel_layout.py, the klayout.db script that draws prindel_tg, prindel_amp1, prindel_amp2 and prindel_int1 into build/gds, and render.py for the layout picture |
-| crossings/ | the configuration of the runs outside CI (crossing corners, the noise check, the overload record, chop_step) and the switch-resistance deck |
-| benches/ | ngspice decks, one per figure, their fixtures, the post scripts of the modulator benches and of chop_step, and the model, agree and noise-check command benches |
-| model/ | prindel_model.sv, the real-number model of the core, sweep.py for the level, DC and overload sweeps, and chop_sweep.py for the SQNR against chop loss |
+| crossings/ | the configuration of the runs outside CI (crossing corners, the noise check, the overload record, chop_step, the model check's transistor records, mod_cost) and the switch-resistance deck |
+| benches/ | ngspice decks, one per figure, their fixtures and shared measurement files, the post scripts of the modulator benches, of mod_cost and of chop_step, and the model, agree and noise-check command benches |
+| model/ | prindel_model.sv, the real-number model of the core, sweep.py for the level, DC and overload sweeps, model_check.py for the one-step check on the sine record, run_status.py that reads a model run's report, and chop_sweep.py for the SQNR against chop loss |
 | rtl/ | prindel_ctrl.sv, the controller |
 | tb/ | the model's record bench, the controller's self-checking bench around the model, its Icarus reset test, and run_logic.py that runs both |
 | flow/ | the controller's OpenROAD-flow-scripts configuration (sky130hd), its constraints and run_flow.sh |
-| analysis/ | bitstream reading, spectrum and density, the ideal loop, block runs for the command benches, model parameters and capacitor ratios, the agreement figures, overload recovery, the transient noise check, the Ccm group sums of the extracted first integrator, the flow's report reader |
-| tests/ | pytest tests of analysis/, the post scripts, the logic bench's reader and the offset bench (tests/cases/ holds its known-answer deck), and the planted faults in tests/faults/ |
+| analysis/ | bitstream reading, spectrum and density, the ideal loop, block runs for the command benches, model parameters and capacitor ratios, the agreement figures, the model check's read instants and margin, overload recovery, the transient noise check, the Ccm group sums of the extracted first integrator, the readers of the flow's and of a run's reports |
+| tests/ | pytest tests of analysis/, the post scripts, the logic bench's reader and the offset and sample benches (tests/cases/ holds their known-answer decks), and the planted faults in tests/faults/ |
 | signoff/ | prindel.toml (every row of the specification), int1.toml (the drawn cells: DRC, LVS, extraction and one row on the first integrator alone), the locked prindel.limits.toml and the open items in pending |
 | porting/ | two patches that put back the published design's common-mode and pseudo-resistor choices, for `make porting` |
 | doc/ | datasheet, design review, design notes, crossing runs, model sweeps, the chopped first integrator (chop.md), block diagram, layout picture, plots and plots.py |
 
 ## Running
 
-You need `signoff`, the project's sign-off tool, with ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy, pytest and the klayout module, and the SKY130 kit under $PDK_ROOT.
+You need `signoff`, the project's sign-off tool, whose last line is the verdict (only SIGNOFF PASS is signed off), with ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy, pytest and the klayout module, and the SKY130 kit under $PDK_ROOT.
 
     make layout     # draw the cells into build/gds
     make sim        # the modulator at typical: density, power and SNDR
-    make test       # layout, the open items, then the unit tests beside signoff run on signoff/int1.toml and signoff/prindel.toml
+    make test       # layout, the open items, then the unit tests and signoff run on signoff/int1.toml beside signoff run on signoff/prindel.toml
     make crossings  # single runs outside the sign-off corners, about two hours, logs in build/crossings
     make sweep      # model SNDR against input level at every corner, DC sweep, overload recovery (model and transistors), into doc/model-sweep.md
+    make model-check  # the model restarted every cycle from the transistors' states on the sine record at ss_cold and ff_hot, into doc/model-check.md, about 25 minutes on 2 cores
     make plots      # the datasheet's curves, from the sweeps and the last agree and settle runs
     make porting    # the published design's common-mode and pseudo-resistor choices on a patched copy, logs in build/porting
     make noise-check  # stored noise of the first integrator by transient, tt and ff_hot, about 15 minutes
-    make offset-mc  # 100 mismatch samples of the offset at tt, about 17 minutes on 2 cores
+    make offset-mc  # 100 mismatch samples of the offset at tt, about 27 minutes on 3 cores
     make chop-step  # chop_step at tt, ss_cold and ff_hot
     make chop-sqnr  # the model's SQNR against chop loss
 
@@ -120,13 +123,13 @@ With the extracted first integrator and amplifiers the whole modulator takes abo
 
 ## Tests and planted faults
 
-The measurement code is checked by `python3 -m pytest -q tests`: spectrum, density and bitstream reading against known answers, the post scripts on synthetic bitstreams, the offset bench against planted sources (tests/test_offset_known.py, about 90 s of ngspice), the model's parameter reduction, capacitor ratios and agreement figures, the ngspice run helper's parser, and the readers of the logic bench and the flow's reports, each against garbled and missing input too. `make test` runs them in the background beside the sign-off and prints their log at the end. With a periodic Hann window, a 2048-point record of the ideal loop reads between 74.9 and 89 dB depending on the tone's bin and phase; mod_sine uses bin 3 (2343.75 Hz) at 45 degrees, whose ideal figure (78.8 dB) lies near the middle of its phase sweep.
+The measurement code is checked by `python3 -m pytest -q tests`: spectrum, density and bitstream reading against known answers, the post scripts on synthetic bitstreams, the offset bench against planted gate and input sources and planted Ccm plate capacitance (tests/test_offset_known.py, about 5 minutes of ngspice), the sample bench's held reading against ideal switches (tests/test_sample_known.py), the model check's margin and read instants, the mod_cost post script, the model's parameter reduction, capacitor ratios and agreement figures, the ngspice run helper's parser and its runs at once, the model's records at once, and the readers of the logic bench and the flow's reports, each against garbled and missing input too. `make test` runs them in the background beside the sign-off and prints their log at the end. With a periodic Hann window, a 2048-point record of the ideal loop reads between 74.9 and 89 dB depending on the tone's bin and phase; mod_sine uses bin 3 (2343.75 Hz) at 45 degrees, whose ideal figure (78.8 dB) lies near the middle of its phase sweep.
 
 The sign-off plants four faults, each a patch applied to a copy of the project, and each must turn a passing check into a failing one.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/int2_ccm_reference.patch | a common-mode capacitor of the second integrator reset to vrefp instead of vrefn | cm_shift_mv (cm, every corner) |
+| tests/faults/int2_ccm_reference.patch | the shared bottom node of two common-mode capacitors of the second integrator reset to vrefp instead of vrefn | cm_shift_mv (cm, every corner) |
 | tests/faults/int1_cf_unit_missing.patch | one feedback unit of the first integrator typed as a dummy in the array map | LVS in signoff/int1.toml |
 | tests/faults/int2_cd2_ratio.patch | the second integrator's DAC capacitors sized for b2 = 0.25 instead of 0.5 | sndr_db (model, every corner): 50.8 dB at tt in the clean-clone fault run |
 | tests/faults/ctrl_leaving_tap.patch | the controller's window count subtracts the bit one stage before the window's end | logic_failures (logic): 485 failures in the ramp cases on a patched copy |

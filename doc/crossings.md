@@ -130,9 +130,22 @@ These runs were made with both references tied to 0.9 V and v held at +1, before
 
 ## First-integrator offset with real references
 
-The offset bench reads its row figure (offset_mv) with vrefp = 1.3 V and vrefn = 0.5 V and the decision alternating every cycle. On the same mismatch draw it prints the reading with both references tied to 0.9 V and v held at +1 (offset_tied_mv), which is how the row was read before, and the order +1, -1, -1, +1 (offset_centred_mv). Each run simulates the extracted first integrator with the phase generator on its schematic, on seeds 1 to 30. Mean and sigma (n - 1) are taken from the 30 samples' logs, and the row's bound agrees with the one that signoff prints. Only offset_mv is judged, and the other two readings are held to the same limit here for comparison.
+The offset bench reads its row figure (offset_mv) with vrefp = 1.3 V and vrefn = 0.5 V and the decision alternating every cycle, as the mean of the run whose alternation starts at v = +1 (offset_plus_first_mv) and the run that starts at v = -1 (offset_minus_first_mv). Either order alone holds y1 on one side of zero, and the amplifier's finite gain then reads as about 0.8 mV that the modulator does not have. On the same mismatch draw the bench prints the reading with both references tied to 0.9 V and v held at +1 (offset_tied_mv), which is how the row was read before. Each run simulates the extracted first integrator with the phase generator on its schematic, on seeds 1 to 30. Mean and sigma (n - 1) are taken from the samples' logs, and the row's bound agrees with the one that signoff prints. Only offset_mv is judged.
 
-The first integrator of this version, whose Ccm top plates join Cs1's, was run at tt alone. The run is the row's own and took 12 minutes on two cores:
+This version (four input gates a side, the Ccm top plates joined to Cs1's) was run at tt, the row's own run on three transients a sample:
+
+    signoff sim signoff/prindel.toml offset --corner tt -j 2 --out build/try/offset_tt
+
+| Corner | Reading | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| tt (27 C, 1.8 V) | offset_mv | +0.290 mV | 0.852 mV | -2.26 mV | +2.85 mV | +-4 mV | met |
+| tt (27 C, 1.8 V) | offset_plus_first_mv | +1.085 mV | 0.855 mV | -1.48 mV | +3.65 mV | +-4 mV | within |
+| tt (27 C, 1.8 V) | offset_minus_first_mv | -0.504 mV | 0.848 mV | -3.05 mV | +2.04 mV | +-4 mV | within |
+| tt (27 C, 1.8 V) | offset_tied_mv | +0.249 mV | 0.830 mV | -2.24 mV | +2.74 mV | +-4 mV | within |
+
+The stretch row (+-2 mV) is missed. The real references move the mean by +0.04 mV against the tied reading on these samples. The runs below were made before, while the row read the alternation started at v = +1 alone and the bench printed the order +1, -1, -1, +1 as offset_centred_mv.
+
+With five input gates a side and the Ccm top plates joined to Cs1's, the bench was run at tt alone. The run is the row's own and took 12 minutes on two cores:
 
     signoff sim signoff/prindel.toml offset --corner tt -j 2 --out build/offset-tt-merged
 
@@ -166,16 +179,19 @@ The alternating order reads higher than the centred one by nearly the same amoun
 
 The offset row is judged on 30 mismatch samples, which fix sigma only to about 13 %. `make offset-mc` runs the same bench on 100 samples at tt, outside CI:
 
-    signoff sim signoff/prindel.toml offset --samples 100 --corner tt --seed 1 -j 2 --out build/offset-mc/run
+    signoff sim signoff/prindel.toml offset --samples 100 --corner tt --seed 1 -j 3 --out build/offset-mc/run
 
-It simulates the extracted first integrator (int1 with amp1 and its switches, from `make layout`) with the phase generator on its schematic, as the offset row does. `--seed 1` draws a set of its own (ngspice seeds 10001 to 10100), apart from the row's 30 samples (seeds 1 to 30). The run took 17 minutes on two cores. Sigma is the standard deviation of the samples (n - 1), and the mean is the midpoint of the two bounds that signoff prints.
+It simulates the extracted first integrator (int1 with amp1 and its switches, from `make layout`) with the phase generator on its schematic, as the offset row does. `--seed 1` draws a set of its own (ngspice seeds 10001 to 10100), apart from the row's 30 samples (seeds 1 to 30). The run of this version took 27 minutes on three cores beside other runs. Sigma is the standard deviation of the samples (n - 1).
 
-| Run | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit | Status |
-|---|---|---|---|---|---|---|---|
-| `make offset-mc` | 100 | +0.160 mV | 0.917 mV | -2.59 mV | +2.91 mV | +-4 mV | met |
-| offset row (`--samples 30`) | 30 | -0.148 mV | 0.972 mV | -3.06 mV | +2.77 mV | +-4 mV | met |
+| Run | Reading | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit | Status |
+|---|---|---|---|---|---|---|---|---|
+| `make offset-mc`, this version | offset_mv | 100 | -0.043 mV | 0.985 mV | -3.00 mV | +2.91 mV | +-4 mV | met |
+| `make offset-mc`, this version | offset_plus_first_mv | 100 | +0.755 mV | 0.986 mV | -2.20 mV | +3.71 mV | +-4 mV | within |
+| `make offset-mc`, this version | offset_minus_first_mv | 100 | -0.841 mV | 0.984 mV | -3.79 mV | +2.11 mV | +-4 mV | within |
+| `make offset-mc`, this version | offset_tied_mv | 100 | -0.113 mV | 0.980 mV | -3.05 mV | +2.83 mV | +-4 mV | within |
+| `make offset-mc`, five gates, own Ccm top-plate switches, tied references | offset_mv as then read | 100 | +0.160 mV | 0.917 mV | -2.59 mV | +2.91 mV | +-4 mV | met |
 
-The stretch row (+-2 mV) is missed by both. The two means differ by less than the spread expected of a 30-sample mean (0.18 mV), and the 100-sample sigma lies within the 30-sample figure's uncertainty.
+The stretch row (+-2 mV) is missed. On the same 100 samples the real references move the mean by +0.07 mV against the tied reading, and the two alternation orders differ by 1.60 mV with a sigma of 0.985 mV each, so their mean cancels the finite gain's share without widening the spread.
 
 ## Transmission-gate on-resistance
 

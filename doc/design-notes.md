@@ -181,15 +181,15 @@ The largest level part started from -1 and was printed as it stood when no pair 
 
 `make model-check` restarts the model every cycle from the transistors' states on the mod_sine record, with the transistors' decisions and the model's noise off, and compares the in-band power of the step error (the model's next y1 less the transistors', over a1) with the transistors' own in-band noise and distortion. The margin reads -11.7 dB at ss_cold against the 6 dB required, and 16.9 dB at ff_hot (doc/model-check.md, model_check at ss_cold and ff_hot, first integrator and amplifiers extracted, with parameters from the model bench at each corner). On the same record and tone the transistors read 80.6 dB at ss_cold and the model 69.2 dB. Most of the in-band error is the tone's third harmonic (bins 8 to 10).
 
-The sampling table is the main cause. With it set to zero the margin at ss_cold reads -1.7 dB, and with the held-charge readings of the reworked sample bench at ss_cold (level part at most 0.0014 % of full scale, against 0.027 % in the table the model bench took) it reads -1.3 dB and the model's own SNDR on the record 78.4 dB. The sample bench in this version reads the plate difference halfway between the phi1e and phi1 edges, after the bottom plate has been kicked by the top-plate switch, and the model turns that level-dependent reading into distortion. The fix is the held-charge reading of the sample bench, which is not on this branch.
+The sampling table was the main cause. With it set to zero the margin at ss_cold read -1.7 dB, and with held-charge readings in place of the table it read -1.3 dB. The sample bench then read the plate difference halfway between the phi1e and phi1 edges, after the bottom plate had been kicked by the top-plate switch, and the model turned that level-dependent reading into distortion (Sample bench read the voltage across Cs1 after its charge was fixed). The settling table cost a further 1.6 dB, because the settle bench read the output 285 ns after phi2e rose in a stretched phase, at reltol 1e-4, while the phase at ss_cold holds for 299.6 ns and what stays is the charge held when phi2e opens. The settle bench now reads every step size where a normal phase opens, timed from the unstretched phase 2 inside the reset, at reltol 1e-5.
 
-The settling table costs a further 1.6 dB. With the held sampling readings and the settling table set to zero the margin reads 0.4 dB. The settle bench reads the output voltage 285 ns after phi2e rises in a stretched phase, while the window is 300 ns at ss_cold and what stays is the charge held when phi2e opens. That reading has not been compared with the held state. The transistors integrate about 0.1 % of the reference more than the model with the settling table at zero, and the excess grows with |u - v| above 1. A fit of the step error shows a term in y1 squared as well. Neither is in the model, and neither has been traced to a circuit cause. The margin therefore rests on the sampling table first and on the settling table and this excess after it, and the model check at ss_cold stays failed until they are mended. At ff_hot the margin moves by at most 0.2 dB with either table.
+With both benches mended, four input gates a side and both integrators' merged top plates, the margin reads 3.2 dB at ss_cold and 30.0 dB at ff_hot (doc/model-check.md). At ss_cold it is still under 6 dB. The step error's power in the noise bins is 99.8 % the tone's second and third harmonics (a fit of sin and cos of 2 and 3 times the tone's phase to bins 5 to 10). The second harmonic is in phase with u squared, a static term of about 2.2e-4 u^2. The third harmonic has a part in phase with u cubed (about 1.0e-3 u^3) and a larger part in quadrature, which follows the signal component of y1 rather than the input. The transistors' bitstream carries the same third harmonic at the same level, so these harmonics are distortion of the transistor modulator that the model lacks, and they account for about 60 % of the transistors' in-band noise and distortion (74.8 dB on the record, against 78.3 dB in the model and 78.8 dB in the ideal loop). They are not solver error: a 256-cycle record at reltol 1e-4 moved the per-step error by under 10 % (0.115 against 0.119 % RMS, and 0.014 against 0.015 % after static terms in u, v and y1 are removed; variants of the model_check deck at ss_cold, not kept in the project). Their circuit cause has not been traced. The sample and settle benches drive DC levels and single steps from a reset integrator, so neither can see a nonlinearity that depends on the states along the record. The next step is a bench that integrates from held y1 levels across the output range at ss_cold and compares the held charge with the model's step, and the model check at ss_cold stays open in signoff/pending until the margin is met. At ff_hot the margin moves by at most 1 dB with either table set to zero.
 
 States are read 306.25 ns after the rising clock edge, 7.7 ns before phi1e falls at ss_cold. At a quarter period, where the agree bench reads them, y1 at ss_cold still differs from that value by 0.044 % RMS, though the margin reads the same. The comparator decides before the second integrator has settled at ss_cold: y2 1 ns before phi1e rises differs from its held value by 0.47 % RMS (0.03 % at ff_hot). The one-step check takes the transistors' decisions, so this does not enter the margin.
 
 ## Overload record past its 15 minutes
 
-The transistor overload deck (crossings/prindel_crossings.toml, overload at tt, first integrator and amplifiers extracted) had not finished after 15 minutes, run alone as the first step of `make sweep`, so it wrote no states and the sweep failed. It took 6.3 minutes alone with two input gates a side. The 301 cycles of the deck should take about 3.3 minutes at mod_sine's rate (2112 cycles in 23.3 minutes in the model check's transistor runs), so the burst of 1.5 of full scale, not the wider input switches alone, is probably what slows the simulation. The cause has not been found. doc/model-sweep.md records the model's sweeps of that run and names the overload run as failed.
+The transistor overload deck (crossings/prindel_crossings.toml, overload at tt, first integrator and amplifiers extracted) had not finished after 15 minutes, run alone as the first step of `make sweep`, so it wrote no states and the sweep failed. It took 6.3 minutes alone with two input gates a side. The 301 cycles of the deck should take about 3.3 minutes at mod_sine's rate (2112 cycles in 23.3 minutes in the model check's transistor runs), so the burst of 1.5 of full scale, not the wider input switches alone, is probably what slows the simulation. The cause has not been found. doc/model-sweep.md recorded the model's sweeps of that run and named the overload run as failed. The deck now has 40 minutes of its own. After both integrators' top plates were merged and the input gates cut to four a side it took 152 s, run alone as the first step of `make sweep`, so the earlier time-out most likely came from other simulations outside the target that shared the machine with it, which was not checked.
 
 ## Offset hidden by references tied to the common mode
 

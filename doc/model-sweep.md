@@ -2,9 +2,7 @@
 
 This file is written by model/sweep.py at the end of `make sweep`, which first runs the transistor overload deck at tt and then the model bench at every corner. The model's noise is an estimate from .noise and kT/C, drawn with seed 1 here. The capacitors take the MIM values of each corner.
 
-The records below come from the runs in build/sweep (overload_tt 15.1 min, model_tt 2.5 min, model_ss_cold 1.8 min, model_ff_hot 3.1 min).
-
-These runs failed: overload_tt. Their rows below say so, and `make sweep` failed.
+The records below come from the runs in build/sweep (overload_tt 2.5 min, model_tt 3.2 min, model_ss_cold 2.1 min, model_ff_hot 2.7 min).
 
 ## SNDR against input level
 
@@ -12,25 +10,25 @@ Each level is a 65536-cycle record of a tone in bin 41 (1.0 kHz), Hann-windowed,
 
 | Level (dBFS) | SNDR tt (dB) | SNDR ss_cold (dB) | SNDR ff_hot (dB) |
 |---|---|---|---|
-| -80 | 7.7 | 5.8 | 5.8 |
-| -75 | 12.9 | 12.0 | 11.0 |
-| -70 | 16.7 | 16.4 | 16.2 |
-| -65 | 18.9 | 20.8 | 19.9 |
-| -60 | 23.8 | 25.1 | 22.9 |
-| -55 | 30.4 | 31.1 | 28.9 |
-| -50 | 34.4 | 34.7 | 34.2 |
-| -45 | 37.9 | 37.6 | 37.6 |
-| -40 | 45.1 | 45.3 | 44.7 |
-| -35 | 50.6 | 51.1 | 49.0 |
-| -30 | 55.8 | 55.3 | 54.5 |
-| -25 | 60.2 | 60.8 | 59.4 |
-| -20 | 65.8 | 65.3 | 65.1 |
-| -15 | 70.6 | 65.9 | 69.9 |
-| -10 | 75.2 | 66.9 | 74.3 |
-| -6 | 77.9 | 68.8 | 78.3 |
-| -3 | 80.1 | 72.8 | 79.2 |
-| -2 | 79.0 | 72.7 | 78.3 |
-| -1 | 74.3 | 69.7 | 74.3 |
+| -80 | 6.0 | 6.2 | 5.3 |
+| -75 | 9.8 | 10.4 | 10.0 |
+| -70 | 15.5 | 17.6 | 14.6 |
+| -65 | 20.2 | 19.9 | 19.7 |
+| -60 | 24.6 | 25.2 | 23.9 |
+| -55 | 30.0 | 30.9 | 29.6 |
+| -50 | 34.6 | 34.7 | 33.8 |
+| -45 | 37.2 | 38.8 | 37.6 |
+| -40 | 44.2 | 44.7 | 43.6 |
+| -35 | 49.6 | 50.6 | 49.2 |
+| -30 | 54.7 | 56.2 | 54.5 |
+| -25 | 61.1 | 61.1 | 59.0 |
+| -20 | 66.1 | 66.0 | 64.4 |
+| -15 | 70.1 | 71.3 | 69.4 |
+| -10 | 76.0 | 75.4 | 74.5 |
+| -6 | 78.5 | 78.7 | 77.7 |
+| -3 | 79.6 | 79.3 | 77.7 |
+| -2 | 79.8 | 78.0 | 79.3 |
+| -1 | 74.9 | 72.4 | 74.2 |
 | 0 | 46.9 | 47.7 | 47.6 |
 
 ## Density against DC input
@@ -49,12 +47,12 @@ Density over 256 cycles from cycle 32, at tt:
 | -0.3 | 0.3516 | 0.3500 |
 | -0.2 | 0.3984 | 0.4000 |
 | -0.1 | 0.4492 | 0.4500 |
-| +0.0 | 0.5000 | 0.5000 |
+| +0.0 | 0.4961 | 0.5000 |
 | +0.1 | 0.5508 | 0.5500 |
 | +0.2 | 0.6016 | 0.6000 |
 | +0.3 | 0.6484 | 0.6500 |
 | +0.4 | 0.6992 | 0.7000 |
-| +0.5 | 0.7500 | 0.7500 |
+| +0.5 | 0.7461 | 0.7500 |
 | +0.6 | 0.8008 | 0.8000 |
 | +0.7 | 0.8477 | 0.8500 |
 | +0.8 | 0.8984 | 0.9000 |
@@ -69,9 +67,9 @@ The recovery is the count of cycles from cycle 185, the first after the burst, t
 
 | Run | y1 envelope | y2 envelope | Largest y1 and y2 after the burst's start | Recovery (cycles) |
 |---|---|---|---|---|
-| model, tt | -0.641 to +0.605 | -0.460 to +0.404 | 2.202, 2.124 | 26 |
-| model, ss_cold | -0.641 to +0.619 | -0.459 to +0.436 | 1.792, 1.759 | 28 |
-| model, ff_hot | -0.628 to +0.599 | -0.438 to +0.394 | 2.152, 2.010 | 23 |
-| transistors, tt (build/sweep/overload_tt/spec/overload/tt) | -0.641 to +0.605 | -0.460 to +0.404 | no record | failed, the run wrote no states |
+| model, tt | -0.631 to +0.657 | -0.431 to +0.477 | 2.202, 2.124 | 25 |
+| model, ss_cold | -0.635 to +0.646 | -0.444 to +0.456 | 1.792, 1.759 | 28 |
+| model, ff_hot | -0.615 to +0.652 | -0.398 to +0.477 | 2.152, 2.010 | 23 |
+| transistors, tt (build/sweep/overload_tt/spec/overload/tt/states.txt) | -0.631 to +0.657 | -0.431 to +0.477 | 2.201, 2.171 | 35 |
 
 States are differential, in units of the 0.8 V reference, read each cycle a quarter period after the rising clock edge on transistors and at the rising edge in the model. The transistor run is crossings/prindel_crossings.toml's overload bench (benches/overload.sp), first integrator and amplifiers extracted, noiseless.
