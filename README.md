@@ -12,33 +12,34 @@ The table gives each row's figure from the clean-clone `.ci/run` of this version
 
 | Figure | Limit | Result | Corner | Netlist |
 |---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz band, 65536 cycles, lowest of eight seeds (model) | at least 68 dB | 68.4 dB, mean 68.6 dB, spread 0.4 dB (tt 77.6 dB, mean 78.1, spread 0.9; ff_hot 76.9 dB, mean 77.5, spread 1.5) | ss_cold | model, parameters from int1, amp1, amp2 extracted |
-| The same, stretch (model) | at least 76 dB | met at tt (77.6 dB) and ff_hot (76.9 dB), missed at ss_cold (68.4 dB) | ss_cold | as above |
+| SNDR, -6 dBFS, 8 kHz band, 65536 cycles, lowest of eight seeds (model) | at least 68 dB | 77.1 dB, mean 77.7 dB, spread 1.0 dB (tt 77.9 dB, mean 78.2, spread 0.9; ss_cold 77.3 dB, mean 78.2, spread 1.7, not confirmed by `make model-check`) | ff_hot | model, parameters from int1, amp1, amp2 extracted |
+| The same, stretch (model) | at least 76 dB | met at every corner (lowest 77.1 dB at ff_hot) | ff_hot | as above |
 | Noise estimate from .noise and kT/C, SNR at -6 dBFS (model, printed) | none | 80.9 dB (83.0 dB at tt, 84.4 dB at ss_cold) | ff_hot | as above |
 | Model against transistors, 256-cycle density at u = -0.5, 0, +0.5 (agree) | at most 2 % of full-scale range | 0.39 % | tt | int1, amp1, amp2 extracted |
 | Model's next y1 from the transistors' states and decision, RMS (agree, own) | at most 0.1 % of the reference | 0.018 % | tt | int1, amp1, amp2 extracted |
-| The same for y2 (agree, own) | at most 1 % of the reference | 0.657 % | tt | int1, amp1, amp2 extracted |
-| SNDR, -6 dBFS sine, 2048 cycles, whole modulator (mod_sine) | at least 68 dB | 78.7 dB (ideal loop on the same record: 78.8 dB) | tt | int1, amp1, amp2 extracted |
+| The same for y2 (agree, own) | at most 1 % of the reference | 0.646 % | tt | int1, amp1, amp2 extracted |
+| SNDR, -6 dBFS sine, 2048 cycles, whole modulator (mod_sine) | at least 68 dB | 80.7 dB (ideal loop on the same record: 78.8 dB) | tt | int1, amp1, amp2 extracted |
 | Density, DC input +0.25 of full scale, 256 cycles (mod_dc) | 0.605 to 0.645 | 0.625 at every corner | all three | int1, amp1, amp2 extracted |
-| Power from vdd, vdda1 and vdda2, phase generator included (mod_dc) | at most 500 uW | 271.8 uW (16.3 uW at ss_cold, 1111.9 uW at ff_hot, not judged) | tt | int1, amp1, amp2 extracted |
-| First-integrator offset, mean +- 3 sigma of 30 samples (offset) | +-4 mV | -3.05 to +3.36 mV (stretch +-2 mV missed) | tt | int1 extracted, phases schematic |
-| First-integrator settling to 0.1 %, largest step (settle) | at most 290 ns | 265.0 ns | ss_cold | int1 extracted, phases schematic |
-| The same, phases from bench buffers (int1_settle, signoff/int1.toml) | at most 290 ns | 264.5 ns | ss_cold | extracted |
+| Power from vdd, vdda1 and vdda2, phase generator included (mod_dc) | at most 500 uW | 271.1 uW (15.7 uW at ss_cold, 1111.0 uW at ff_hot, not judged) | tt | int1, amp1, amp2 extracted |
+| First-integrator offset, mean +- 3 sigma of 30 samples, real references, mean of both alternating decision orders (offset) | +-4 mV | -2.26 to +2.85 mV (stretch +-2 mV missed) | tt | int1 extracted, phases schematic |
+| First-integrator settling to 0.1 %, largest step (settle) | at most 290 ns | 262.6 ns | ss_cold | int1 extracted, phases schematic |
+| The same, phases from bench buffers (int1_settle, signoff/int1.toml) | at most 290 ns | 262.0 ns | ss_cold | extracted |
 | Amplifier DC gain at 0.9 V out (amp_dc) | at least 30 dB | 44.5 to 48.1 dB | every corner | extracted |
 | Lowest gain over 0.9 +- 0.3 V out (amp_dc, own) | at least 30 dB | 42.0 dB | ff_hot | extracted |
 | Integrator loop phase margin, differential and common mode (loop_pm) | at least 60 deg | 81.1 deg | tt | extracted amplifiers |
-| Amplifier start-up from a dead supply (startup) | at most 20 us | 9.5 us | ss_cold | int1, amp1, amp2 extracted |
+| Amplifier start-up from a dead supply (startup) | at most 20 us | 6.95 us | ss_cold | int1, amp1, amp2 extracted |
 | Controller bench and reset test (logic) | 0 failures | 0 | none | RTL with the model |
 | Controller through OpenROAD: violations, setup and hold slack at slow and fast, 5 % derate (flow) | 0, at least 0 ns, at least 0 ns | 0, 19.778 ns, 0.084 ns | slow and fast | sky130hd |
-| Non-overlap gap (phases, own) | 4 to 15 ns | 6.5 to 8.3 ns | every corner | schematic |
+| Non-overlap gap (phases, own) | 4 to 15 ns | 6.5 to 8.2 ns | every corner | schematic |
 | Early-phase lead (phases, own) | 1.5 to 6 ns | 3.0 to 4.0 ns | every corner | schematic |
-| Output common-mode shift, +-25 mV input common mode (cm, own) | +-100 mV | -54.5 to +46.4 mV | every corner | int1, amp1, amp2 extracted |
-| Summing-node leak over 0.9 +- 0.35 V out, an upper bound set by the simulator's gmin (leak, own) | at most 1.1 nA | 0.057 nA | ff_hot | int1 extracted |
-| Cs1 sampling error after either reference, nine input levels (sample, own) | at most 0.1 % | 0.027 % | ss_cold | int1 extracted |
+| Output common-mode shift, +-25 mV input common mode (cm, own) | +-100 mV | -55.4 to +45.3 mV | every corner | int1, amp1, amp2 extracted |
+| Summing-node leak over 0.9 +- 0.35 V out, an upper bound set by the simulator's gmin (leak, own) | at most 1.1 nA | 0.037 nA | ff_hot | int1 extracted |
+| Charge held on Cs1 when phi1e opens against the driven input, after either reference, nine input levels (sample, own) | at most 0.1 % | 0.0042 % | ss_cold | int1 extracted |
+| Its part that follows the input level (sample, own) | at most 0.005 % | 0.0029 % | ss_cold | int1 extracted |
 | Quantizer wrong decisions (comp, own) | 0 | 0 | every corner | schematic |
 | Quantizer decision time, 1 mV (comp, own) | at most 20 ns | 13.1 ns | ss_cold | schematic |
 
-Power spreads widely over the corners because the self-biased inverters run in weak inversion when slow and cold and in strong inversion when fast and hot. The specification judges power at typical only. The model's SNDR is lowest at ss_cold, with 0.4 dB to spare. There the input switches are weakest near mid-scale, and the error that Cs1 keeps after the top-plate switch opens follows the input level and shows up in the model as distortion. Five transmission gates a side bring it to 0.027 % (doc/design-notes.md, Input switches too weak near mid-scale, slow and cold). The stretch row of 76 dB is met at tt and ff_hot and missed at ss_cold for the same reason. The noise estimate is no longer the limit: with the integration-phase noise referred from the summing node, the wideband term reads 11.5 uV in band at tt (it read 57.7 uV referred from the output), and `make noise-check` confirms the referral by transient. The stretch offset of +-2 mV is missed (`make offset-mc` reads -2.59 to +2.91 mV over 100 samples, doc/crossings.md, before the input switches were widened). The chopped first integrator that would lower the offset is not built. Its best chopper loses 0.171 % of y1 a transition at ff_hot against a budget of 0.1 %, after three recorded attempts (doc/chop.md), and it stands in signoff/pending. doc/model-sweep.md holds the model's level sweeps at every corner and the overload record. It was written before the input switches went from two to five gates a side, so its ss_cold column (64.5 dB at -6 dBFS) and the overload figures predate that change, and `make sweep` must be run again to refresh it. One rerun of its steps after the change, with the three model benches and the overload deck side by side on 8 cores, failed: the transistor overload run had not finished within its 15 minutes (it took 6.3 minutes alone with two gates a side), so sweep.py wrote nothing. doc/crossings.md records the single runs outside the sign-off corners. doc/datasheet.md gives the figures for a user of the block.
+Power spreads widely over the corners because the self-biased inverters run in weak inversion when slow and cold and in strong inversion when fast and hot. The specification judges power at typical only. The sample rows read the charge that Cs1 holds when phi1e opens, and the own row sample_level_pct holds the part of it that follows the input level, which the model turns into distortion, within 0.005 % of full scale. Four transmission gates a side are the fewest that hold it at every corner (doc/design-notes.md, Sample bench read the voltage across Cs1 after its charge was fixed). The model's lowest seed now reads 77.1 dB at ff_hot to 77.9 dB at tt (lowest of eight seeds) over the corners, and the stretch row of 76 dB is met at every corner. `make model-check` restarts the model every cycle from the transistors' states on the mod_sine record. Its in-band prediction error lies 30.0 dB under the transistors' noise and distortion at ff_hot but only 3.2 dB under them at ss_cold, against the 6 dB required, because the transistor modulator carries second and third harmonics there that the model lacks (doc/model-check.md). Until that is mended the model's ss_cold figures are not confirmed by the transistors, and the check stands in signoff/pending. The offset row reads the mean of the two alternating decision orders with the real references. `make offset-mc` reads -3.00 to +2.91 mV over 100 samples, and -3.05 to +2.83 mV on the same samples with the references tied to the common mode, so the stretch offset of +-2 mV is missed (doc/crossings.md). The chopped first integrator that would lower the offset is not built. Its best chopper loses 0.171 % of y1 a transition at ff_hot against a budget of 0.1 %, after three recorded attempts (doc/chop.md), and it stands in signoff/pending. doc/model-sweep.md holds the model's level sweeps at every corner and the overload record from the last `make sweep`. doc/crossings.md records the single runs outside the sign-off corners. doc/datasheet.md gives the figures for a user of the block.
 
 ![Drawn first integrator](doc/int1_layout.png)
 
@@ -119,7 +120,18 @@ While designing, run one bench at one corner, for example `signoff sim signoff/p
 
 ## Simulation cost
 
-With the extracted first integrator and amplifiers the whole modulator takes about 0.56 s a clock cycle in ngspice (mod_dc at tt, 290 cycles in 163 s beside five other runs on 8 cores, before the input switches went from two to five gates a side). The extracted first integrator now holds 32 switches and 431 wiring capacitors. The modulator decks use KLU. mod_sine is the longest run and sets the sign-off's wall time. In the last clean-clone run it took 23.4 minutes for 2112 cycles beside the other rows (18.6 minutes before the input switches were widened), just inside the 24 minutes it is budgeted and the 30 minutes its bench is allowed. The model bench takes 3.5 to 5 minutes a corner with its eight seeds and finer tables, and the agree bench about 15 minutes. `.ci/run` on a fresh clone with an empty HOME took about 35.5 minutes on 8 cores, over the 30 minutes aimed at: 23.5 minutes for the rows of signoff/prindel.toml, 11.0 minutes for its three planted faults (the model fault reruns the model bench at every corner) and under a minute for signoff/int1.toml, with the unit tests (about 2 minutes) running beside them. Cutting the model bench's sweeps (a coarser amp_dc gain step) is the nearest way back under 30 minutes.
+With the extracted first integrator and amplifiers, the whole modulator's cost a clock cycle is measured by mod_cost (crossings/prindel_crossings.toml), which times the transient of 64 cycles at u = +0.25 at tt. Runs alone and runs beside seven others differ by up to a third, so each change was timed against the design before it, side by side on the same machine.
+
+| Design | Cost a cycle (mod_cost, tt) |
+|---|---|
+| five input gates a side, own top-plate switches on every capacitor | 0.590 s |
+| second integrator's Cs2, Cd2 and Ccm on one top plate and switch pair, Ccm pairs on shared bottom nodes (16 switches fewer) | 0.509 s |
+| first integrator's Ccm top plates on Cs1's (8 switches fewer) | 0.493 s |
+| five input gates a side against four, both merges in place | 0.461 s against 0.485 s |
+
+The last pair differs by less than the spread of such pairs, so the gate count does not set the cost. The modulator decks use KLU and ngspice's default tolerances, because looser ones moved the model's one-step residual (doc/design-notes.md, Sign-off run over its aim after the input switches and the model's seeds). The extracted first integrator holds 22 switches and 352 wiring capacitors.
+
+`.ci/run` on a fresh clone with an empty HOME took 22.4 minutes on 8 cores. Its terms are serial: the rows of signoff/prindel.toml took 17.9 minutes, with signoff/int1.toml (about a minute) and the unit tests (4.9 minutes) beside them, and its three planted faults 4.5 minutes, because the model fault's three model benches now run their decks at once. Installing the packages and drawing the layout took a few seconds. mod_sine, the longest row, took 16.4 minutes for 2112 cycles beside the other rows (23.4 minutes in the clean-clone run before the netlist changes), against the 18 minutes it is aimed at and the 30 minutes its bench is allowed. The model bench starts its seven block decks and its eight records at once, one single-thread process each at a lower priority than signoff's own runs, and the agree bench does the same with its block decks and three transistor records.
 
 ## Tests and planted faults
 
@@ -129,7 +141,7 @@ The sign-off plants four faults, each a patch applied to a copy of the project, 
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/int2_ccm_reference.patch | the shared bottom node of two common-mode capacitors of the second integrator reset to vrefp instead of vrefn | cm_shift_mv (cm, every corner) |
+| tests/faults/int2_ccm_reference.patch | the shared bottom node of two common-mode capacitors of the second integrator reset to vrefp instead of vrefn | cm_shift_mv (cm, every corner): 396.8 mV at ff_hot in the clean-clone fault run |
 | tests/faults/int1_cf_unit_missing.patch | one feedback unit of the first integrator typed as a dummy in the array map | LVS in signoff/int1.toml |
-| tests/faults/int2_cd2_ratio.patch | the second integrator's DAC capacitors sized for b2 = 0.25 instead of 0.5 | sndr_db (model, every corner): 50.8 dB at tt in the clean-clone fault run |
-| tests/faults/ctrl_leaving_tap.patch | the controller's window count subtracts the bit one stage before the window's end | logic_failures (logic): 485 failures in the ramp cases on a patched copy |
+| tests/faults/int2_cd2_ratio.patch | the second integrator's DAC capacitors sized for b2 = 0.25 instead of 0.5 | sndr_db (model, every corner): 50.0 to 50.8 dB over the corners in the clean-clone fault run |
+| tests/faults/ctrl_leaving_tap.patch | the controller's window count subtracts the bit one stage before the window's end | logic_failures (logic): 487 failures in the clean-clone fault run |

@@ -44,29 +44,30 @@ Every figure below was simulated in ngspice on the SKY130 kit, at the corners tt
 
 | Parameter | Conditions | Result | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|---|
-| SNDR | -6 dBFS, 1 kHz, 8 kHz band, 65536 cycles, lowest of eight seeds | 68.4 dB, mean 68.6, spread 0.4 (77.6 at tt, 76.9 at ff_hot) | at least 68 dB | ss_cold | model, parameters from the extracted first integrator and amplifiers | model |
-| Peak SNDR | -3 dBFS, as above | 79.1 dB | none | tt | model | `make sweep` |
-| SNDR of 0 dB | as above | below -80 dBFS (7.2 dB at -80 dBFS) | none | tt | model | `make sweep` |
+| SNDR | -6 dBFS, 1 kHz, 8 kHz band, 65536 cycles, lowest of eight seeds | 77.1 dB, mean 77.7, spread 1.0 (77.9 at tt; 77.3 at ss_cold, not confirmed against the transistors, see below) | at least 68 dB | ff_hot | model, parameters from the extracted first integrator and amplifiers | model |
+| Peak SNDR | -2 dBFS, as above | 79.8 dB | none | tt | model | `make sweep` |
+| SNDR of 0 dB | as above | below -80 dBFS (6.0 dB at -80 dBFS) | none | tt | model | `make sweep` |
 | Noise, SNR at -6 dBFS | kT/C of Cs1 and both Ccm, amplifier in-band and folded wideband noise | 80.9 dB (83.0 at tt, 84.4 at ss_cold), an estimate from .noise and kT/C | none | ff_hot | .noise on the extracted amplifiers, kT/C | model |
-| SNDR, whole modulator | -6 dBFS, 2343.75 Hz, 2048 cycles, noiseless transient | 78.7 dB (the ideal loop reads 78.8 dB on the same record) | at least 68 dB | tt | extracted first integrator and amplifiers | mod_sine |
+| SNDR, whole modulator | -6 dBFS, 2343.75 Hz, 2048 cycles, noiseless transient | 80.7 dB (the ideal loop reads 78.8 dB on the same record) | at least 68 dB | tt | extracted first integrator and amplifiers | mod_sine |
 | Bitstream density | DC input +0.25 of full scale, 256 cycles | 0.625 | 0.605 to 0.645 | every corner | extracted | mod_dc |
 | Model against transistors | 256-cycle density at u = -0.5, 0, +0.5 | 0.39 % of full-scale range | at most 2 % | tt | model and extracted | agree |
 | Model's next y1 from the transistors' states | RMS over 256 cycles, 3 inputs | 0.018 % of the reference | at most 0.1 % | tt | model and extracted | agree |
-| Model's next y2 from the transistors' states | as above | 0.657 % of the reference | at most 1 % | tt | model and extracted | agree |
-| Input offset, untrimmed | mean ± 3 sigma of 30 mismatch samples | -3.05 to +3.36 mV | ±4 mV | tt | extracted first integrator | offset |
-| First-integrator settling to 0.1 % | full-scale step, from the start of phi2 | 265.0 ns | at most 290 ns | ss_cold | extracted | settle |
+| Model's next y2 from the transistors' states | as above | 0.646 % of the reference | at most 1 % | tt | model and extracted | agree |
+| Input offset, untrimmed | mean ± 3 sigma of 30 mismatch samples, references at 1.3 and 0.5 V, decision alternating every cycle | -2.26 to +2.85 mV (-3.00 to +2.91 mV over 100 samples, `make offset-mc`) | ±4 mV | tt | extracted first integrator | offset |
+| First-integrator settling to 0.1 % | full-scale step, from the start of phi2 | 262.6 ns | at most 290 ns | ss_cold | extracted | settle |
 | Amplifier DC gain | 0.9 V out | 44.5 to 48.1 dB | at least 30 dB | every corner | extracted amplifiers | amp_dc |
 | Lowest amplifier gain | 0.9 ± 0.3 V out | 42.0 dB | at least 30 dB | ff_hot | extracted amplifiers | amp_dc |
 | Integrator loop phase margin | integration phase, differential and common mode | 81.1 deg | at least 60 deg | tt | extracted amplifiers | loop_pm |
-| Amplifier start-up | from a dead supply to a bias within 5 % of final | 9.5 us | at most 20 us | ss_cold | extracted | startup |
-| Output common-mode shift | input common mode ±25 mV from the references' | -54.5 to +46.4 mV | ±100 mV | every corner | extracted | cm |
-| Summing-node leak | clock stopped, output 0.9 ± 0.35 V | 0.057 nA, an upper bound set by the simulator's gmin | at most 1.1 nA | ff_hot | extracted | leak |
-| Cs1 sampling error | after either reference, nine levels over the input range | 0.027 % of full scale | at most 0.1 % | ss_cold | extracted | sample |
+| Amplifier start-up | from a dead supply to a bias within 5 % of final | 6.95 us | at most 20 us | ss_cold | extracted | startup |
+| Output common-mode shift | input common mode ±25 mV from the references' | -55.4 to +45.3 mV | ±100 mV | every corner | extracted | cm |
+| Summing-node leak | clock stopped, output 0.9 ± 0.35 V | 0.037 nA, an upper bound set by the simulator's gmin | at most 1.1 nA | ff_hot | extracted | leak |
+| Cs1 sampling error | charge held when phi1e opens, after either reference, nine levels over the input range | 0.0042 % of full scale | at most 0.1 % | ss_cold | extracted | sample |
+| Its part that follows the input level | mean of the readings after either reference at one level | 0.0029 % of full scale | at most 0.005 % | ss_cold | extracted | sample |
 | Quantizer decision time | 1 mV input, clock edge to output | 13.1 ns | at most 20 ns | ss_cold | schematic | comp |
 
-Each figure was taken from the clean-clone sign-off run of this version (`signoff run` on signoff/prindel.toml and signoff/int1.toml), and you can repeat any of them with `signoff sim signoff/prindel.toml BENCH --corner CORNER`. The worst corner is given, and the other corners where they help. The specification also sets a stretch SNDR of 76 dB, which the model meets at tt and ff_hot and misses at ss_cold (68.4 dB), and a stretch offset of ±2 mV, which the first integrator misses (-3.05 to +3.36 mV at tt). The SNDR margin at ss_cold is thin because the input switches are weakest near mid-scale there, and the level-dependent charge that Cs1 keeps becomes distortion in the model.
+Each figure was taken from the clean-clone sign-off run of this version (`signoff run` on signoff/prindel.toml and signoff/int1.toml), and you can repeat any of them with `signoff sim signoff/prindel.toml BENCH --corner CORNER`. The worst corner is given, and the other corners where they help. The specification also sets a stretch SNDR of 76 dB, which the model meets at every corner (77.1 dB at ff_hot), and a stretch offset of ±2 mV, which the first integrator misses (-2.26 to +2.85 mV at tt). The model's ss_cold figure is not confirmed by the transistors. Restarted every cycle from the transistors' states on the mod_sine record, the model's in-band prediction error lies 30.0 dB under the transistors' noise and distortion at ff_hot but only 3.2 dB under them at ss_cold, against 6 dB, because the transistor modulator carries second and third harmonics at ss_cold that the model lacks (`make model-check`, doc/model-check.md). On that record the transistors read 74.8 dB at ss_cold, where the model reads 78.3 dB.
 
-The noise in the model is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model adds one Gaussian draw a cycle at the first integrator's input, with a fixed seed. Its variance is the sampling-phase kT/C of Cs1 and both Ccm of an input, the amplifier's input noise over 24 Hz to 8 kHz from .noise (flicker included, times (Cs1 + 2 Ccm)/Cs1), and the summing node's noise over 1 kHz to 1 GHz from .noise of the first integrator's integration-phase loop, times (Cs1 + 2 Ccm)/Cs1, because only the charge that Cs1 and the two Ccm top plates carry away when phi2e opens stays in the integrator. A transient with seeded gate sources on the extracted first integrator stored 94.4 uV a cycle at the input at tt and 112.7 uV at ff_hot, where the summing-node referral gives 88.8 and 99.9 uV and the former referral from the output 308.1 and 370.4 uV (`make noise-check`). The summing-node leak comes from DC points that converge only through the simulator's gmin stepping, so the leak figure and the model's leak are upper bounds.
+The noise in the model is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model adds one Gaussian draw a cycle at the first integrator's input, with a fixed seed. Its variance is the sampling-phase kT/C of Cs1 and both Ccm of an input, the amplifier's input noise over 24 Hz to 8 kHz from .noise (flicker included, times (Cs1 + 2 Ccm)/Cs1), and the summing node's noise over 1 kHz to 1 GHz from .noise of the first integrator's integration-phase loop, times (Cs1 + 2 Ccm)/Cs1, because only the charge that Cs1 and the two Ccm top plates carry away when phi2e opens stays in the integrator. A transient with seeded gate sources on the extracted first integrator stored 94.4 uV a cycle at the input at tt and 112.7 uV at ff_hot, where the summing-node referral gives 88.8 and 99.9 uV and the former referral from the output 308.1 and 370.4 uV (`make noise-check`, run before the Ccm top plates were joined to Cs1's and not repeated since). The summing-node leak comes from DC points that converge only through the simulator's gmin stepping, so the leak figure and the model's leak are upper bounds.
 
 ## Timing
 
@@ -85,9 +86,9 @@ Power is drawn from vdd, vdda1 and vdda2 together, phase generator included, wit
 
 | Corner | Power | Run |
 |---|---|---|
-| tt (27 C, 1.8 V) | 271.8 uW, limit 500 uW | mod_dc |
-| ss_cold (-40 C, 1.62 V) | 16.3 uW | mod_dc |
-| ff_hot (125 C, 1.98 V) | 1111.9 uW | mod_dc |
+| tt (27 C, 1.8 V) | 271.1 uW, limit 500 uW | mod_dc |
+| ss_cold (-40 C, 1.62 V) | 15.7 uW | mod_dc |
+| ff_hot (125 C, 1.98 V) | 1111.0 uW | mod_dc |
 
 The spread follows the self-biased inverters, which run in weak inversion when slow and cold and in strong inversion when fast and hot.
 
@@ -134,12 +135,12 @@ The first integrator is drawn (layout/prindel_layout.py, a klayout.db script) an
 
 | Cell | Size | Contents |
 |---|---|---|
-| prindel_int1 | 119.0 x 203.8 um | capacitor array, amp1 and 32 switches |
+| prindel_int1 | 119.0 x 203.8 um | capacitor array, amp1 and 22 switches |
 | prindel_amp1 | 36.7 x 73.0 um | the first amplifier |
 | prindel_amp2 | 37.0 x 31.8 um | the second amplifier, drawn so that its gain is judged extracted |
 | prindel_tg | 1.7 x 9.1 um | the transmission gate that every switch repeats |
 
-The 44 unit capacitors of 125 fF (Cs1, Cf1 and the four Ccm of both sides) sit in a common-centroid array of 8 x 10 units with a ring of dummy units, so that the ratios a1 and Ccm/Cs1 hold across the array. The Cf rows follow ABBABAAB upwards, and every lane runs as far as its partner's, so the p and n sides carry nearly equal wiring capacitance in the extracted integrator (154.6 fF on xp against 155.4 fF on xn, 219.0 fF on yp against 217.3 fF on yn, summed from the extracted netlist of the settle run before the common-mode quad and the tap straps were redrawn; xp reads 156.0 fF after them). The four Ccm form a common-centroid quad at the top of the array (xcpa and xcpb over xcnb and xcna) with top-plate lanes of equal reach and two short met2 trim fingers. In the extracted integrator the Ccm group charged to vrefp reads 9.538 fF of wiring against 9.547 fF for the group charged to vrefn, and the paths that carry vrefp and vrefn into the two summing nodes straight and crossed read 9.542 and 9.543 fF (analysis/ccm_groups.py). Every tap strip of both amplifiers is strapped with mcon and met1. In the amplifier the two main inverters are interdigitated A B B A between the biasing inverter's halves and a dummy at each end, one pfet row over one nfet row, with two fingers to each inverter. The phase generator, the comparator, the DACs and the second integrator's capacitors are not drawn yet, so you must treat the core's area as that of the drawn integrator plus an allowance for them.
+The 44 unit capacitors of 125 fF (Cs1, Cf1 and the four Ccm of both sides) sit in a common-centroid array of 8 x 10 units with a ring of dummy units, so that the ratios a1 and Ccm/Cs1 hold across the array. The Cf rows follow ABBABAAB upwards, and every lane runs as far as its partner's, so the p and n sides carry nearly equal wiring capacitance in the extracted integrator (154.6 fF on xp against 155.4 fF on xn, 219.0 fF on yp against 217.3 fF on yn, summed from the extracted netlist of the settle run before the common-mode quad and the tap straps were redrawn; xp reads 156.0 fF after them). The four Ccm form a common-centroid quad at the top of the array (xcpa and xcpb over xcnb and xcna) with top-plate lanes of equal reach and two short met2 trim fingers. Their top plates join Cs1's at the inner switch columns, so one switch pair serves each side's top plate. In the extracted integrator the Ccm group charged to vrefp reads 9.538 fF of wiring against 9.547 fF for the group charged to vrefn, and the paths that carry vrefp and vrefn into the two summing nodes straight and crossed read 9.542 and 9.543 fF (analysis/ccm_groups.py). Every tap strip of both amplifiers is strapped with mcon and met1. In the amplifier the two main inverters are interdigitated A B B A between the biasing inverter's halves and a dummy at each end, one pfet row over one nfet row, with two fingers to each inverter. The phase generator, the comparator, the DACs and the second integrator's capacitors are not drawn yet, so you must treat the core's area as that of the drawn integrator plus an allowance for them.
 
 ## Chopped mode
 
@@ -165,7 +166,7 @@ Prindel starts from "A 0.5-V 17-µW Second-Order Delta-Sigma Modulator Based on 
 |---|---|---|---|
 | Inverter devices | standard devices at 0.5 V | pfet_01v8 100/2 and nfet_01v8_lvt 37.5/2 in each inverter | a first sizing of 16/4 and 8/4 drew 0.11 uA an inverter at ss_cold, about 8 uS against the 55 uS that settling needs (a probe of the amplifier alone, schematic); 80/2.5 and 30/2.5 then settled in 284 ns at ss_cold against 290 ns (settle, schematic) |
 | Self-bias pair | sized for 0.5 V | M1 240/0.5, M2 120/0.5 | settle read 477 ns at ss_cold with M1 60/1 and M2 30/1, because the pair limited the current of the step (settle, schematic) |
-| Switches | nfet only, on a 0.7 V clock | transmission gates on the 1.8 V phases, five in parallel at each input | one gate a side left 0.64 % of the last reference on Cs1 at ss_cold against 0.1 % (sample, schematic); two gates left 0.121 % near -0.1 of full scale at ss_cold (sample, extracted), and three still cost the model 66.3 dB at ss_cold against 68 dB (model, extracted) |
+| Switches | nfet only, on a 0.7 V clock | transmission gates on the 1.8 V phases, four in parallel at each input | one gate a side left 0.64 % of the last reference on Cs1 at ss_cold against 0.1 % (sample, schematic, read as the voltage across Cs1); read as the charge held, two gates left a level part of 0.0275 % and three 0.0058 % at ss_cold against the 0.005 % row, and four leave 0.0029 % (sample, extracted) |
 | Integrator gains | Cs 100 pF, Cf1 0.8 pF and Cf2 0.6 pF | a1 = 0.25 (Cs1 0.5 pF, Cf1 2 pF), a2 = 0.5, b2 = 0.5 on its own Cd2 | with a1 = 0.5 the first integrator swings ±0.54 V a side, out of the inverters' high-gain range, and the loop reads 61 to 64 dB (design review R1); Cs1 is sized for kT/C at 125 C, 18.2 uV in band at ff_hot (model) |
 | Common mode | pseudo-resistors across each inverter balance the common modes | a common-mode-only switched-capacitor path (Ccm = Cs1/4 in the first integrator) | without the path the integrators' output common mode moves -838 to +455 mV for ±25 mV at the input, against ±100 mV, and -53.9 to +46.5 mV with it (cm at ss_cold and ff_hot, schematic, `make porting`); Cs1/8 moved it 103 mV at ss_cold (cm, schematic) |
 | Pseudo-resistors | across each inverter | from each inverter input to VB | no figure forced it. Across the inverter the pairs leak 0.086 nA at ff_hot, and to VB 0.057 nA, both under the 1.1 nA row (leak, schematic, `make porting`). The pairs to VB hold the inputs at the trip point at power-up and never carry the integrator's state |
