@@ -11,6 +11,7 @@ GAIN_LEVELS = 17           # amp_dc output levels over the span of gain 1 and mo
 SIDES = ("1_p", "1_n", "2_p", "2_n")
 SAMPLE_LEVELS = (-1.0, -0.5, -0.25, -0.1, 0.0, 0.1, 0.25, 0.5, 1.0)
 SETTLE_SIZES = (0.25, 0.5, 1.0, 2.0)   # u - v of the settle run's steps
+TRACK_LEVELS = tuple(-0.875 + 0.125 * k for k in range(15))   # inside the sample_track ramp
 LEVEL_TOLERANCE = 0.02
 
 
@@ -75,6 +76,50 @@ def sample_tables(values):
                if f"sample_{side}{k}" not in params]
     if missing:
         raise ParameterError(f"sample: no run for {', '.join(missing)}")
+    return params
+
+
+def interpolate(levels, readings, at):
+    """Return the reading at a level, linear between the two nearest levels on either side.
+
+    A level up to LEVEL_TOLERANCE beyond the last reading takes that reading.
+    """
+    pairs = sorted(zip(levels, readings))
+    if pairs and 0.0 < pairs[0][0] - at <= LEVEL_TOLERANCE:
+        return pairs[0][1]
+    if pairs and 0.0 < at - pairs[-1][0] <= LEVEL_TOLERANCE:
+        return pairs[-1][1]
+    for (low, below), (high, above) in zip(pairs, pairs[1:]):
+        if low <= at <= high and high > low:
+            return below + (at - low) / (high - low) * (above - below)
+    raise ParameterError(f"sample_track: level {at} lies outside the ramp's readings")
+
+
+def track_tables(values):
+    """Return the tracking lag of Cs1's plates, in clock cycles, by input level (track_0, ...).
+
+    The sample_track run reads the held error on a rising and then a falling ramp. At one
+    level the two readings differ by twice the lag times the ramp's slope, while the error
+    that the level and the previous reference leave is common to both.
+    """
+    levels = values.get("sample_track_level", [])
+    misses = values.get("sample_track_miss_pct", [])
+    if len(levels) != len(misses) or len(levels) < 8:
+        raise ParameterError(f"sample_track: {len(levels)} levels and {len(misses)} errors")
+    if not all(math.isfinite(value) for value in levels + misses):
+        raise ParameterError("sample_track: a reading is not finite")
+    turn = max(range(len(levels)), key=lambda index: levels[index])
+    rising, falling = slice(0, turn), slice(turn + 1, len(levels))
+    steps = [b - a for a, b in zip(levels[rising], levels[1:turn])]
+    steps += [a - b for a, b in zip(levels[falling], levels[turn + 2:])]
+    if not steps or min(steps) <= 0.0:
+        raise ParameterError("sample_track: the levels do not rise to one turn and fall after it")
+    slope = sum(steps) / len(steps)
+    params = {}
+    for index, level in enumerate(TRACK_LEVELS):
+        up = interpolate(levels[rising], misses[rising], level)
+        down = interpolate(levels[falling], misses[falling], level)
+        params[f"track_{index}"] = (down - up) * 1e-2 / (2.0 * slope)
     return params
 
 

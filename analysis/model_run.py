@@ -12,6 +12,7 @@ BLOCKS = {
     "amp_dc": ["gain_curve_db", "gain_db", "rail_low_v", "rail_high_v", "span_low_v", "span_high_v"],
     "settle": ["settle_step_v", "settle_size", "settle_size_ppm"],
     "sample": ["sample_miss_pct", "sample_level", "sample_after_v"],
+    "sample_track": ["sample_track_level", "sample_track_miss_pct"],
     "leak": ["leak_na"],
     "offset": ["offset_mv"],
     "loop_pm": ["loop_node_noise_uv"],
@@ -49,6 +50,7 @@ def parameters(results, temp, header=None):
     params.update(capacitors.second_integrator(ROOT / "spice" / "prindel_int2.spice", mim))
     params.update(model_params.gain_tables(results["amp_dc"]))
     params.update(model_params.sample_tables(results["sample"]))
+    params.update(model_params.track_tables(results["sample_track"]))
     params.update(model_params.settle_tables(results["settle"]))
     params["a1"] = model_params.integrator_gain(results["settle"], 10.0 ** (model_params.first(
         results["amp_dc"], "gain_db")[0] / 20.0), first["node1"])

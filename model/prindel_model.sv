@@ -16,6 +16,7 @@ module prindel_model (
   localparam int  LEVELS = 17;       // gain table over the span of gain 1 and more
   localparam int  SAMPLE_LEVELS = 9; // sampling table, -1 to +1 of full scale
   localparam int  SIZES = 4;         // settling table, u - v of 0.25 to 2
+  localparam int  TRACK_LEVELS = 15; // tracking table, -0.875 to +0.875 of full scale
   localparam real Y_LIMIT = 2.75;    // error table over |y| <= 2.75, -0.2 to 2.0 V a side
   localparam int  STEPS = 551;
 
@@ -27,6 +28,7 @@ module prindel_model (
   real span_low [0:3], span_high [0:3];       // output levels where each side's gain falls to 1
   real sample_table [0:1][0:SAMPLE_LEVELS-1]; // after vrefp, after vrefn
   real settle_table [0:SIZES-1];              // share of the step left, by step size
+  real track_table [0:TRACK_LEVELS-1];        // lag of Cs1's plates behind the input, cycles
   real sample_at [0:SAMPLE_LEVELS-1];         // levels of the sampling table
   real size_at [0:SIZES-1];                   // |u - v| of the settling table
   real leak1;
@@ -41,12 +43,12 @@ module prindel_model (
   real y_low [0:1], y_high [0:1];
 
   // States
-  real y1, y2, u_held;
+  real y1, y2, u_held, u_last;
   int  v, v_last;
   int  chop_count;
   real chop_sign;
   int  decisions_fd, anchors_fd;
-  logic started;
+  logic started, sampled;
 
   // Gain of one side at an output level, linear between table points
   // Between the span's ends and the rails the end value, a gain of about 1, is kept.
@@ -106,6 +108,17 @@ module prindel_model (
     low = sample_table[after][index];
     high = sample_table[after][index+1];
     return low + share * (high - low);
+  endfunction
+
+  // Lag of the bottom plates behind a moving input at a level, linear between table points
+  function automatic real track_lag(input real u);
+    real position;
+    int  index;
+    position = (u + 0.875) / 0.125;
+    if (position <= 0.0) return track_table[0];
+    if (position >= TRACK_LEVELS - 1) return track_table[TRACK_LEVELS-1];
+    index = $floor(position);
+    return track_table[index] + (position - index) * (track_table[index+1] - track_table[index]);
   endfunction
 
   // Share of an integration step left at the phi2e close, by the step's size |u - v|
@@ -174,6 +187,7 @@ module prindel_model (
     for (int after = 0; after < 2; after++)
       for (int k = 0; k < SAMPLE_LEVELS; k++) sample_table[after][k] = 0.0;
     for (int k = 0; k < SIZES; k++) settle_table[k] = 0.0;
+    for (int k = 0; k < TRACK_LEVELS; k++) track_table[k] = 0.0;
     sample_at = '{-1.0, -0.5, -0.25, -0.1, 0.0, 0.1, 0.25, 0.5, 1.0};
     size_at = '{0.25, 0.5, 1.0, 2.0};
     a1 = 0.25; a2 = 0.5; b2 = 0.5; node1 = 0.375; node2 = 0.875;
@@ -214,6 +228,7 @@ module prindel_model (
         else if (name == "rail2_n_low") rail_low[3] = value;
         else if (name == "rail2_n_high") rail_high[3] = value;
         else if ($sscanf(name, "settle1_%d", index) == 1 && index >= 0 && index < SIZES) settle_table[index] = value;
+        else if ($sscanf(name, "track_%d", index) == 1 && index >= 0 && index < TRACK_LEVELS) track_table[index] = value;
         else if ($sscanf(name, "gain1_p%d", index) == 1 && index >= 0 && index < LEVELS) gain[0][index] = value;
         else if ($sscanf(name, "gain1_n%d", index) == 1 && index >= 0 && index < LEVELS) gain[1][index] = value;
         else if ($sscanf(name, "gain2_p%d", index) == 1 && index >= 0 && index < LEVELS) gain[2][index] = value;
@@ -243,7 +258,7 @@ module prindel_model (
   end
 
   initial begin
-    y1 = 0.0; y2 = 0.0; u_held = 0.0; v = -1; v_last = -1; bitstream = 1'b0; started = 1'b0;
+    y1 = 0.0; y2 = 0.0; u_held = 0.0; u_last = 0.0; sampled = 1'b0; v = -1; v_last = -1; bitstream = 1'b0; started = 1'b0;
     chop_count = 0; chop_sign = 1.0;
   end
 
@@ -266,7 +281,13 @@ module prindel_model (
     real reference, u, step1, step2, y1_held;
     reference = vrefp - vrefn;
     u = (vinp - vinn) / reference;
-    u_held = u + sample_error(u, v_last) + chop_sign * offset1 + noise1 * gaussian();
+
+    // The plates lag a moving input, and the input's change since the last sample stands
+    // for its slope a cycle. A step between samples is taken as a slope too, for one cycle.
+    if (!sampled) u_last = u;
+    sampled = 1'b1;
+    u_held = u + sample_error(u, v_last) - track_lag(u) * (u - u_last) + chop_sign * offset1 + noise1 * gaussian();
+    u_last = u;
     if (anchors_fd != 0)
       if ($fscanf(anchors_fd, "%f %f\n", y1, y2) != 2) $fatal(1, "prindel_model: states ran out");
     y1_held = y1;

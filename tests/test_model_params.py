@@ -175,3 +175,49 @@ def test_garbled_or_empty_parameter_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(model_params.ParameterError):
         model_params.read(path)
+
+
+def track_values(lag=0.03, slope=0.125, static=0.01):
+    """Readings of a triangle ramp whose plates lag by lag cycles everywhere."""
+    up = [-0.875 + slope * k for k in range(15)]
+    levels = up + [1.0] + up[::-1]
+    signs = [1.0] * 15 + [0.0] + [-1.0] * 15
+    misses = [100 * (static * level - sign * lag * slope) for level, sign in zip(levels, signs)]
+    return {"sample_track_level": levels, "sample_track_miss_pct": misses}
+
+
+def test_track_lag_in_cycles():
+    params = model_params.track_tables(track_values(lag=0.03))
+    assert len(params) == 15
+    assert all(value == pytest.approx(0.03, rel=1e-9) for value in params.values())
+    assert model_params.track_tables(track_values(lag=0.03, slope=0.0625 * 2))["track_7"] == pytest.approx(0.03)
+
+
+def test_track_lag_sign_and_level():
+    values = track_values(lag=0.0)
+    levels, misses = values["sample_track_level"], values["sample_track_miss_pct"]
+    # a lag only near mid-scale, larger falling than rising
+    for index, level in enumerate(levels):
+        if abs(level) < 0.01:
+            misses[index] += -100 * 0.02 * 0.125 if index < 15 else 100 * 0.02 * 0.125
+    params = model_params.track_tables(values)
+    assert params["track_7"] == pytest.approx(0.02)
+    assert params["track_0"] == pytest.approx(0.0, abs=1e-12)
+    assert params["track_5"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_track_needs_a_rising_and_falling_ramp():
+    values = track_values()
+    with pytest.raises(model_params.ParameterError):
+        model_params.track_tables({"sample_track_level": values["sample_track_level"][:5],
+                                   "sample_track_miss_pct": values["sample_track_miss_pct"][:5]})
+    garbled = track_values()
+    garbled["sample_track_miss_pct"][3] = float("nan")
+    with pytest.raises(model_params.ParameterError):
+        model_params.track_tables(garbled)
+    flat = track_values()
+    flat["sample_track_level"][4] = flat["sample_track_level"][3]
+    with pytest.raises(model_params.ParameterError):
+        model_params.track_tables(flat)
+    with pytest.raises(model_params.ParameterError):
+        model_params.track_tables({})

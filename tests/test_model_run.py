@@ -32,3 +32,15 @@ def test_a_failed_record_fails_after_the_others_end(tmp_path, compiled):
     with pytest.raises(model_run.ModelError):
         model_run.run_models(jobs, CYCLES, 1, broken, dc=0.0)
     assert (tmp_path / "good" / "params.txt").exists()
+
+
+def test_track_lag_moves_only_a_moving_input(tmp_path, compiled):
+    lagging = {"seed": 1, **{f"track_{k}": 0.05 for k in range(15)}}
+    still, _ = model_run.run_model(tmp_path / "dc", {"seed": 1}, CYCLES, 1, compiled=compiled, dc=0.3)
+    still_lag, _ = model_run.run_model(tmp_path / "dc_lag", lagging, CYCLES, 1, compiled=compiled, dc=0.3)
+    assert still == still_lag
+    _, moving = model_run.run_model(tmp_path / "sine", {"seed": 1}, CYCLES, 1, compiled=compiled, bin=3,
+                                    amplitude=0.5, states="states.txt")
+    _, moving_lag = model_run.run_model(tmp_path / "sine_lag", lagging, CYCLES, 1, compiled=compiled, bin=3,
+                                        amplitude=0.5, states="states.txt")
+    assert max(abs(a[0] - b[0]) for a, b in zip(moving[100:], moving_lag[100:])) > 1e-4
