@@ -246,13 +246,13 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - The bench reads the plate difference just before phi1e starts to fall, at reltol 1e-5, and still prints the old reading as sample_voltage_pct. The model takes the held reading. The input gates were chosen again on it.
      - sample rows at every corner (int1 extracted); tests/test_sample_known.py (ideal switches with a kick planted after phi1e opens); model row at every corner.
-     - Built. With four gates a side the held error reads at most 0.0042 % at ss_cold, where the old reading gives 0.0376 % (sample, int1 extracted), and the model's lowest seed reads 77.1 to 77.9 dB over the corners (model bench, `make sweep` runs).
+     - Built. With four gates a side the held error reads at most 0.0042 % at ss_cold, where the old reading gives 0.0376 % (sample, int1 extracted), and the model's lowest seed reads 76.9 to 77.7 dB over the corners (model row, clean-clone run).
    * - G2
      - The model was compared with the transistors only at tt, on DC density and one-step states, where the spurious sampling table is near zero.
      - Serious
      - `make model-check` runs the mod_sine record at ss_cold and ff_hot with y1 and y2 saved, restarts the model every cycle from the transistors' states with their decision, and requires the in-band step error 6 dB under the transistors' noise and distortion.
      - `make model-check`, doc/model-check.md.
-     - Not met at ss_cold. The margin reads 3.2 dB at ss_cold and 30.0 dB at ff_hot (`make model-check`, int1 and amplifiers extracted). At ss_cold the step error is the transistors' second and third harmonics, about 60 % of their in-band noise and distortion, whose circuit cause is not traced (doc/design-notes.md, Model against transistors on the sine record, slow and cold). It stands in signoff/pending, and the model's ss_cold figures carry that caveat.
+     - Met. The margin reads 6.6 dB at ss_cold and 30.0 dB at ff_hot (`make model-check`, int1 and amplifiers extracted). At 3.2 dB the ss_cold error was the transistors' second and third harmonics, and a triangle ramp on the extracted integrator (benches/sample_track.sp) showed the plates lagging a moving input by 22.7 ns near mid-scale. The model now carries that lag by level.
    * - G3
      - CI ran 35.5 minutes against its aim of 30, set by mod_sine (23.4 minutes) and the model fault, which reran the model bench's seven block decks one after another at every corner.
      - Serious

@@ -12,8 +12,8 @@ The table gives each row's figure from the clean-clone `.ci/run` of this version
 
 | Figure | Limit | Result | Corner | Netlist |
 |---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz band, 65536 cycles, lowest of eight seeds (model) | at least 68 dB | 77.1 dB, mean 77.7 dB, spread 1.0 dB (tt 77.9 dB, mean 78.2, spread 0.9; ss_cold 77.3 dB, mean 78.2, spread 1.7, not confirmed by `make model-check`) | ff_hot | model, parameters from int1, amp1, amp2 extracted |
-| The same, stretch (model) | at least 76 dB | met at every corner (lowest 77.1 dB at ff_hot) | ff_hot | as above |
+| SNDR, -6 dBFS, 8 kHz band, 65536 cycles, lowest of eight seeds (model) | at least 68 dB | 76.9 dB, mean 77.6 dB, spread 1.4 dB (tt 77.7 dB, mean 78.2, spread 0.9; ss_cold 77.5 dB, mean 77.9, spread 0.6) | ff_hot | model, parameters from int1, amp1, amp2 extracted |
+| The same, stretch (model) | at least 76 dB | met at every corner (lowest 76.9 dB at ff_hot) | ff_hot | as above |
 | Noise estimate from .noise and kT/C, SNR at -6 dBFS (model, printed) | none | 80.9 dB (83.0 dB at tt, 84.4 dB at ss_cold) | ff_hot | as above |
 | Model against transistors, 256-cycle density at u = -0.5, 0, +0.5 (agree) | at most 2 % of full-scale range | 0.39 % | tt | int1, amp1, amp2 extracted |
 | Model's next y1 from the transistors' states and decision, RMS (agree, own) | at most 0.1 % of the reference | 0.018 % | tt | int1, amp1, amp2 extracted |
@@ -39,7 +39,7 @@ The table gives each row's figure from the clean-clone `.ci/run` of this version
 | Quantizer wrong decisions (comp, own) | 0 | 0 | every corner | schematic |
 | Quantizer decision time, 1 mV (comp, own) | at most 20 ns | 13.1 ns | ss_cold | schematic |
 
-Power spreads widely over the corners because the self-biased inverters run in weak inversion when slow and cold and in strong inversion when fast and hot. The specification judges power at typical only. The sample rows read the charge that Cs1 holds when phi1e opens, and the own row sample_level_pct holds the part of it that follows the input level, which the model turns into distortion, within 0.005 % of full scale. Four transmission gates a side are the fewest that hold it at every corner (doc/design-notes.md, Sample bench read the voltage across Cs1 after its charge was fixed). The model's lowest seed now reads 77.1 dB at ff_hot to 77.9 dB at tt (lowest of eight seeds) over the corners, and the stretch row of 76 dB is met at every corner. `make model-check` restarts the model every cycle from the transistors' states on the mod_sine record. Its in-band prediction error lies 30.0 dB under the transistors' noise and distortion at ff_hot but only 3.2 dB under them at ss_cold, against the 6 dB required, because the transistor modulator carries second and third harmonics there that the model lacks (doc/model-check.md). Until that is mended the model's ss_cold figures are not confirmed by the transistors, and the check stands in signoff/pending. The offset row reads the mean of the two alternating decision orders with the real references. `make offset-mc` reads -3.00 to +2.91 mV over 100 samples, and -3.05 to +2.83 mV on the same samples with the references tied to the common mode, so the stretch offset of +-2 mV is missed (doc/crossings.md). The chopped first integrator that would lower the offset is not built. Its best chopper loses 0.171 % of y1 a transition at ff_hot against a budget of 0.1 %, after three recorded attempts (doc/chop.md), and it stands in signoff/pending. doc/model-sweep.md holds the model's level sweeps at every corner and the overload record from the last `make sweep`. doc/crossings.md records the single runs outside the sign-off corners. doc/datasheet.md gives the figures for a user of the block.
+Power spreads widely over the corners because the self-biased inverters run in weak inversion when slow and cold and in strong inversion when fast and hot. The specification judges power at typical only. The sample rows read the charge that Cs1 holds when phi1e opens, and the own row sample_level_pct holds the part of it that follows the input level, which the model turns into distortion, within 0.005 % of full scale. Four transmission gates a side are the fewest that hold it at every corner (doc/design-notes.md, Sample bench read the voltage across Cs1 after its charge was fixed). The model's lowest seed now reads 76.9 dB at ff_hot to 77.7 dB at tt (lowest of eight seeds) over the corners, and the stretch row of 76 dB is met at every corner. `make model-check` restarts the model every cycle from the transistors' states on the mod_sine record. Its in-band prediction error lies 6.6 dB under the transistors' noise and distortion at ss_cold and 30.0 dB at ff_hot, against the 6 dB required (doc/model-check.md). At ss_cold that margin needed a term the block benches at DC could not give: the bottom plates lag a moving input by up to 0.036 of a cycle near mid-scale, and the lag, read from a triangle ramp by benches/sample_track.sp, turns the sine's slope into third-harmonic distortion (doc/design-notes.md, Model against transistors on the sine record, slow and cold). The offset row reads the mean of the two alternating decision orders with the real references. `make offset-mc` reads -3.00 to +2.91 mV over 100 samples, and -3.05 to +2.83 mV on the same samples with the references tied to the common mode, so the stretch offset of +-2 mV is missed (doc/crossings.md). The chopped first integrator that would lower the offset is not built. Its best chopper loses 0.171 % of y1 a transition at ff_hot against a budget of 0.1 %, after three recorded attempts (doc/chop.md), and it stands in signoff/pending. doc/model-sweep.md holds the model's level sweeps at every corner and the overload record from the last `make sweep`. doc/crossings.md records the single runs outside the sign-off corners. doc/datasheet.md gives the figures for a user of the block.
 
 ![Drawn first integrator](doc/int1_layout.png)
 
@@ -57,7 +57,7 @@ Full scale is +-0.8 V differential (vrefp = 1.3 V, vrefn = 0.5 V). Each integrat
 
 ## Model
 
-model/prindel_model.sv is a real-number model of the core with one update a clock cycle. Each integrator applies its capacitor ratios and its amplifier's gain against output level, and clips its state where the inverters' outputs stop. The first integrator adds the share of a step left when phi2e opens against step size, the error of the charge held on Cs1 when phi1e opens against input level and the previous reference (nine levels, finer near mid-scale), the summing-node leak, the offset and one Gaussian noise draw a cycle. The comparator decides on the sign of y2, and the DAC feeds back the same reference to both integrators. The model bench (benches/model_bench.py) runs amp_dc, settle, sample, leak, offset, loop_pm and amp_noise at its corner on the same netlists as the rows, takes the capacitors from the integrators' schematics at the corner's MIM values, and runs the model in Icarus over 65536 cycles at -6 dBFS with eight fixed seeds. The block decks run at once, one single-thread ngspice each, and so do the eight records. The settle bench reads each step where a normal phase 2 opens, the sample bench reads the plate difference just before phi1e starts to fall, and the offset bench gives the mean of the two alternating decision orders, so each table holds what the integrator carries into the next phase. It prints each seed's SNDR, their mean and spread, and sndr_db as the lowest, which is what the row judges. a1 comes from the settle bench's settled full-scale step, because the amplifier's overlap and the wiring add capacitance across Cf1.
+model/prindel_model.sv is a real-number model of the core with one update a clock cycle. Each integrator applies its capacitor ratios and its amplifier's gain against output level, and clips its state where the inverters' outputs stop. The first integrator adds the share of a step left when phi2e opens against step size, the error of the charge held on Cs1 when phi1e opens against input level and the previous reference (nine levels, finer near mid-scale), the plates' lag behind a moving input against level (15 levels), the summing-node leak, the offset and one Gaussian noise draw a cycle. The comparator decides on the sign of y2, and the DAC feeds back the same reference to both integrators. The model bench (benches/model_bench.py) runs amp_dc, settle, sample, sample_track, leak, offset, loop_pm and amp_noise at its corner on the same netlists as the rows, takes the capacitors from the integrators' schematics at the corner's MIM values, and runs the model in Icarus over 65536 cycles at -6 dBFS with eight fixed seeds. The block decks run at once, one single-thread ngspice each, and so do the eight records. The settle bench reads each step where a normal phase 2 opens, the sample bench reads the plate difference just before phi1e starts to fall, and the offset bench gives the mean of the two alternating decision orders, so each table holds what the integrator carries into the next phase. It prints each seed's SNDR, their mean and spread, and sndr_db as the lowest, which is what the row judges. a1 comes from the settle bench's settled full-scale step, because the amplifier's overlap and the wiring add capacitance across Cf1.
 
 The noise is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis. It sums the sampling-phase kT/C of Cs1 and both Ccm of an input, the amplifier's in-band input noise, and the summing node's noise in the first integrator's integration-phase loop. Only the charge that Cs1 and the two Ccm top plates carry away when phi2e opens stays in the integrator, so the summing-node noise is referred to the input by (Cs1 + 2 Ccm)/Cs1. `make noise-check` checks that referral by transient with seeded gate sources on the extracted first integrator (doc/design-notes.md, Wideband noise referred from the wrong node). The leak bench's DC points converge only through the simulator's gmin stepping, so its figure, and the model's leak taken from it, is an upper bound.
 
@@ -143,5 +143,5 @@ The sign-off plants four faults, each a patch applied to a copy of the project, 
 |---|---|---|
 | tests/faults/int2_ccm_reference.patch | the shared bottom node of two common-mode capacitors of the second integrator reset to vrefp instead of vrefn | cm_shift_mv (cm, every corner): 396.8 mV at ff_hot in the clean-clone fault run |
 | tests/faults/int1_cf_unit_missing.patch | one feedback unit of the first integrator typed as a dummy in the array map | LVS in signoff/int1.toml |
-| tests/faults/int2_cd2_ratio.patch | the second integrator's DAC capacitors sized for b2 = 0.25 instead of 0.5 | sndr_db (model, every corner): 50.0 to 50.8 dB over the corners in the clean-clone fault run |
+| tests/faults/int2_cd2_ratio.patch | the second integrator's DAC capacitors sized for b2 = 0.25 instead of 0.5 | sndr_db (model, every corner): 50.1 to 51.4 dB over the corners in the clean-clone fault run |
 | tests/faults/ctrl_leaving_tap.patch | the controller's window count subtracts the bit one stage before the window's end | logic_failures (logic): 487 failures in the clean-clone fault run |

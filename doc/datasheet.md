@@ -44,8 +44,8 @@ Every figure below was simulated in ngspice on the SKY130 kit, at the corners tt
 
 | Parameter | Conditions | Result | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|---|
-| SNDR | -6 dBFS, 1 kHz, 8 kHz band, 65536 cycles, lowest of eight seeds | 77.1 dB, mean 77.7, spread 1.0 (77.9 at tt; 77.3 at ss_cold, not confirmed against the transistors, see below) | at least 68 dB | ff_hot | model, parameters from the extracted first integrator and amplifiers | model |
-| Peak SNDR | -2 dBFS, as above | 79.8 dB | none | tt | model | `make sweep` |
+| SNDR | -6 dBFS, 1 kHz, 8 kHz band, 65536 cycles, lowest of eight seeds | 76.9 dB, mean 77.6, spread 1.4 (77.7 at tt, 77.5 at ss_cold) | at least 68 dB | ff_hot | model, parameters from the extracted first integrator and amplifiers | model |
+| Peak SNDR | -2 dBFS, as above | 79.5 dB | none | tt | model | `make sweep` |
 | SNDR of 0 dB | as above | below -80 dBFS (6.0 dB at -80 dBFS) | none | tt | model | `make sweep` |
 | Noise, SNR at -6 dBFS | kT/C of Cs1 and both Ccm, amplifier in-band and folded wideband noise | 80.9 dB (83.0 at tt, 84.4 at ss_cold), an estimate from .noise and kT/C | none | ff_hot | .noise on the extracted amplifiers, kT/C | model |
 | SNDR, whole modulator | -6 dBFS, 2343.75 Hz, 2048 cycles, noiseless transient | 80.7 dB (the ideal loop reads 78.8 dB on the same record) | at least 68 dB | tt | extracted first integrator and amplifiers | mod_sine |
@@ -65,7 +65,7 @@ Every figure below was simulated in ngspice on the SKY130 kit, at the corners tt
 | Its part that follows the input level | mean of the readings after either reference at one level | 0.0029 % of full scale | at most 0.005 % | ss_cold | extracted | sample |
 | Quantizer decision time | 1 mV input, clock edge to output | 13.1 ns | at most 20 ns | ss_cold | schematic | comp |
 
-Each figure was taken from the clean-clone sign-off run of this version (`signoff run` on signoff/prindel.toml and signoff/int1.toml), and you can repeat any of them with `signoff sim signoff/prindel.toml BENCH --corner CORNER`. The worst corner is given, and the other corners where they help. The specification also sets a stretch SNDR of 76 dB, which the model meets at every corner (77.1 dB at ff_hot), and a stretch offset of ±2 mV, which the first integrator misses (-2.26 to +2.85 mV at tt). The model's ss_cold figure is not confirmed by the transistors. Restarted every cycle from the transistors' states on the mod_sine record, the model's in-band prediction error lies 30.0 dB under the transistors' noise and distortion at ff_hot but only 3.2 dB under them at ss_cold, against 6 dB, because the transistor modulator carries second and third harmonics at ss_cold that the model lacks (`make model-check`, doc/model-check.md). On that record the transistors read 74.8 dB at ss_cold, where the model reads 78.3 dB.
+Each figure was taken from the clean-clone sign-off run of this version (`signoff run` on signoff/prindel.toml and signoff/int1.toml), and you can repeat any of them with `signoff sim signoff/prindel.toml BENCH --corner CORNER`. The worst corner is given, and the other corners where they help. The specification also sets a stretch SNDR of 76 dB, which the model meets at every corner (76.9 dB at ff_hot), and a stretch offset of ±2 mV, which the first integrator misses (-2.26 to +2.85 mV at tt). Restarted every cycle from the transistors' states on the mod_sine record, the model's in-band prediction error lies 6.6 dB under the transistors' noise and distortion at ss_cold and 30.0 dB at ff_hot, against 6 dB (`make model-check`, doc/model-check.md). At ss_cold the input's bottom plates lag a moving input by up to 22.7 ns near mid-scale, which gives the transistor modulator a third harmonic that the model now carries.
 
 The noise in the model is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model adds one Gaussian draw a cycle at the first integrator's input, with a fixed seed. Its variance is the sampling-phase kT/C of Cs1 and both Ccm of an input, the amplifier's input noise over 24 Hz to 8 kHz from .noise (flicker included, times (Cs1 + 2 Ccm)/Cs1), and the summing node's noise over 1 kHz to 1 GHz from .noise of the first integrator's integration-phase loop, times (Cs1 + 2 Ccm)/Cs1, because only the charge that Cs1 and the two Ccm top plates carry away when phi2e opens stays in the integrator. A transient with seeded gate sources on the extracted first integrator stored 94.4 uV a cycle at the input at tt and 112.7 uV at ff_hot, where the summing-node referral gives 88.8 and 99.9 uV and the former referral from the output 308.1 and 370.4 uV (`make noise-check`, run before the Ccm top plates were joined to Cs1's and not repeated since). The summing-node leak comes from DC points that converge only through the simulator's gmin stepping, so the leak figure and the model's leak are upper bounds.
 

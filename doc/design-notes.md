@@ -183,7 +183,9 @@ The largest level part started from -1 and was printed as it stood when no pair 
 
 The sampling table was the main cause. With it set to zero the margin at ss_cold read -1.7 dB, and with held-charge readings in place of the table it read -1.3 dB. The sample bench then read the plate difference halfway between the phi1e and phi1 edges, after the bottom plate had been kicked by the top-plate switch, and the model turned that level-dependent reading into distortion (Sample bench read the voltage across Cs1 after its charge was fixed). The settling table cost a further 1.6 dB, because the settle bench read the output 285 ns after phi2e rose in a stretched phase, at reltol 1e-4, while the phase at ss_cold holds for 299.6 ns and what stays is the charge held when phi2e opens. The settle bench now reads every step size where a normal phase opens, timed from the unstretched phase 2 inside the reset, at reltol 1e-5.
 
-With both benches mended, four input gates a side and both integrators' merged top plates, the margin reads 3.2 dB at ss_cold and 30.0 dB at ff_hot (doc/model-check.md). At ss_cold it is still under 6 dB. The step error's power in the noise bins is 99.8 % the tone's second and third harmonics (a fit of sin and cos of 2 and 3 times the tone's phase to bins 5 to 10). The second harmonic is in phase with u squared, a static term of about 2.2e-4 u^2. The third harmonic has a part in phase with u cubed (about 1.0e-3 u^3) and a larger part in quadrature, which follows the signal component of y1 rather than the input. The transistors' bitstream carries the same third harmonic at the same level, so these harmonics are distortion of the transistor modulator that the model lacks, and they account for about 60 % of the transistors' in-band noise and distortion (74.8 dB on the record, against 78.3 dB in the model and 78.8 dB in the ideal loop). They are not solver error: a 256-cycle record at reltol 1e-4 moved the per-step error by under 10 % (0.115 against 0.119 % RMS, and 0.014 against 0.015 % after static terms in u, v and y1 are removed; variants of the model_check deck at ss_cold, not kept in the project). Their circuit cause has not been traced. One lead is that y1 spans -0.62 to +0.79 of the reference on the ss_cold record and -0.65 to +0.67 at ff_hot (model_check, record_y1_min and record_y1_max), so at ss_cold the first integrator's swing is not symmetric about zero. The sample and settle benches drive DC levels and single steps from a reset integrator, so neither can see a nonlinearity that depends on the states along the record. The next step is a bench that integrates from held y1 levels across the output range at ss_cold and compares the held charge with the model's step, and the model check at ss_cold stays open in signoff/pending until the margin is met. At ff_hot the margin moves by at most 1 dB with either table set to zero.
+With both benches mended, four input gates a side and both integrators' merged top plates, the margin read 3.2 dB at ss_cold and 30.0 dB at ff_hot. The step error's power in the noise bins was then 99.8 % the tone's second and third harmonics (a fit of sin and cos of 2 and 3 times the tone's phase to bins 5 to 10), the third harmonic largely in quadrature with the input, and the transistors' bitstream carried the same third harmonic at the same level. The harmonics were not solver error: a 256-cycle record at reltol 1e-4 moved the per-step error by under 10 % (variants of the model_check deck at ss_cold, not kept in the project).
+
+A quadrature harmonic points at a lag behind a moving input. The sample and settle benches drive DC levels, so neither could see one. The bottom plates track the input through the input gates during phi1, and a plate that lags by tau holds u - tau du/dt when phi1e opens. A triangle ramp of 0.125 of full scale a cycle on the extracted first integrator (benches/sample_track.sp) reads the held error on the way up and on the way down at each level, and half their difference over the slope is the lag. At ss_cold the lag is 0.036 of a cycle (22.7 ns) at mid-scale, 0.012 at +-0.25 and 0.0024 at +-0.875, because both devices of a gate are weak near mid-rail when slow and cold. At tt it is about 0.002 of a cycle at every level. A lag that changes with level turns the sine's slope into odd harmonics in quadrature, which is what the check saw. The model now subtracts track(u) (u - u_last) from the held input, with track(u) taken from that ramp at 15 levels by the model bench, and the margin reads 6.6 dB at ss_cold and 30.0 dB at ff_hot (`make model-check`, doc/model-check.md). The input gates set this lag, so a gate count must also be judged on the model check, not only on the held error at DC. With the settling table set to zero the ss_cold margin reads 8.2 dB, so that table, read from a step out of reset, still costs 1.6 dB there and is the next term to check against the held state along the record. At ff_hot the margin moves by at most 1 dB with either table set to zero.
 
 States are read 306.25 ns after the rising clock edge, 7.7 ns before phi1e falls at ss_cold. At a quarter period, where the agree bench reads them, y1 at ss_cold still differs from that value by 0.044 % RMS, though the margin reads the same. The comparator decides before the second integrator has settled at ss_cold: y2 1 ns before phi1e rises differs from its held value by 0.47 % RMS (0.03 % at ff_hot). The one-step check takes the transistors' decisions, so this does not enter the margin.
 

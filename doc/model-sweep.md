@@ -2,7 +2,7 @@
 
 This file is written by model/sweep.py at the end of `make sweep`, which first runs the transistor overload deck at tt and then the model bench at every corner. The model's noise is an estimate from .noise and kT/C, drawn with seed 1 here. The capacitors take the MIM values of each corner.
 
-The records below come from the runs in build/sweep (overload_tt 2.5 min, model_tt 3.2 min, model_ss_cold 2.1 min, model_ff_hot 2.7 min).
+The records below come from the runs in build/sweep (overload_tt 2.3 min, model_tt 2.0 min, model_ss_cold 1.7 min, model_ff_hot 1.7 min).
 
 ## SNDR against input level
 
@@ -12,24 +12,24 @@ Each level is a 65536-cycle record of a tone in bin 41 (1.0 kHz), Hann-windowed,
 |---|---|---|---|
 | -80 | 6.0 | 6.2 | 5.3 |
 | -75 | 9.8 | 10.4 | 10.0 |
-| -70 | 15.5 | 17.6 | 14.6 |
-| -65 | 20.2 | 19.9 | 19.7 |
-| -60 | 24.6 | 25.2 | 23.9 |
-| -55 | 30.0 | 30.9 | 29.6 |
-| -50 | 34.6 | 34.7 | 33.8 |
-| -45 | 37.2 | 38.8 | 37.6 |
-| -40 | 44.2 | 44.7 | 43.6 |
-| -35 | 49.6 | 50.6 | 49.2 |
-| -30 | 54.7 | 56.2 | 54.5 |
-| -25 | 61.1 | 61.1 | 59.0 |
-| -20 | 66.1 | 66.0 | 64.4 |
-| -15 | 70.1 | 71.3 | 69.4 |
-| -10 | 76.0 | 75.4 | 74.5 |
-| -6 | 78.5 | 78.7 | 77.7 |
-| -3 | 79.6 | 79.3 | 77.7 |
-| -2 | 79.8 | 78.0 | 79.3 |
-| -1 | 74.9 | 72.4 | 74.2 |
-| 0 | 46.9 | 47.7 | 47.6 |
+| -70 | 15.8 | 16.7 | 14.7 |
+| -65 | 20.2 | 20.7 | 19.7 |
+| -60 | 24.5 | 25.9 | 23.0 |
+| -55 | 30.3 | 30.3 | 29.7 |
+| -50 | 34.5 | 35.0 | 33.1 |
+| -45 | 37.1 | 39.1 | 37.4 |
+| -40 | 45.3 | 45.6 | 44.1 |
+| -35 | 49.9 | 49.8 | 49.0 |
+| -30 | 55.9 | 56.1 | 53.8 |
+| -25 | 60.3 | 60.8 | 59.3 |
+| -20 | 66.1 | 65.8 | 64.7 |
+| -15 | 70.7 | 71.4 | 70.0 |
+| -10 | 75.3 | 75.0 | 74.0 |
+| -6 | 78.2 | 78.6 | 77.3 |
+| -3 | 79.1 | 79.6 | 79.0 |
+| -2 | 79.5 | 77.7 | 78.2 |
+| -1 | 74.8 | 72.3 | 74.8 |
+| 0 | 47.0 | 47.6 | 47.6 |
 
 ## Density against DC input
 
@@ -67,9 +67,9 @@ The recovery is the count of cycles from cycle 185, the first after the burst, t
 
 | Run | y1 envelope | y2 envelope | Largest y1 and y2 after the burst's start | Recovery (cycles) |
 |---|---|---|---|---|
-| model, tt | -0.631 to +0.657 | -0.431 to +0.477 | 2.202, 2.124 | 25 |
-| model, ss_cold | -0.635 to +0.646 | -0.444 to +0.456 | 1.792, 1.759 | 28 |
-| model, ff_hot | -0.615 to +0.652 | -0.398 to +0.477 | 2.152, 2.010 | 23 |
-| transistors, tt (build/sweep/overload_tt/spec/overload/tt/states.txt) | -0.631 to +0.657 | -0.431 to +0.477 | 2.201, 2.171 | 35 |
+| model, tt | -0.630 to +0.633 | -0.431 to +0.446 | 2.202, 2.124 | 50 |
+| model, ss_cold | -0.636 to +0.616 | -0.448 to +0.422 | 1.792, 1.759 | 28 |
+| model, ff_hot | -0.623 to +0.638 | -0.424 to +0.458 | 2.152, 2.010 | 23 |
+| transistors, tt (build/sweep/overload_tt/spec/overload/tt/states.txt) | -0.630 to +0.633 | -0.431 to +0.446 | 2.201, 2.171 | 35 |
 
 States are differential, in units of the 0.8 V reference, read each cycle a quarter period after the rising clock edge on transistors and at the rising edge in the model. The transistor run is crossings/prindel_crossings.toml's overload bench (benches/overload.sp), first integrator and amplifiers extracted, noiseless.
