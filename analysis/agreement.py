@@ -29,15 +29,19 @@ def read_table(path, pairs):
     return data
 
 
+def states_at(path, instants):
+    """Return y1 and y2 in reference units at the given instants from a wrdata file of y1p, y1n, y2p, y2n."""
+    data = read_table(path, 4)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or instants.min() < data[0, 0] or instants.max() > data[-1, 0]:
+        raise ValueError(f"{path}: sample instants leave the record")
+    y1p, y1n, y2p, y2n = (np.interp(instants, data[:, 0], data[:, column]) for column in (1, 3, 5, 7))
+    return (y1p - y1n) / REFERENCE_V, (y2p - y2n) / REFERENCE_V
+
+
 def read_states(path, t0, period, count):
     """Return y1 and y2 in reference units at t0 + k period from a wrdata file of y1p, y1n, y2p, y2n."""
-    data = read_table(path, 4)
-    time = data[:, 0]
-    instants = t0 + period * np.arange(count)
-    if instants[0] < time[0] or instants[-1] > time[-1]:
-        raise ValueError(f"{path}: sample instants leave the record")
-    y1p, y1n, y2p, y2n = (np.interp(instants, time, data[:, column]) for column in (1, 3, 5, 7))
-    return (y1p - y1n) / REFERENCE_V, (y2p - y2n) / REFERENCE_V
+    return states_at(path, t0 + period * np.arange(count))
 
 
 def density_error_pct(transistor_bits, model_bits):

@@ -77,16 +77,6 @@ def before_phi1(path, instants, vdd, lead=DECISION_LEAD):
     return rises[index] - lead
 
 
-def states_at(path, instants):
-    """Return y1 and y2 in reference units at the given instants from a wrdata file of y1p, y1n, y2p, y2n."""
-    data = agreement.read_table(path, 4)
-    instants = np.asarray(instants, dtype=float)
-    if instants.size == 0 or instants.min() < data[0, 0] or instants.max() > data[-1, 0]:
-        raise ValueError(f"{path}: instants leave the record")
-    y1p, y1n, y2p, y2n = (np.interp(instants, data[:, 0], data[:, column]) for column in (1, 3, 5, 7))
-    return (y1p - y1n) / REFERENCE_V, (y2p - y2n) / REFERENCE_V
-
-
 def step_error(model_y1, transistor_y1, a1):
     """Return the model's next y1 less the transistors', divided by a1: an input-referred error a cycle."""
     model_y1 = np.asarray(model_y1, dtype=float)

@@ -92,8 +92,8 @@ def check_corner(runs, corner, compiled):
                                         amplitude=AMPLITUDE, phase=PHASE_DEG)
     ideal = ideal_loop.record(COUNT, TONE_BIN, AMPLITUDE, math.radians(PHASE_DEG), SETTLE)
     reads = (1 + model_check.READ_AT + np.arange(LAST)) * PERIOD
-    decided_y2 = model_check.states_at(run / "states.txt", model_check.before_phi1(run / "phases.txt", reads, vdd))[1]
-    held_y2 = model_check.states_at(run / "states.txt", reads)[1]
+    decided_y2 = agreement.states_at(run / "states.txt", model_check.before_phi1(run / "phases.txt", reads, vdd))[1]
+    held_y2 = agreement.states_at(run / "states.txt", reads)[1]
     figures.update(
         y1_early_pct=agreement.rms_difference_pct(early[1], transistor_y1),
         y2_decision_pct=agreement.rms_difference_pct(decided_y2, held_y2),

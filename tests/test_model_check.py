@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analysis import ideal_loop, model_check, spectrum
+from analysis import agreement, ideal_loop, model_check, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = importlib.util.spec_from_file_location("model_check_script", ROOT / "model" / "model_check.py")
@@ -230,7 +230,7 @@ def test_y2_before_phi1_known_answer(tmp_path):
     # y2 ramps at 1 of the reference a microsecond, y1 falls at half that
     times = np.linspace(0.0, 12 * PERIOD, 1001)
     states = write_states(tmp_path / "states.txt", times, -0.5e6 * times, 1e6 * times)
-    y1, y2 = model_check.states_at(states, instants)
+    y1, y2 = agreement.states_at(states, instants)
     assert y2 == pytest.approx(1e6 * instants, abs=1e-9)
     assert y1 == pytest.approx(-0.5e6 * instants, abs=1e-9)
 
@@ -240,4 +240,4 @@ def test_y2_before_phi1_fails_without_a_rise(tmp_path):
     with pytest.raises(ValueError):
         model_check.before_phi1(phases, [5e-9], 1.8)
     with pytest.raises(ValueError):
-        model_check.states_at(write_states(tmp_path / "states.txt", [0.0, 1e-6], [0, 0], [0, 0]), [2e-6])
+        agreement.states_at(write_states(tmp_path / "states.txt", [0.0, 1e-6], [0, 0], [0, 0]), [2e-6])
