@@ -33,10 +33,14 @@ def environment():
         raise ModelError(f"{missing} is not set; run the bench through signoff") from None
 
 
+def block_jobs(folder):
+    """Return the spice_run jobs of the block decks, each in its own folder under folder."""
+    return [(ROOT / "benches" / f"{name}.sp", Path(folder) / name, required) for name, required in BLOCKS.items()]
+
+
 def simulate_blocks(folder, header, netlist):
     """Run the block decks at this corner, all at once, and return their printed values by deck."""
-    jobs = [(ROOT / "benches" / f"{name}.sp", Path(folder) / name, required) for name, required in BLOCKS.items()]
-    return dict(zip(BLOCKS, spice_run.run_all(jobs, header, netlist)))
+    return dict(zip(BLOCKS, spice_run.run_all(block_jobs(folder), header, netlist)))
 
 
 def parameters(results, temp, header=None):

@@ -23,10 +23,9 @@ def main():
 
     # block decks and the three transistor records, all at once
     names = {u: f"u{u:+.1f}" for u in INPUTS}
-    blocks = [(ROOT / "benches" / f"{name}.sp", folder / name, required) for name, required in model_run.BLOCKS.items()]
     records = [(ROOT / "benches" / "agree_dc.sp", folder / f"core_{names[u]}", (), [f".param agree_u={u}"])
                for u in INPUTS]
-    values = spice_run.run_all(blocks + records, header, netlist)
+    values = spice_run.run_all(model_run.block_jobs(folder) + records, header, netlist)
     results = dict(zip(model_run.BLOCKS, values))
     params, _ = model_run.parameters(results, temp)
 
