@@ -132,13 +132,6 @@ def run_models(jobs, cycles, first, compiled, **plusargs):
     """
     started = [(folder, start_model(folder, params, cycles, first, compiled, spice_run.SIDE_BY_SIDE_NICE, **plusargs))
                for folder, params in jobs]
-    results, failures = [], []
-    for folder, process in started:
-        try:
-            results.append(finish_model(process, folder, cycles)[0])
-        except (ModelError, OSError, ValueError) as failure:
-            failures.append(failure)
-            results.append(None)
-    if failures:
-        raise failures[0]
-    return results
+    waits = [lambda folder=folder, process=process: finish_model(process, folder, cycles)[0]
+             for folder, process in started]
+    return spice_run.collect(waits, (ModelError, OSError, ValueError))

@@ -158,13 +158,21 @@ def run_all(jobs, header, netlist, timeout_s=1800):
     started = []
     for job in jobs:
         deck, folder, required, extra = (tuple(job) + ((),))[:4]
-        started.append((deck, folder, required, start(deck, folder, header, netlist, extra, SIDE_BY_SIDE_NICE)))
+        started.append((start(deck, folder, header, netlist, extra, SIDE_BY_SIDE_NICE), deck, folder, required))
     deadline = time.monotonic() + timeout_s
+    waits = [lambda process=process, deck=deck, folder=folder, required=required:
+             finish(process, deck, folder, required, max(deadline - time.monotonic(), 1.0))
+             for process, deck, folder, required in started]
+    return collect(waits, SimulationError)
+
+
+def collect(waits, errors):
+    """Call every wait in order and return their results; raise the first of errors once all have ended."""
     results, failures = [], []
-    for deck, folder, required, process in started:
+    for wait in waits:
         try:
-            results.append(finish(process, deck, folder, required, max(deadline - time.monotonic(), 1.0)))
-        except SimulationError as failure:
+            results.append(wait())
+        except errors as failure:
             failures.append(failure)
             results.append(None)
     if failures:
