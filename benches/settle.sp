@@ -31,13 +31,16 @@ vhigh high 0 {0.95*vdd}
 * error held when phi2e opens against step size, u - v of 2, 1, 0.5 and 0.25, for the model
 * The summing node lets go as phi2e starts to fall, so y1 is read where phi2e would start
 * to fall in a normal phase, timed from the unstretched phase 2 inside the reset.
+* The full-scale step (u = 1) is read on the run above, which is still the current plot.
 .control
 foreach u 1 0 -0.5 -0.75
-  let vp = 0.9 + 0.4*($u)
-  let vn = 0.9 - 0.4*($u)
-  alter vinp = $&vp
-  alter vinn = $&vn
-  run
+  if $u ne 1
+    let vp = 0.9 + 0.4*($u)
+    let vn = 0.9 - 0.4*($u)
+    alter vinp = $&vp
+    alter vinn = $&vn
+    run
+  end
   let y1 = v(y1p) - v(y1n)
   let unset = -1
   let t_normal = unset

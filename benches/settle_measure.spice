@@ -8,7 +8,6 @@ let y1 = v(y1p) - v(y1n)
 meas tran t_phase when v(phi2e)=v(mid) rise=1 td=1100n
 let t_before = t_phase - 10n
 let t_final = t_phase + 2.9u
-let t_window = t_phase + 285n
 meas tran y1_start find y1 at=$&t_before
 meas tran y1_final find y1 at=$&t_final
 
@@ -18,11 +17,6 @@ let miss = abs(y1 - y1_final) - band
 meas tran t_settled when miss=0 cross=last
 let settle_ns = 1e9*(t_settled - t_phase)
 print settle_ns
-
-* error left at the normal phi2e window, as a share of the step
-meas tran y1_window find y1 at=$&t_window
-let settle_window_ppm = 1e6*(y1_window - y1_final)/(y1_final - y1_start)
-print settle_window_ppm
 
 * settled step, for the model's first-integrator gain
 let settle_step_v = y1_final - y1_start
