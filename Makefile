@@ -102,8 +102,8 @@ noise-check: layout
 
 # model sweeps over input level at every corner, DC input at typical, and overload recovery
 # on the model at every corner and on transistors at typical, recorded in doc/model-sweep.md
-# The transistor overload deck runs first and alone, because beside the model benches, whose
-# block decks run at once, it missed its 15 minutes. A model run fails the target unless its
+# The transistor overload deck runs first and alone, so that the model benches' block decks,
+# which run at once, do not share its core. A model run fails the target unless its
 # own table shows every row measured and every binding row met; a missed stretch row passes.
 # The record is written after a failed run too, and names it.
 sweep: layout
