@@ -258,7 +258,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - The model and agree benches run their block decks and records at once, one single-thread ngspice each at a lower priority. Both integrators' top-plate switches were merged (24 switches fewer) and the input gates cut to four a side. The drawn configuration runs beside the rows.
      - CI time in the README from a clean-clone run; mod_cost (crossings/prindel_crossings.toml) before and after each change.
-     - Met. The clean-clone `.ci/run` took 23.3 minutes on 8 cores: 18.8 minutes of rows, with mod_sine at 16.9 minutes for 2112 cycles, and 4.4 minutes of faults. mod_cost read 0.590 s a cycle before the merges and 0.493 s after, side by side.
+     - Met. The clean-clone `.ci/run` took 25.2 minutes on 8 cores: 20.2 minutes of rows, with mod_sine at 17.9 minutes for 2112 cycles, and 4.8 minutes of faults. mod_cost read 0.590 s a cycle before the merges and 0.493 s after, side by side.
    * - G4
      - doc/model-sweep.md predated the five gates, its rerun failed when the overload deck hit its 15 minutes, and `make sweep` ended its model runs with `; true`, so a crash there was hidden.
      - Minor
@@ -288,4 +288,4 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - The analog configuration runs beside the rows, the faults' model bench runs its decks at once, and mod_sine is cut towards 18 minutes by a smaller netlist.
      - CI time in the README, by term, from a clean-clone run.
-     - Met for this version. The three terms are given in the README (18.8 minutes of rows with signoff/int1.toml beside them, 4.4 minutes of faults), and mod_sine took 16.9 minutes, under the 18 minutes aimed at.
+     - Met for this version. The three terms are given in the README (20.2 minutes of rows with signoff/int1.toml beside them, 4.8 minutes of faults), and mod_sine took 17.9 minutes, just under the 18 minutes aimed at, so the whole core's drawing has little room left.

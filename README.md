@@ -131,7 +131,7 @@ With the extracted first integrator and amplifiers, the whole modulator's cost a
 
 The last pair differs by less than the spread of such pairs, so the gate count does not set the cost. The modulator decks use KLU and ngspice's default tolerances, because looser ones moved the model's one-step residual (doc/design-notes.md, Sign-off run over its aim after the input switches and the model's seeds). The extracted first integrator holds 22 switches and 352 wiring capacitors.
 
-`.ci/run` on a fresh clone with an empty HOME took 23.3 minutes on 8 cores. Its terms are serial: the rows of signoff/prindel.toml took 18.8 minutes, with signoff/int1.toml (under a minute) and the unit tests (5.0 minutes) beside them, and its three planted faults 4.4 minutes, because the model fault's three model benches now run their decks at once. Installing the packages and drawing the layout took a few seconds. mod_sine, the longest row, took 16.9 minutes for 2112 cycles beside the other rows (23.4 minutes in the clean-clone run before the netlist changes), against the 18 minutes it is aimed at and the 30 minutes its bench is allowed. The model bench starts its seven block decks and its eight records at once, one single-thread process each at a lower priority than signoff's own runs, and the agree bench does the same with its block decks and three transistor records.
+`.ci/run` on a fresh clone with an empty HOME took 25.2 minutes on 8 cores. Its terms are serial: the rows of signoff/prindel.toml took 20.2 minutes, with signoff/int1.toml (under a minute) and the unit tests (5.5 minutes) beside them, and its three planted faults 4.8 minutes, because the model fault's three model benches now run their decks at once. Installing the packages and drawing the layout took a few seconds. mod_sine, the longest row, took 17.9 minutes for 2112 cycles beside the other rows (16.4 and 16.9 minutes in the two clean-clone runs before it, on the same netlist) (23.4 minutes in the clean-clone run before the netlist changes), against the 18 minutes it is aimed at and the 30 minutes its bench is allowed. The model bench starts its seven block decks and its eight records at once, one single-thread process each at a lower priority than signoff's own runs, and the agree bench does the same with its block decks and three transistor records.
 
 ## Tests and planted faults
 

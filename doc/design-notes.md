@@ -171,7 +171,7 @@ Four gates a side are the fewest that meet both sample rows at every corner, so 
 
 The clean-clone `.ci/run` took about 35.5 minutes on 8 cores, against the 30 minutes aimed at and 25.2 minutes in the run before this version. mod_sine took 23.4 minutes for 2112 cycles beside the other rows (18.6 minutes before), because each input of the first integrator now carries five transmission gates instead of two, and the model bench takes 3.5 to 5 minutes a corner instead of 2 to 3 (eight seeds, a wider amp_dc sweep, nine sampling levels and four settling steps). The planted model fault reruns that bench at every corner, so the three faults took 11.0 minutes. No 64-cycle mod_dc was run before and after the switch change, so the cost a cycle is known only from mod_sine's run time.
 
-The new mod_cost bench (crossings/prindel_crossings.toml) times the transient of 64 cycles of the whole modulator at u = +0.25, tt, with the first integrator and both amplifiers extracted. Its figures below come from variants run side by side on the same loaded machine, because a run alone and a run beside seven others differ by up to a third. Moving the five input gates a side to two, or merging them into one wide gate, moved the cost by only 1 to 3 %, so the gates were not what slowed mod_sine. Loosening ngspice's tolerances (trtol 20, chgtol 1e-13, reltol 2e-3, bypass) cut the time by 15 to 40 %, but raised the model's one-step y1 residual against the transistors from 30 ppm to 120 to 410 ppm of the reference, and a maximum step of 150 ns moved y2 at the sampling instants by 900 ppm, so the modulator decks keep the default tolerances and step. Gear integration took 70 % more time points, and a larger Newton iteration limit changed nothing, because the 22 % of time points that ngspice rejects fail its truncation error test. Most of the time is device evaluation (12.2 of 16.8 s in a 32-cycle run), so the netlist was made smaller instead. These option trials were 32-cycle variants of the mod_cost deck at tt, and the variants are not kept in the project. In the second integrator Cs2, Cd2 and both Ccm of a side go to vb in phi1e and to the summing node in phi2e, so they now share one top plate and one switch pair, and the Ccm pairs that meet the same reference share a bottom node (16 switches fewer). In the first integrator the four Ccm top plates join Cs1's top plates for the same reason (8 switches fewer, drawn in the inner switch columns). Side by side, the cost read 0.590 s a cycle before these changes, 0.509 s after the second integrator's and 0.493 s after the first integrator's (mod_cost, tt). The extracted first integrator still settles in 262.1 ns at ss_cold (int1_settle, signoff/int1.toml). The model bench and the agree bench now start their block decks and transistor records at once, one single-thread ngspice each at a lower priority, so that the row that signoff starts first keeps its core. The clean-clone `.ci/run` then took 23.3 minutes on 8 cores, with mod_sine at 16.9 minutes and the faults at 4.4 minutes. A run of the same version beside `make model-check` and `make sweep` on the same machine took 30.5 minutes, with mod_sine at 21.7 minutes, so the aim holds only on a machine that CI has to itself.
+The new mod_cost bench (crossings/prindel_crossings.toml) times the transient of 64 cycles of the whole modulator at u = +0.25, tt, with the first integrator and both amplifiers extracted. Its figures below come from variants run side by side on the same loaded machine, because a run alone and a run beside seven others differ by up to a third. Moving the five input gates a side to two, or merging them into one wide gate, moved the cost by only 1 to 3 %, so the gates were not what slowed mod_sine. Loosening ngspice's tolerances (trtol 20, chgtol 1e-13, reltol 2e-3, bypass) cut the time by 15 to 40 %, but raised the model's one-step y1 residual against the transistors from 30 ppm to 120 to 410 ppm of the reference, and a maximum step of 150 ns moved y2 at the sampling instants by 900 ppm, so the modulator decks keep the default tolerances and step. Gear integration took 70 % more time points, and a larger Newton iteration limit changed nothing, because the 22 % of time points that ngspice rejects fail its truncation error test. Most of the time is device evaluation (12.2 of 16.8 s in a 32-cycle run), so the netlist was made smaller instead. These option trials were 32-cycle variants of the mod_cost deck at tt, and the variants are not kept in the project. In the second integrator Cs2, Cd2 and both Ccm of a side go to vb in phi1e and to the summing node in phi2e, so they now share one top plate and one switch pair, and the Ccm pairs that meet the same reference share a bottom node (16 switches fewer). In the first integrator the four Ccm top plates join Cs1's top plates for the same reason (8 switches fewer, drawn in the inner switch columns). Side by side, the cost read 0.590 s a cycle before these changes, 0.509 s after the second integrator's and 0.493 s after the first integrator's (mod_cost, tt). The extracted first integrator still settles in 262.1 ns at ss_cold (int1_settle, signoff/int1.toml). The model bench and the agree bench now start their block decks and transistor records at once, one single-thread ngspice each at a lower priority, so that the row that signoff starts first keeps its core. The clean-clone `.ci/run` then took 22.4 to 25.2 minutes on 8 cores over three runs of the same netlist, with mod_sine at 16.4 to 17.9 minutes and the faults at 4.4 to 4.8 minutes. A run of the same version beside `make model-check` and `make sweep` on the same machine took 30.5 minutes, with mod_sine at 21.7 minutes, so the aim holds only on a machine that CI has to itself.
 
 ## Sample bench passed a run with no readings
 
