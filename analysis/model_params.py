@@ -126,23 +126,28 @@ def track_tables(values):
 def settle_tables(values):
     """Return the share of each step left when phi2e opens, by step size (settle1_0, ...).
 
-    Every step is settle_size_ppm beside settle_size, read at the opening of a normal phase.
-    The share is positive when the output falls short of its final value.
+    Every step is settle_size_ppm beside its signed size u - v, read at the opening of a
+    normal phase. Each size comes once with each sign, and the table holds the mean of the two,
+    because the model applies one share to either sign. The share is positive when the output
+    falls short of its final value.
     """
     shares = {}
     sizes, ppms = values.get("settle_size", []), values.get("settle_size_ppm", [])
     if len(sizes) != len(ppms):
         raise ParameterError(f"settle: {len(sizes)} step sizes and {len(ppms)} errors")
     for size, ppm in zip(sizes, ppms):
-        if not math.isfinite(ppm):
+        if not math.isfinite(ppm) or not math.isfinite(size):
             raise ParameterError(f"settle: error {ppm} at a step of {size}")
-        if round(size, 3) in shares:
+        signs = shares.setdefault(round(abs(size), 3), {})
+        sign = 1 if size > 0 else -1
+        if sign in signs:
             raise ParameterError(f"settle: a step of {size} printed twice")
-        shares[round(size, 3)] = -ppm * 1e-6
-    missing = [size for size in SETTLE_SIZES if size not in shares]
+        signs[sign] = -ppm * 1e-6
+    missing = [size for size in SETTLE_SIZES if len(shares.get(size, {})) != 2]
     if missing or len(shares) != len(SETTLE_SIZES):
-        raise ParameterError(f"settle: steps {sorted(shares)} printed, {list(SETTLE_SIZES)} expected")
-    return {f"settle1_{index}": shares[size] for index, size in enumerate(SETTLE_SIZES)}
+        raise ParameterError(f"settle: steps {sorted(shares)} printed, {list(SETTLE_SIZES)} of each sign expected")
+    return {f"settle1_{index}": (shares[size][1] + shares[size][-1]) / 2.0
+            for index, size in enumerate(SETTLE_SIZES)}
 
 
 def integrator_gain(values, gain, node):

@@ -99,17 +99,20 @@ def main():
     finish(figure, axis, "DC input (full scale)", "density of ones", "Bitstream density against DC input, typical",
            doc / "density_dc.png")
 
-    # settling at ss_cold
+    # settling at ss_cold, both full-scale steps from the operating state
     wave = newest("build/signoff/*/spec/settle/ss_cold/settle_wave.txt")
     data = np.loadtxt(wave)
-    time, y1, phase = data[:, 0], data[:, 1], data[:, 3]
-    start = time[np.argmax((time > 1.1e-6) & (phase > 0.81))]
-    keep = (time > start - 20e-9) & (time < start + 400e-9)
+    time, y1, phase, keep = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    holds = np.flatnonzero((keep[:-1] > 0.81) & (keep[1:] <= 0.81))
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=80)
-    axis.plot((time[keep] - start) * 1e9, y1[keep], linewidth=0.8)
+    for hold, label in ((holds[0], "u = -1, v = +1"), (holds[4], "u = +1, v = -1")):
+        start = time[np.argmax((time > time[hold] - PERIOD / 2) & (phase > 0.81))]
+        window = (time > start - 20e-9) & (time < start + 400e-9)
+        axis.plot((time[window] - start) * 1e9, y1[window], linewidth=0.8, label=label)
     axis.axvline(290, color="grey", linestyle="--", linewidth=0.8)
+    axis.legend(fontsize=8)
     finish(figure, axis, "time from phi2e rise (ns)", "y1 differential (V)",
-           "First-integrator settling, full-scale step, ss_cold (extracted)", doc / "settle_ss_cold.png")
+           "First-integrator settling, full-scale steps, ss_cold (extracted)", doc / "settle_ss_cold.png")
     print("plots: doc/model_spectrum.png, doc/model_sndr_level.png, doc/density_dc.png, doc/settle_ss_cold.png")
 
 

@@ -78,13 +78,20 @@ def test_sample_tables_refuse_an_unknown_level():
 
 
 def settle_values():
-    return {"settle_window_ppm": [-900.0], "settle_size": [2.0, 1.0, 0.5, 0.25],
-            "settle_size_ppm": [-250.0, -40.0, 10.0, 0.0]}
+    return {"settle_size": [-2.0, -1.0, -0.5, -0.25, 2.0, 1.0, 0.5, 0.25],
+            "settle_size_ppm": [-400.0, -40.0, 10.0, 0.0, -100.0, -20.0, 30.0, 0.0]}
 
 
 def test_settle_tables_by_step_size_positive_when_short():
     params = model_params.settle_tables(settle_values())
-    assert params == pytest.approx({"settle1_0": 0.0, "settle1_1": -1e-5, "settle1_2": 4e-5, "settle1_3": 2.5e-4})
+    assert params == pytest.approx({"settle1_0": 0.0, "settle1_1": -2e-5, "settle1_2": 3e-5, "settle1_3": 2.5e-4})
+
+
+def test_settle_tables_mean_of_both_signs_in_either_order():
+    values = settle_values()
+    values["settle_size"] = values["settle_size"][4:] + values["settle_size"][:4]
+    values["settle_size_ppm"] = values["settle_size_ppm"][4:] + values["settle_size_ppm"][:4]
+    assert model_params.settle_tables(values)["settle1_3"] == pytest.approx(2.5e-4)
 
 
 def test_settle_tables_need_every_step():
@@ -93,7 +100,7 @@ def test_settle_tables_need_every_step():
     with pytest.raises(model_params.ParameterError):
         model_params.settle_tables(values)
     values = settle_values()
-    values["settle_size"][2] = 0.3
+    values["settle_size"][2] = -0.3
     with pytest.raises(model_params.ParameterError):
         model_params.settle_tables(values)
     values = settle_values()
@@ -101,7 +108,11 @@ def test_settle_tables_need_every_step():
     with pytest.raises(model_params.ParameterError):
         model_params.settle_tables(values)
     values = settle_values()
-    values["settle_size"][1] = 2.0
+    values["settle_size"][1] = -2.0
+    with pytest.raises(model_params.ParameterError):
+        model_params.settle_tables(values)
+    values = settle_values()
+    values["settle_size"][5] = -1.0
     with pytest.raises(model_params.ParameterError):
         model_params.settle_tables(values)
 
