@@ -27,7 +27,6 @@ xbp2b g2 0 0 vbench vbench phi2b sky130_fd_sc_hd__inv_4
 xbp2e g2e 0 0 vbench vbench phi2e sky130_fd_sc_hd__buf_4
 xbp2eb g2e 0 0 vbench vbench phi2eb sky130_fd_sc_hd__inv_4
 
-.option klu
 .save v(y1p) v(y1n) v(phi2e) v(mid) v(high) v(keep) v(u) v(ds) v(fine)
 .tran 10n {tend}
 

@@ -11,7 +11,6 @@ xmask clkp keep 0 0 vbench vbench clks sky130_fd_sc_hd__and2_1
 
 * The measurement tightens reltol to 1e-5 through each step, because 1e-4 is 100 ppm of
 * the step, the size of the errors read here.
-.option klu
 .save v(y1p) v(y1n) v(phi2e) v(mid) v(high) v(keep) v(u) v(ds) v(fine)
 .tran 10n {tend}
 
