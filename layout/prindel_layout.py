@@ -426,7 +426,7 @@ def amplifier(layout, name, main_p, main_n, bias_p, bias_n, pseudo):
 
 def amp1(layout):
     return amplifier(layout, "prindel_amp1",
-                     main_p=Device(100000, 2000, 2), main_n=Device(37500, 2000, 2),
+                     main_p=Device(133330, 1500, 2), main_n=Device(50000, 1500, 2),
                      bias_p=Device(240000, 500, 5), bias_n=Device(120000, 500, 8),
                      pseudo=Device(420, 4000))
 

@@ -4,17 +4,18 @@
 
 * main inverter A, xp to yp
 * 200 um2 PMOS and 75 um2 NMOS keep trip-point mismatch under 1 mV sigma
-* W/L of 50 and 19 settle the largest step in 210 ns at ss_cold
-xpa yp xp vh vdd sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.6 ps=200.6
-xna yp xp vl vss sky130_fd_pr__nfet_01v8_lvt w=37.5 l=2 ad=10.88 as=10.88 pd=75.58 ps=75.58
+* W/L of 89 and 33 settle a full-scale step from the running common mode in 238 ns
+* at ss_cold once drawn, where W/L of 50 and 19 took 313 ns
+xpa yp xp vh vdd sky130_fd_pr__pfet_01v8 w=133.33 l=1.5 ad=38.67 as=38.67 pd=267.24 ps=267.24
+xna yp xp vl vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * main inverter B, xn to yn
-xpb yn xn vh vdd sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.6 ps=200.6
-xnb yn xn vl vss sky130_fd_pr__nfet_01v8_lvt w=37.5 l=2 ad=10.88 as=10.88 pd=75.58 ps=75.58
+xpb yn xn vh vdd sky130_fd_pr__pfet_01v8 w=133.33 l=1.5 ad=38.67 as=38.67 pd=267.24 ps=267.24
+xnb yn xn vl vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * biasing inverter C, equal to A and B, gate on drain gives the trip point
-xpc vb vb vh vdd sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.6 ps=200.6
-xnc vb vb vl vss sky130_fd_pr__nfet_01v8_lvt w=37.5 l=2 ad=10.88 as=10.88 pd=75.58 ps=75.58
+xpc vb vb vh vdd sky130_fd_pr__pfet_01v8 w=133.33 l=1.5 ad=38.67 as=38.67 pd=267.24 ps=267.24
+xnc vb vb vl vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * self-bias pair M1 and M2
 * wide enough to sit in triode, so VH and VL stay within 0.1 V of the rails

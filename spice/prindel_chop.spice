@@ -21,8 +21,8 @@ xocnb db c yp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 xocpb db cb yp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * neutralisers, each main inverter's gate to the other main inverter's drain
-* The amplifier's gate-drain coupling is 17.5 fF of device overlap and 12.5 fF
-* of wiring, and the gate term follows neither. A MIM capacitor takes the part
+* Sized for the amplifier's former 100/2 and 37.5/2 inverters, whose gate-drain coupling
+* was 17.5 fF of device overlap and 12.5 fF of wiring, and the gate term follows neither. A MIM capacitor takes the part
 * that does not move with the corners, a device of each kind at about half the
 * overlap takes the part that does. Source and drain of the devices are tied.
 xnca ga db sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19

@@ -2,7 +2,7 @@
 
 The first integrator's offset is the trip-point mismatch of the main inverters A and B against the biasing inverter C. A chopper pair can exchange A and B between the two sides every 8 cycles, so that the offset becomes a square wave at fs/16 (100 kHz), outside the 8 kHz band. The input chopper connects the summing nodes (xp, xn) to the gates of A and B straight or crossed, and the output chopper connects their drains to the outputs (yp, yn) the same way. Cs1, Cf1 and the common-mode capacitors stay on their sides.
 
-An inverter that changes sides brings the charge on its gate-drain coupling and on its gate from the other side, so y1 loses a share of itself at every transition. The loop does not shape that loss, and it folds y1's quantization noise into the band. The chopped mode is built only once the loss is at most 0.1 % of y1 at every corner on the extracted amplifier. It is not met yet (below), so prindel_core has no chopped mode.
+An inverter that changes sides brings the charge on its gate-drain coupling and on its gate from the other side, so y1 loses a share of itself at every transition. The loop does not shape that loss, and it folds y1's quantization noise into the band. The chopped mode is built only once the loss is at most 0.1 % of y1 at every corner on the extracted amplifier. It is not met yet (below), so prindel_core has no chopped mode. The attempts below were simulated around the amplifier's former 100/2 and 37.5/2 inverters, before they went to L = 1.5 for settling (doc/design-notes.md, Settling from the operating state, slow and cold), and were not repeated on the present amplifier, whose wider inverters carry a third more overlap.
 
 ## Blocks
 
