@@ -289,3 +289,9 @@ The plan was reviewed against the requirements before design work, and a second 
      - The analog configuration runs beside the rows, the faults' model bench runs its decks at once, and mod_sine is cut towards 18 minutes by a smaller netlist.
      - CI time in the README, by term, from a clean-clone run.
      - Met for this version. The three terms are given in the README (20.2 minutes of rows with signoff/int1.toml beside them, 4.8 minutes of faults), and mod_sine took 17.9 minutes, just under the 18 minutes aimed at, so the whole core's drawing has little room left.
+   * - I1
+     - Settle stepped from reset, outputs at 0.5 V; from the running common mode the slower step took 313.5 ns at ss_cold.
+     - Serious
+     - Steps after 40 alternating cycles; inverters at L = 1.5.
+     - settle, int1_settle.
+     - Built. 237.6 ns, extracted.

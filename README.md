@@ -12,38 +12,38 @@ The table gives each row's figure from the clean-clone `.ci/run` of this version
 
 | Figure | Limit | Result | Corner | Netlist |
 |---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz band, 65536 cycles, lowest of eight seeds (model) | at least 68 dB | 76.9 dB, mean 77.6 dB, spread 1.4 dB (tt 77.7 dB, mean 78.2, spread 0.9; ss_cold 77.5 dB, mean 77.9, spread 0.6) | ff_hot | model, parameters from int1, amp1, amp2 extracted |
-| The same, stretch (model) | at least 76 dB | met at every corner (lowest 76.9 dB at ff_hot) | ff_hot | as above |
-| Noise estimate from .noise and kT/C, SNR at -6 dBFS (model, printed) | none | 80.9 dB (83.0 dB at tt, 84.4 dB at ss_cold) | ff_hot | as above |
+| SNDR, -6 dBFS, 8 kHz band, 65536 cycles, lowest of eight seeds (model) | at least 68 dB | 76.5 dB, mean 77.7 dB, spread 1.5 dB (tt 77.7 dB, mean 78.2, spread 1.0; ss_cold 77.8 dB, mean 78.1, spread 0.9) | ff_hot | model, parameters from int1, amp1, amp2 extracted |
+| The same, stretch (model) | at least 76 dB | met at every corner (lowest 76.5 dB at ff_hot) | ff_hot | as above |
+| Noise estimate from .noise and kT/C, SNR at -6 dBFS (model, printed) | none | 81.2 dB (83.1 dB at tt, 84.5 dB at ss_cold) | ff_hot | as above |
 | Model against transistors, 256-cycle density at u = -0.5, 0, +0.5 (agree) | at most 2 % of full-scale range | 0.39 % | tt | int1, amp1, amp2 extracted |
-| Model's next y1 from the transistors' states and decision, RMS (agree, own) | at most 0.1 % of the reference | 0.018 % | tt | int1, amp1, amp2 extracted |
+| Model's next y1 from the transistors' states and decision, RMS (agree, own) | at most 0.1 % of the reference | 0.027 % | tt | int1, amp1, amp2 extracted |
 | The same for y2 (agree, own) | at most 1 % of the reference | 0.646 % | tt | int1, amp1, amp2 extracted |
-| SNDR, -6 dBFS sine, 2048 cycles, whole modulator (mod_sine) | at least 68 dB | 80.7 dB (ideal loop on the same record: 78.8 dB) | tt | int1, amp1, amp2 extracted |
+| SNDR, -6 dBFS sine, 2048 cycles, whole modulator (mod_sine) | at least 68 dB | 82.7 dB (ideal loop on the same record: 78.8 dB) | tt | int1, amp1, amp2 extracted |
 | Density, DC input +0.25 of full scale, 256 cycles (mod_dc) | 0.605 to 0.645 | 0.625 at every corner | all three | int1, amp1, amp2 extracted |
-| Power from vdd, vdda1 and vdda2, phase generator included (mod_dc) | at most 500 uW | 271.1 uW (15.7 uW at ss_cold, 1111.0 uW at ff_hot, not judged) | tt | int1, amp1, amp2 extracted |
-| First-integrator offset, mean +- 3 sigma of 30 samples, real references, mean of both alternating decision orders (offset) | +-4 mV | -2.26 to +2.85 mV (stretch +-2 mV missed) | tt | int1 extracted, phases schematic |
-| First-integrator settling to 0.1 %, largest step (settle) | at most 290 ns | 262.6 ns | ss_cold | int1 extracted, phases schematic |
-| The same, phases from bench buffers (int1_settle, signoff/int1.toml) | at most 290 ns | 262.0 ns | ss_cold | extracted |
-| Amplifier DC gain at 0.9 V out (amp_dc) | at least 30 dB | 44.5 to 48.1 dB | every corner | extracted |
-| Lowest gain over 0.9 +- 0.3 V out (amp_dc, own) | at least 30 dB | 42.0 dB | ff_hot | extracted |
+| Power from vdd, vdda1 and vdda2, phase generator included (mod_dc) | at most 500 uW | 379.4 uW (20.0 uW at ss_cold, 1589.5 uW at ff_hot, not judged) | tt | int1, amp1, amp2 extracted |
+| First-integrator offset, mean +- 3 sigma of 30 samples, real references, mean of both alternating decision orders (offset) | +-4 mV | -2.58 to +2.72 mV (stretch +-2 mV missed) | tt | int1 extracted, phases schematic |
+| First-integrator settling to 0.1 %, slower of both full-scale steps from the running common mode (settle) | at most 290 ns | 237.6 ns (221.9 ns for the other step) | ss_cold | int1 extracted, phases schematic |
+| The same, phases from bench buffers (int1_settle, signoff/int1.toml) | at most 290 ns | 237.7 ns | ss_cold | extracted |
+| Amplifier DC gain at 0.9 V out (amp_dc) | at least 30 dB | 43.6 to 48.1 dB | every corner | extracted |
+| Lowest gain over 0.9 +- 0.3 V out (amp_dc, own) | at least 30 dB | 41.3 dB | ff_hot | extracted |
 | Integrator loop phase margin, differential and common mode (loop_pm) | at least 60 deg | 81.1 deg | tt | extracted amplifiers |
 | Amplifier start-up from a dead supply (startup) | at most 20 us | 6.95 us | ss_cold | int1, amp1, amp2 extracted |
 | Controller bench and reset test (logic) | 0 failures | 0 | none | RTL with the model |
 | Controller through OpenROAD: violations, setup and hold slack at slow and fast, 5 % derate (flow) | 0, at least 0 ns, at least 0 ns | 0, 19.778 ns, 0.084 ns | slow and fast | sky130hd |
 | Non-overlap gap (phases, own) | 4 to 15 ns | 6.5 to 8.2 ns | every corner | schematic |
 | Early-phase lead (phases, own) | 1.5 to 6 ns | 3.0 to 4.0 ns | every corner | schematic |
-| Output common-mode shift, +-25 mV input common mode (cm, own) | +-100 mV | -55.4 to +45.3 mV | every corner | int1, amp1, amp2 extracted |
+| Output common-mode shift, +-25 mV input common mode (cm, own) | +-100 mV | -56.2 to +45.0 mV | every corner | int1, amp1, amp2 extracted |
 | Summing-node leak over 0.9 +- 0.35 V out, an upper bound set by the simulator's gmin (leak, own) | at most 1.1 nA | 0.037 nA | ff_hot | int1 extracted |
-| Charge held on Cs1 when phi1e opens against the driven input, after either reference, nine input levels (sample, own) | at most 0.1 % | 0.0042 % | ss_cold | int1 extracted |
-| Its part that follows the input level (sample, own) | at most 0.005 % | 0.0029 % | ss_cold | int1 extracted |
+| Charge held on Cs1 when phi1e opens against the driven input, after either reference, nine input levels (sample, own) | at most 0.1 % | 0.0028 % | ss_cold | int1 extracted |
+| Its part that follows the input level (sample, own) | at most 0.005 % | 0.0028 % | ss_cold | int1 extracted |
 | Quantizer wrong decisions (comp, own) | 0 | 0 | every corner | schematic |
 | Quantizer decision time, 1 mV (comp, own) | at most 20 ns | 13.1 ns | ss_cold | schematic |
 
-Power spreads widely over the corners because the self-biased inverters run in weak inversion when slow and cold and in strong inversion when fast and hot. The specification judges power at typical only. The sample rows read the charge that Cs1 holds when phi1e opens, and the own row sample_level_pct holds the part of it that follows the input level, which the model turns into distortion, within 0.005 % of full scale. Four transmission gates a side are the fewest that hold it at every corner (doc/design-notes.md, Sample bench read the voltage across Cs1 after its charge was fixed). The model's lowest seed now reads 76.9 dB at ff_hot to 77.7 dB at tt (lowest of eight seeds) over the corners, and the stretch row of 76 dB is met at every corner. `make model-check` restarts the model every cycle from the transistors' states on the mod_sine record. Its in-band prediction error lies 6.6 dB under the transistors' noise and distortion at ss_cold and 30.0 dB at ff_hot, against the 6 dB required (doc/model-check.md). At ss_cold that margin needed a term the block benches at DC could not give: the bottom plates lag a moving input by up to 0.036 of a cycle near mid-scale, and the lag, read from a triangle ramp by benches/sample_track.sp, turns the sine's slope into third-harmonic distortion (doc/design-notes.md, Model against transistors on the sine record, slow and cold). The offset row reads the mean of the two alternating decision orders with the real references. `make offset-mc` reads -3.00 to +2.91 mV over 100 samples, and -3.05 to +2.83 mV on the same samples with the references tied to the common mode, so the stretch offset of +-2 mV is missed (doc/crossings.md). The chopped first integrator that would lower the offset is not built. Its best chopper loses 0.171 % of y1 a transition at ff_hot against a budget of 0.1 %, after three recorded attempts (doc/chop.md), and it stands in signoff/pending. doc/model-sweep.md holds the model's level sweeps at every corner and the overload record from the last `make sweep`. doc/crossings.md records the single runs outside the sign-off corners. doc/datasheet.md gives the figures for a user of the block.
+Power spreads widely over the corners because the self-biased inverters run in weak inversion when slow and cold and in strong inversion when fast and hot. The specification judges power at typical only. The settle bench runs 40 cycles at u = 0 with the decision alternating, so that both outputs reach their running common mode (0.888 to 0.892 V at ss_cold), then steps by the full scale in both directions and judges the slower step. Stepped from the reset state, where the outputs sit at the summing-node level, the former amplifier read 262.6 ns, while from the running common mode it took 313.5 ns. The main inverters are therefore 133.33/1.5 and 50/1.5, at the same gate area as before (doc/design-notes.md, Settling from the operating state, slow and cold). The sample rows read the charge that Cs1 holds when phi1e opens, and the own row sample_level_pct holds the part of it that follows the input level, which the model turns into distortion, within 0.005 % of full scale. Four transmission gates a side are the fewest that hold it at every corner (doc/design-notes.md, Sample bench read the voltage across Cs1 after its charge was fixed). The model's lowest seed now reads 76.5 dB at ff_hot to 77.8 dB at ss_cold (lowest of eight seeds) over the corners, and the stretch row of 76 dB is met at every corner. `make model-check` restarts the model every cycle from the transistors' states on the mod_sine record. Its in-band prediction error lies 14.3 dB under the transistors' noise and distortion at ss_cold and 22.7 dB at ff_hot, against the 6 dB required (doc/model-check.md). At ss_cold that margin needed a term the block benches at DC could not give: the bottom plates lag a moving input by up to 0.036 of a cycle near mid-scale, and the lag, read from a triangle ramp by benches/sample_track.sp, turns the sine's slope into third-harmonic distortion (doc/design-notes.md, Model against transistors on the sine record, slow and cold). The offset row reads the mean of the two alternating decision orders with the real references. `make offset-mc` reads -2.61 to +2.80 mV over 100 samples, and -2.63 to +2.68 mV on the same samples with the references tied to the common mode, so the stretch offset of +-2 mV is missed (doc/crossings.md). The chopped first integrator that would lower the offset is not built. Its best chopper lost 0.171 % of y1 a transition at ff_hot against a budget of 0.1 %, after three recorded attempts on the amplifier before its inverters went to L = 1.5 (doc/chop.md), and it stands in signoff/pending. doc/model-sweep.md holds the model's level sweeps at every corner and the overload record from the last `make sweep`. doc/crossings.md records the single runs outside the sign-off corners. doc/datasheet.md gives the figures for a user of the block.
 
 ![Drawn first integrator](doc/int1_layout.png)
 
-The drawn first integrator measures 119.0 x 203.8 um (doc/int1_layout.png, rendered from build/gds/prindel_int1.gds by `python3 layout/render.py build/gds/prindel_int1.gds doc/int1_layout.png 700`). Its 44 unit capacitors of 125 fF sit in a common-centroid array with a ring of dummy units, the amplifier below it, and the 22 switches in columns beside the amplifier. The four common-mode capacitors form a common-centroid quad at the top of the array (xcpa and xcpb over xcnb and xcna), with top-plate lanes of equal reach that join Cs1's top plates at the inner switch columns. The amplifier's inverter rows read dummy, C, A B B A, C, dummy, one pfet row over one nfet row, with two fingers to each inverter. N-taps stand beside the inverter row and beside M1, because the 50 um pfet fingers would otherwise lie more than 15 um from a tap. Every tap strip of both amplifiers carries mcon and met1 along its length, so no tap hangs on a long run of local interconnect.
+The drawn first integrator measures 119.0 x 226.7 um (doc/int1_layout.png, rendered from build/gds/prindel_int1.gds by `python3 layout/render.py build/gds/prindel_int1.gds doc/int1_layout.png 700`). Its 44 unit capacitors of 125 fF sit in a common-centroid array with a ring of dummy units, the amplifier below it, and the 22 switches in columns beside the amplifier. The four common-mode capacitors form a common-centroid quad at the top of the array (xcpa and xcpb over xcnb and xcna), with top-plate lanes of equal reach that join Cs1's top plates at the inner switch columns. The amplifier's inverter rows read dummy, C, A B B A, C, dummy, one pfet row over one nfet row, with two fingers to each inverter. N-taps stand beside the inverter row and beside M1, because the 66.7 um pfet fingers would otherwise lie more than 15 um from a tap. Every tap strip of both amplifiers carries mcon and met1 along its length, so no tap hangs on a long run of local interconnect.
 
 ## Loop
 
@@ -57,7 +57,7 @@ Full scale is +-0.8 V differential (vrefp = 1.3 V, vrefn = 0.5 V). Each integrat
 
 ## Model
 
-model/prindel_model.sv is a real-number model of the core with one update a clock cycle. Each integrator applies its capacitor ratios and its amplifier's gain against output level, and clips its state where the inverters' outputs stop. The first integrator adds the share of a step left when phi2e opens against step size, the error of the charge held on Cs1 when phi1e opens against input level and the previous reference (nine levels, finer near mid-scale), the plates' lag behind a moving input against level (15 levels), the summing-node leak, the offset and one Gaussian noise draw a cycle. The comparator decides on the sign of y2, and the DAC feeds back the same reference to both integrators. The model bench (benches/model_bench.py) runs amp_dc, settle, sample, sample_track, leak, offset, loop_pm and amp_noise at its corner on the same netlists as the rows, takes the capacitors from the integrators' schematics at the corner's MIM values, and runs the model in Icarus over 65536 cycles at -6 dBFS with eight fixed seeds. The block decks run at once, one single-thread ngspice each, and so do the eight records. The settle bench reads each step where a normal phase 2 opens, the sample bench reads the plate difference just before phi1e starts to fall, and the offset bench gives the mean of the two alternating decision orders, so each table holds what the integrator carries into the next phase. It prints each seed's SNDR, their mean and spread, and sndr_db as the lowest, which is what the row judges. a1 comes from the settle bench's settled full-scale step, because the amplifier's overlap and the wiring add capacitance across Cf1.
+model/prindel_model.sv is a real-number model of the core with one update a clock cycle. Each integrator applies its capacitor ratios and its amplifier's gain against output level, and clips its state where the inverters' outputs stop. The first integrator adds the share of a step left when phi2e opens against step size, the error of the charge held on Cs1 when phi1e opens against input level and the previous reference (nine levels, finer near mid-scale), the plates' lag behind a moving input against level (15 levels), the summing-node leak, the offset and one Gaussian noise draw a cycle. The comparator decides on the sign of y2, and the DAC feeds back the same reference to both integrators. The model bench (benches/model_bench.py) runs amp_dc, settle, sample, sample_track, leak, offset, loop_pm and amp_noise at its corner on the same netlists as the rows, takes the capacitors from the integrators' schematics at the corner's MIM values, and runs the model in Icarus over 65536 cycles at -6 dBFS with eight fixed seeds. The block decks run at once, one single-thread ngspice each, and so do the eight records. The settle bench reads each step from the running common mode where a normal phase 2 opens, in both directions, and the table takes the mean of the two, the sample bench reads the plate difference just before phi1e starts to fall, and the offset bench gives the mean of the two alternating decision orders, so each table holds what the integrator carries into the next phase. It prints each seed's SNDR, their mean and spread, and sndr_db as the lowest, which is what the row judges. a1 comes from the settle bench's settled full-scale step, because the amplifier's overlap and the wiring add capacitance across Cf1.
 
 The noise is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis. It sums the sampling-phase kT/C of Cs1 and both Ccm of an input, the amplifier's in-band input noise, and the summing node's noise in the first integrator's integration-phase loop. Only the charge that Cs1 and the two Ccm top plates carry away when phi2e opens stays in the integrator, so the summing-node noise is referred to the input by (Cs1 + 2 Ccm)/Cs1. `make noise-check` checks that referral by transient with seeded gate sources on the extracted first integrator (doc/design-notes.md, Wideband noise referred from the wrong node). The leak bench's DC points converge only through the simulator's gmin stepping, so its figure, and the model's leak taken from it, is an upper bound.
 
@@ -135,7 +135,7 @@ The last pair differs by less than the spread of such pairs, so the gate count d
 
 ## Tests and planted faults
 
-The measurement code is checked by `python3 -m pytest -q tests`: spectrum, density and bitstream reading against known answers, the post scripts on synthetic bitstreams, the offset bench against planted gate and input sources and planted Ccm plate capacitance (tests/test_offset_known.py, about 5 minutes of ngspice), the sample bench's held reading against ideal switches (tests/test_sample_known.py), the model check's margin and read instants, the mod_cost post script, the model's parameter reduction, capacitor ratios and agreement figures, the ngspice run helper's parser and its runs at once, the model's records at once, and the readers of the logic bench and the flow's reports, each against garbled and missing input too. `make test` runs them in the background beside the sign-off and prints their log at the end. With a periodic Hann window, a 2048-point record of the ideal loop reads between 74.9 and 89 dB depending on the tone's bin and phase; mod_sine uses bin 3 (2343.75 Hz) at 45 degrees, whose ideal figure (78.8 dB) lies near the middle of its phase sweep.
+The measurement code is checked by `python3 -m pytest -q tests`: spectrum, density and bitstream reading against known answers, the post scripts on synthetic bitstreams, the offset bench against planted gate and input sources and planted Ccm plate capacitance (tests/test_offset_known.py, about 5 minutes of ngspice), the sample bench's held reading against ideal switches (tests/test_sample_known.py), the settle bench's times and table against an ideal integrator with a different time constant in each direction (tests/test_settle_known.py), the model check's margin and read instants, the mod_cost post script, the model's parameter reduction, capacitor ratios and agreement figures, the ngspice run helper's parser and its runs at once, the model's records at once, and the readers of the logic bench and the flow's reports, each against garbled and missing input too. `make test` runs them in the background beside the sign-off and prints their log at the end. With a periodic Hann window, a 2048-point record of the ideal loop reads between 74.9 and 89 dB depending on the tone's bin and phase; mod_sine uses bin 3 (2343.75 Hz) at 45 degrees, whose ideal figure (78.8 dB) lies near the middle of its phase sweep.
 
 The sign-off plants four faults, each a patch applied to a copy of the project, and each must turn a passing check into a failing one.
 

@@ -2,7 +2,7 @@
 
 Prindel is signed off at three corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, res and cap high) and ff_hot (ff, 125 C, 1.98 V, res and cap low), with the offset's 30 mismatch samples at tt only. The specification's ranges also allow corners where process, supply and passives do not move together. Each block's shortest bench is run once at those crossings, outside CI, and the offset's mismatch run is repeated at both extreme corners. None of these runs is part of `make test`.
 
-Every figure on this page except the offset runs with real references and the 100-sample offset run at tt is from the schematic (`signoff sim ... --schematic`), from one `make crossings` run of the schematics committed with this page, which no longer carry the estimated wire loads of the drawn cells (amp1, amp2, tg and int1). Each table names its corner and supply, and each row its bench.
+Every figure on this page except the offset runs with real references and the 100-sample offset run at tt is from the schematic (`signoff sim ... --schematic`), which no longer carries the estimated wire loads of the drawn cells (amp1, amp2, tg and int1). The benches that hold the first amplifier (amp_dc, loop_pm, startup, settle, sample, leak, cm and mod_dc) and the offset runs at the extreme corners were run again on the schematics committed with this page, with the same commands as `make crossings`, once the amplifier's inverters went to L = 1.5. The comp, phases and tg_ron figures come from the earlier `make crossings` run, because the comparator, the phase generator and the transmission gate have not changed since. Each table names its corner and supply, and each row its bench.
 
 ## Corners
 
@@ -35,64 +35,67 @@ crossings/prindel_crossings.toml includes signoff/prindel.toml, so it carries th
 
 ## Results
 
-Every bench works at every crossing, and no row that applies there is missed.
+Every bench works at every crossing. One row is missed, on the schematic only: at ss_cold_rc_low the part of Cs1's held error that follows the input level reads 0.0209 % against 0.005 %. The extracted first integrator reads 0.0034 % there (`signoff sim crossings/prindel_crossings.toml sample --corner ss_cold_rc_low`), and the amplifier before the change read 0.0204 % on the schematic and 0.0036 % extracted in the same runs, so the miss comes from the schematic's missing wiring capacitance on the top plates, not from the amplifier. The sample rows judge the extracted integrator, and the miss stands in signoff/pending.
 
 ### ff_hot at 1.62 V
 
 | Bench | Figure | Limit | Result | Status |
 |---|---|---|---|---|
-| amp_dc | gain at 0.9 V, lowest of both amplifiers | at least 30 dB | 46.1 dB | met |
-| amp_dc | lowest gain over 0.9 +- 0.3 V | at least 30 dB | 44.0 dB | met |
+| amp_dc | gain at 0.9 V, lowest of both amplifiers | at least 30 dB | 45.1 dB | met |
+| amp_dc | lowest gain over 0.9 +- 0.3 V | at least 30 dB | 43.0 dB | met |
 | loop_pm | lowest phase margin | at least 60 deg | 80.4 deg | met |
-| startup | longest start-up | at most 20 us | 1.95 us | met |
-| settle | settling to 0.1 % | 290 ns at ss_cold only | 21.2 ns | not binding |
-| sample | largest Cs1 sampling error | at most 0.1 % | 0.0018 % | met |
-| leak | largest leak | at most 1.1 nA | 0.080 nA | met |
-| cm | common-mode shift | +-100 mV | -53.5 to +44.8 mV | met |
+| startup | longest start-up | at most 20 us | 3.20 us | met |
+| settle | settling to 0.1 %, slower full-scale step from the running common mode | 290 ns at ss_cold only | 16.7 ns | not binding |
+| sample | largest Cs1 held error | at most 0.1 % | 0.0005 % | met |
+| sample | its part that follows the input level | at most 0.005 % | 0.0005 % | met |
+| leak | largest leak | at most 1.1 nA | 0.059 nA | met |
+| cm | common-mode shift | +-100 mV | -54.6 to +43.6 mV | met |
 | comp | wrong decisions | 0 | 0 | met |
 | comp | decision time, 1 mV | at most 20 ns | 4.74 ns | met |
 | phases | non-overlap gap | 4 to 15 ns | 8.20 to 8.21 ns | met |
 | phases | early-phase lead | 1.5 to 6 ns | 3.76 to 3.83 ns | met |
 | mod_dc | density, u = +0.25 | 0.605 to 0.645 | 0.625 | met |
-| mod_dc | power from vdd | 500 uW at tt only | 273.3 uW | not binding |
+| mod_dc | power from vdd | 500 uW at tt only | 387.2 uW | not binding |
 
 ### ss_cold at 1.98 V
 
 | Bench | Figure | Limit | Result | Status |
 |---|---|---|---|---|
-| amp_dc | gain at 0.9 V, lowest of both amplifiers | at least 30 dB | 46.6 dB | met |
-| amp_dc | lowest gain over 0.9 +- 0.3 V | at least 30 dB | 46.1 dB | met |
+| amp_dc | gain at 0.9 V, lowest of both amplifiers | at least 30 dB | 45.8 dB | met |
+| amp_dc | lowest gain over 0.9 +- 0.3 V | at least 30 dB | 45.3 dB | met |
 | loop_pm | lowest phase margin | at least 60 deg | 79.5 deg | met |
 | startup | longest start-up | at most 20 us | 6.33 us | met |
-| settle | settling to 0.1 % | 290 ns at ss_cold, 1.62 V only | 21.0 ns | not binding |
-| sample | largest Cs1 sampling error | at most 0.1 % | 0.0078 % | met |
-| leak | largest leak | at most 1.1 nA | 0.0054 nA | met |
-| cm | common-mode shift | +-100 mV | -50.5 to +48.2 mV | met |
+| settle | settling to 0.1 %, slower full-scale step from the running common mode | 290 ns at ss_cold, 1.62 V only | 19.0 ns | not binding |
+| sample | largest Cs1 held error | at most 0.1 % | 0.0014 % | met |
+| sample | its part that follows the input level | at most 0.005 % | 0.0014 % | met |
+| leak | largest leak | at most 1.1 nA | 0.0040 nA | met |
+| cm | common-mode shift | +-100 mV | -52.5 to +45.8 mV | met |
 | comp | wrong decisions | 0 | 0 | met |
 | comp | decision time, 1 mV | at most 20 ns | 7.47 ns | met |
 | phases | non-overlap gap | 4 to 15 ns | 5.47 ns | met |
 | phases | early-phase lead | 1.5 to 6 ns | 2.58 to 2.59 ns | met |
 | mod_dc | density, u = +0.25 | 0.605 to 0.645 | 0.625 | met |
-| mod_dc | power from vdd | 500 uW at tt only | 355.0 uW | not binding |
+| mod_dc | power from vdd | 500 uW at tt only | 488.0 uW | not binding |
 
 ### ss_cold_rc_low (ss, -40 C, 1.62 V, res and cap low)
 
 | Bench | Figure | Limit | Result | Status |
 |---|---|---|---|---|
-| amp_dc | gain at 0.9 V, lowest of both amplifiers | at least 30 dB | 45.0 dB | met |
-| amp_dc | lowest gain over 0.9 +- 0.3 V | at least 30 dB | 44.4 dB | met |
+| amp_dc | gain at 0.9 V, lowest of both amplifiers | at least 30 dB | 44.2 dB | met |
+| amp_dc | lowest gain over 0.9 +- 0.3 V | at least 30 dB | 43.6 dB | met |
 | loop_pm | lowest phase margin | at least 60 deg | 79.9 deg | met |
 | startup | longest start-up | at most 20 us | 8.20 us | met |
-| settle | settling to 0.1 % | at most 290 ns | 180.9 ns | met |
-| sample | largest Cs1 sampling error | at most 0.1 % | 0.0028 % | met |
-| leak | largest leak | at most 1.1 nA | 0.0044 nA | met |
-| cm | common-mode shift | +-100 mV | -54.1 to +44.0 mV | met |
+| settle | settling to 0.1 %, slower full-scale step from the running common mode | at most 290 ns | 155.7 ns | met |
+| sample | largest Cs1 held error | at most 0.1 % | 0.0209 % | met |
+| sample | its part that follows the input level | at most 0.005 % | 0.0209 % | missed |
+| leak | largest leak | at most 1.1 nA | 0.0032 nA | met |
+| cm | common-mode shift | +-100 mV | -56.9 to +40.7 mV | met |
 | comp | wrong decisions | 0 | 0 | met |
 | comp | decision time, 1 mV | at most 20 ns | 10.3 ns | met |
 | phases | non-overlap gap | 4 to 15 ns | 8.21 to 8.22 ns | met |
 | phases | early-phase lead | 1.5 to 6 ns | 3.92 to 3.93 ns | met |
 | mod_dc | density, u = +0.25 | 0.605 to 0.645 | 0.625 | met |
-| mod_dc | power from vdd | 500 uW at tt only | 13.7 uW | not binding |
+| mod_dc | power from vdd | 500 uW at tt only | 17.3 uW | not binding |
 
 The settling row is stated when slow, at -40 C and 1.62 V, which this crossing shares with ss_cold, so it is judged here.
 
@@ -100,39 +103,55 @@ The settling row is stated when slow, at -40 C and 1.62 V, which this crossing s
 
 | Bench | Figure | Limit | Result | Status |
 |---|---|---|---|---|
-| amp_dc | gain at 0.9 V, lowest of both amplifiers | at least 30 dB | 44.5 dB | met |
-| amp_dc | lowest gain over 0.9 +- 0.3 V | at least 30 dB | 42.0 dB | met |
+| amp_dc | gain at 0.9 V, lowest of both amplifiers | at least 30 dB | 43.6 dB | met |
+| amp_dc | lowest gain over 0.9 +- 0.3 V | at least 30 dB | 41.3 dB | met |
 | loop_pm | lowest phase margin | at least 60 deg | 80.3 deg | met |
 | startup | longest start-up | at most 20 us | 0.70 us | met |
-| settle | settling to 0.1 % | 290 ns at ss_cold only | 14.6 ns | not binding |
-| sample | largest Cs1 sampling error | at most 0.1 % | 0.0016 % | met |
-| leak | largest leak | at most 1.1 nA | 0.057 nA | met |
-| cm | common-mode shift | +-100 mV | -51.2 to +46.3 mV | met |
+| settle | settling to 0.1 %, slower full-scale step from the running common mode | 290 ns at ss_cold only | 12.4 ns | not binding |
+| sample | largest Cs1 held error | at most 0.1 % | 0.0003 % | met |
+| sample | its part that follows the input level | at most 0.005 % | 0.0003 % | met |
+| leak | largest leak | at most 1.1 nA | 0.037 nA | met |
+| cm | common-mode shift | +-100 mV | -52.4 to +45.6 mV | met |
 | comp | wrong decisions | 0 | 0 | met |
 | comp | decision time, 1 mV | at most 20 ns | 6.09 ns | met |
 | phases | non-overlap gap | 4 to 15 ns | 6.49 to 6.51 ns | met |
 | phases | early-phase lead | 1.5 to 6 ns | 2.99 to 3.04 ns | met |
 | mod_dc | density, u = +0.25 | 0.605 to 0.645 | 0.625 | met |
-| mod_dc | power from vdd | 500 uW at tt only | 1106.5 uW | not binding |
+| mod_dc | power from vdd | 500 uW at tt only | 1583.1 uW | not binding |
 
 `signoff sim` prints the power here as missed, because it holds the power row to this corner too. The specification states power at typical only, so the figure is recorded and binds nothing.
 
 ## First-integrator offset at the extreme corners
 
-Each run is `signoff sim signoff/prindel.toml offset --samples 30 --corner CORNER --schematic`, with the project's fixed seeds. Sigma is the standard deviation of the 30 samples (n - 1).
+Each run is `signoff sim signoff/prindel.toml offset --samples 30 --corner CORNER --schematic`, with the project's fixed seeds, on the inverters at L = 1.5. Sigma is the standard deviation of the 30 samples (n - 1).
 
-| Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit | Status |
-|---|---|---|---|---|---|---|
-| ss_cold (-40 C, 1.62 V) | -0.030 mV | 0.787 mV | -2.39 mV | +2.33 mV | +-4 mV | met |
-| ff_hot (125 C, 1.98 V) | -0.059 mV | 0.801 mV | -2.46 mV | +2.34 mV | +-4 mV | met |
+| Corner | Reading | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| ss_cold (-40 C, 1.62 V) | offset_mv | -0.054 mV | 0.788 mV | -2.42 mV | +2.31 mV | +-4 mV | within |
+| ss_cold (-40 C, 1.62 V) | offset_tied_mv | -0.049 mV | 0.768 mV | -2.35 mV | +2.26 mV | +-4 mV | within |
+| ff_hot (125 C, 1.98 V) | offset_mv | -0.056 mV | 0.776 mV | -2.38 mV | +2.27 mV | +-4 mV | within |
+| ff_hot (125 C, 1.98 V) | offset_tied_mv | -0.059 mV | 0.768 mV | -2.36 mV | +2.25 mV | +-4 mV | within |
 
-These runs were made with both references tied to 0.9 V and v held at +1, before the bench drove its real references, so they are today's offset_tied_mv on the schematic. The stretch row (+-2 mV) is missed at both corners, as it is at tt. The samples follow the order of the devices in the netlist, so a change that reorders a bench's instances draws a new set with the same seeds.
+The offset row binds at tt alone, so these figures are recorded and bind nothing. The stretch row (+-2 mV) is missed at both corners, as it is at tt. On the schematic the two alternation orders read +0.974 and -1.082 mV on average at ss_cold and +0.955 and -1.066 mV at ff_hot, and their mean cancels that finite-gain share. The samples follow the order of the devices in the netlist, so a change that reorders a bench's instances draws a new set with the same seeds.
 
 ## First-integrator offset with real references
 
 The offset bench reads its row figure (offset_mv) with vrefp = 1.3 V and vrefn = 0.5 V and the decision alternating every cycle, as the mean of the run whose alternation starts at v = +1 (offset_plus_first_mv) and the run that starts at v = -1 (offset_minus_first_mv). Either order alone holds y1 on one side of zero, and the amplifier's finite gain then reads as about 0.8 mV that the modulator does not have. On the same mismatch draw the bench prints the reading with both references tied to 0.9 V and v held at +1 (offset_tied_mv), which is how the row was read before. Each run simulates the extracted first integrator with the phase generator on its schematic, on seeds 1 to 30. Mean and sigma (n - 1) are taken from the samples' logs, and the row's bound agrees with the one that signoff prints. Only offset_mv is judged.
 
-This version (four input gates a side, the Ccm top plates joined to Cs1's) was run at tt, the row's own run on three transients a sample:
+This version (inverters at L = 1.5) was run at tt, the row's own run on three transients a sample:
+
+    signoff sim signoff/prindel.toml offset --corner tt -j 2
+
+| Corner | Reading | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| tt (27 C, 1.8 V) | offset_mv | +0.068 mV | 0.883 mV | -2.58 mV | +2.72 mV | +-4 mV | met |
+| tt (27 C, 1.8 V) | offset_plus_first_mv | +0.937 mV | 0.883 mV | -1.71 mV | +3.59 mV | +-4 mV | within |
+| tt (27 C, 1.8 V) | offset_minus_first_mv | -0.801 mV | 0.884 mV | -3.45 mV | +1.85 mV | +-4 mV | within |
+| tt (27 C, 1.8 V) | offset_tied_mv | +0.016 mV | 0.894 mV | -2.67 mV | +2.70 mV | +-4 mV | within |
+
+The stretch row (+-2 mV) is missed. The runs below were made on the amplifier before, with 100/2 and 37.5/2 inverters.
+
+The amplifier before (four input gates a side, the Ccm top plates joined to Cs1's) was run at tt, the row's own run on three transients a sample:
 
     signoff sim signoff/prindel.toml offset --corner tt -j 2 --out build/try/offset_tt
 
@@ -155,7 +174,7 @@ With five input gates a side and the Ccm top plates joined to Cs1's, the bench w
 | tt (27 C, 1.8 V) | offset_tied_mv | -0.054 mV | 0.686 mV | -2.11 mV | +2.00 mV | +-4 mV | within |
 | tt (27 C, 1.8 V) | offset_centred_mv | +0.008 mV | 0.697 mV | -2.08 mV | +2.10 mV | +-4 mV | within |
 
-The stretch row (+-2 mV) is missed. The runs below were made on the first integrator before that change, with its own top-plate switches on each Ccm. The tt run took 16.5 minutes on two cores, and each extreme corner about 30 minutes on one core. They have not been repeated on this version.
+The stretch row (+-2 mV) is missed. The runs below were made on the first integrator before that change, with its own top-plate switches on each Ccm. The tt run took 16.5 minutes on two cores, and each extreme corner about 30 minutes on one core. They have not been repeated since.
 
     signoff sim signoff/prindel.toml offset --corner tt -j 2 --out build/offset-tt
     signoff sim signoff/prindel.toml offset --corner ss_cold --samples 30 -j 1 --out build/offset-ss_cold
@@ -173,7 +192,7 @@ The stretch row (+-2 mV) is missed. The runs below were made on the first integr
 | ff_hot (125 C, 1.98 V) | offset_tied_mv | +0.166 mV | 1.113 mV | -3.17 mV | +3.51 mV | +-4 mV | within |
 | ff_hot (125 C, 1.98 V) | offset_centred_mv | +0.230 mV | 1.101 mV | -3.07 mV | +3.53 mV | +-4 mV | within |
 
-The alternating order reads higher than the centred one by nearly the same amount in every sample: +0.792 mV at tt on this version, and +0.809, +1.044 and +1.061 mV at tt, ss_cold and ff_hot before, each with a sigma of 0.012 to 0.013 mV over the samples. That is the amplifier's finite gain on a y1 that averages -0.1 V, which the modulator does not have (doc/design-notes.md, Offset hidden by references tied to the common mode). The real references add +0.063 mV on average to the tied reading at tt on this version (centred less tied, sigma 0.10 mV), and +0.050, +0.034 and +0.064 mV before (sigma 0.10, 0.20 and 0.10 mV). The offset row binds at tt alone, so the extreme corners' figures are recorded and bind nothing. The 100-sample run below was made with tied references and has not been repeated.
+The alternating order reads higher than the centred one by nearly the same amount in every sample: +0.792 mV at tt with five gates and the Ccm top plates on Cs1's, and +0.809, +1.044 and +1.061 mV at tt, ss_cold and ff_hot before, each with a sigma of 0.012 to 0.013 mV over the samples. That is the amplifier's finite gain on a y1 that averages -0.1 V, which the modulator does not have (doc/design-notes.md, Offset hidden by references tied to the common mode). The real references add +0.063 mV on average to the tied reading at tt with five gates and the Ccm top plates on Cs1's (centred less tied, sigma 0.10 mV), and +0.050, +0.034 and +0.064 mV before (sigma 0.10, 0.20 and 0.10 mV). The offset row binds at tt alone, so the extreme corners' figures are recorded and bind nothing.
 
 ## First-integrator offset over 100 samples at tt
 
@@ -181,17 +200,19 @@ The offset row is judged on 30 mismatch samples, which fix sigma only to about 1
 
     signoff sim signoff/prindel.toml offset --samples 100 --corner tt --seed 1 -j 3 --out build/offset-mc/run
 
-It simulates the extracted first integrator (int1 with amp1 and its switches, from `make layout`) with the phase generator on its schematic, as the offset row does. `--seed 1` draws a set of its own (ngspice seeds 10001 to 10100), apart from the row's 30 samples (seeds 1 to 30). The run of this version took 27 minutes on three cores beside other runs. Sigma is the standard deviation of the samples (n - 1).
+It simulates the extracted first integrator (int1 with amp1 and its switches, from `make layout`) with the phase generator on its schematic, as the offset row does. `--seed 1` draws a set of its own (ngspice seeds 10001 to 10100), apart from the row's 30 samples (seeds 1 to 30). The run of this version took about 35 minutes on three cores beside other runs. Sigma is the standard deviation of the samples (n - 1).
 
 | Run | Reading | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
-| `make offset-mc`, this version | offset_mv | 100 | -0.043 mV | 0.985 mV | -3.00 mV | +2.91 mV | +-4 mV | met |
-| `make offset-mc`, this version | offset_plus_first_mv | 100 | +0.755 mV | 0.986 mV | -2.20 mV | +3.71 mV | +-4 mV | within |
-| `make offset-mc`, this version | offset_minus_first_mv | 100 | -0.841 mV | 0.984 mV | -3.79 mV | +2.11 mV | +-4 mV | within |
-| `make offset-mc`, this version | offset_tied_mv | 100 | -0.113 mV | 0.980 mV | -3.05 mV | +2.83 mV | +-4 mV | within |
+| `make offset-mc`, this version | offset_mv | 100 | +0.094 mV | 0.901 mV | -2.61 mV | +2.80 mV | +-4 mV | met |
+| `make offset-mc`, this version | offset_plus_first_mv | 100 | +0.965 mV | 0.905 mV | -1.75 mV | +3.68 mV | +-4 mV | within |
+| `make offset-mc`, this version | offset_minus_first_mv | 100 | -0.776 mV | 0.899 mV | -3.47 mV | +1.92 mV | +-4 mV | within |
+| `make offset-mc`, this version | offset_tied_mv | 100 | +0.028 mV | 0.884 mV | -2.63 mV | +2.68 mV | +-4 mV | within |
+| `make offset-mc`, 100/2 and 37.5/2 inverters | offset_mv | 100 | -0.043 mV | 0.985 mV | -3.00 mV | +2.91 mV | +-4 mV | met |
+| `make offset-mc`, 100/2 and 37.5/2 inverters | offset_tied_mv | 100 | -0.113 mV | 0.980 mV | -3.05 mV | +2.83 mV | +-4 mV | within |
 | `make offset-mc`, five gates, own Ccm top-plate switches, tied references | offset_mv as then read | 100 | +0.160 mV | 0.917 mV | -2.59 mV | +2.91 mV | +-4 mV | met |
 
-The stretch row (+-2 mV) is missed. On the same 100 samples the real references move the mean by +0.07 mV against the tied reading, and the two alternation orders differ by 1.60 mV with a sigma of 0.985 mV each, so their mean cancels the finite gain's share without widening the spread.
+The stretch row (+-2 mV) is missed. On the same 100 samples the real references move the mean by +0.07 mV against the tied reading, and the two alternation orders differ by 1.74 mV with a sigma of about 0.90 mV each, so their mean cancels the finite gain's share without widening the spread.
 
 ## Transmission-gate on-resistance
 
@@ -228,6 +249,6 @@ Run the crossings with:
 
     make crossings
 
-The target runs every crossing above in sequence, one `signoff sim` at a time with `--schematic -j 1`, and prints each run's rows as it goes. Each run writes build/crossings/NAME.log (figures, the verdict on each row and the time taken) and its run folder build/crossings/NAME/, where NAME is the bench and crossing, for example settle.ss_cold_rc_low or offset.ff_hot.30. The target ends with an error that lists every run that missed a row or failed. A missed stretch row is printed in the log but does not fail the run. At present the list holds mod_dc.ff_hot_rc_high alone, for the power row that binds only at tt.
+The target runs every crossing above in sequence, one `signoff sim` at a time with `--schematic -j 1`, and prints each run's rows as it goes. Each run writes build/crossings/NAME.log (figures, the verdict on each row and the time taken) and its run folder build/crossings/NAME/, where NAME is the bench and crossing, for example settle.ss_cold_rc_low or offset.ff_hot.30. The target ends with an error that lists every run that missed a row or failed. A missed stretch row is printed in the log but does not fail the run. At present the list holds mod_dc.ff_hot_rc_high, for the power row that binds only at tt, and sample.ss_cold_rc_low, for the level part that the schematic misses (Results).
 
-The whole target takes about 71 minutes on one core. The comparator bench takes 5 to 6 minutes a crossing, mod_dc about 3, each offset run about 8, and every other bench under 2.
+The whole target took about 71 minutes on one core in its last full run, when settle took under 2 minutes a crossing. Settle now takes about 3 minutes (168 to 189 s in the runs of this version, four at a time on one machine), so expect about 80. The comparator bench takes 5 to 6 minutes a crossing, mod_dc about 3, each offset run about 8, and every other bench under 2.

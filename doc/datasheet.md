@@ -44,28 +44,28 @@ Every figure below was simulated in ngspice on the SKY130 kit, at the corners tt
 
 | Parameter | Conditions | Result | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|---|
-| SNDR | -6 dBFS, 1 kHz, 8 kHz band, 65536 cycles, lowest of eight seeds | 76.9 dB, mean 77.6, spread 1.4 (77.7 at tt, 77.5 at ss_cold) | at least 68 dB | ff_hot | model, parameters from the extracted first integrator and amplifiers | model |
-| Peak SNDR | -2 dBFS, as above | 79.5 dB | none | tt | model | `make sweep` |
-| SNDR of 0 dB | as above | below -80 dBFS (6.0 dB at -80 dBFS) | none | tt | model | `make sweep` |
-| Noise, SNR at -6 dBFS | kT/C of Cs1 and both Ccm, amplifier in-band and folded wideband noise | 80.9 dB (83.0 at tt, 84.4 at ss_cold), an estimate from .noise and kT/C | none | ff_hot | .noise on the extracted amplifiers, kT/C | model |
-| SNDR, whole modulator | -6 dBFS, 2343.75 Hz, 2048 cycles, noiseless transient | 80.7 dB (the ideal loop reads 78.8 dB on the same record) | at least 68 dB | tt | extracted first integrator and amplifiers | mod_sine |
+| SNDR | -6 dBFS, 1 kHz, 8 kHz band, 65536 cycles, lowest of eight seeds | 76.5 dB, mean 77.7, spread 1.5 (77.7 at tt, 77.8 at ss_cold) | at least 68 dB | ff_hot | model, parameters from the extracted first integrator and amplifiers | model |
+| Peak SNDR | -2 dBFS, as above | 79.7 dB | none | tt | model | `make sweep` |
+| SNDR of 0 dB | as above | below -80 dBFS (6.8 dB at -80 dBFS) | none | tt | model | `make sweep` |
+| Noise, SNR at -6 dBFS | kT/C of Cs1 and both Ccm, amplifier in-band and folded wideband noise | 81.2 dB (83.1 at tt, 84.5 at ss_cold), an estimate from .noise and kT/C | none | ff_hot | .noise on the extracted amplifiers, kT/C | model |
+| SNDR, whole modulator | -6 dBFS, 2343.75 Hz, 2048 cycles, noiseless transient | 82.7 dB (the ideal loop reads 78.8 dB on the same record) | at least 68 dB | tt | extracted first integrator and amplifiers | mod_sine |
 | Bitstream density | DC input +0.25 of full scale, 256 cycles | 0.625 | 0.605 to 0.645 | every corner | extracted | mod_dc |
 | Model against transistors | 256-cycle density at u = -0.5, 0, +0.5 | 0.39 % of full-scale range | at most 2 % | tt | model and extracted | agree |
-| Model's next y1 from the transistors' states | RMS over 256 cycles, 3 inputs | 0.018 % of the reference | at most 0.1 % | tt | model and extracted | agree |
+| Model's next y1 from the transistors' states | RMS over 256 cycles, 3 inputs | 0.027 % of the reference | at most 0.1 % | tt | model and extracted | agree |
 | Model's next y2 from the transistors' states | as above | 0.646 % of the reference | at most 1 % | tt | model and extracted | agree |
-| Input offset, untrimmed | mean ± 3 sigma of 30 mismatch samples, references at 1.3 and 0.5 V, decision alternating every cycle | -2.26 to +2.85 mV (-3.00 to +2.91 mV over 100 samples, `make offset-mc`) | ±4 mV | tt | extracted first integrator | offset |
-| First-integrator settling to 0.1 % | full-scale step, from the start of phi2 | 262.6 ns | at most 290 ns | ss_cold | extracted | settle |
-| Amplifier DC gain | 0.9 V out | 44.5 to 48.1 dB | at least 30 dB | every corner | extracted amplifiers | amp_dc |
-| Lowest amplifier gain | 0.9 ± 0.3 V out | 42.0 dB | at least 30 dB | ff_hot | extracted amplifiers | amp_dc |
+| Input offset, untrimmed | mean ± 3 sigma of 30 mismatch samples, references at 1.3 and 0.5 V, decision alternating every cycle | -2.58 to +2.72 mV (-2.61 to +2.80 mV over 100 samples, `make offset-mc`) | ±4 mV | tt | extracted first integrator | offset |
+| First-integrator settling to 0.1 % | full-scale step in either direction from the running common mode, from the start of phi2 | 237.6 ns | at most 290 ns | ss_cold | extracted | settle |
+| Amplifier DC gain | 0.9 V out | 43.6 to 48.1 dB | at least 30 dB | every corner | extracted amplifiers | amp_dc |
+| Lowest amplifier gain | 0.9 ± 0.3 V out | 41.3 dB | at least 30 dB | ff_hot | extracted amplifiers | amp_dc |
 | Integrator loop phase margin | integration phase, differential and common mode | 81.1 deg | at least 60 deg | tt | extracted amplifiers | loop_pm |
 | Amplifier start-up | from a dead supply to a bias within 5 % of final | 6.95 us | at most 20 us | ss_cold | extracted | startup |
-| Output common-mode shift | input common mode ±25 mV from the references' | -55.4 to +45.3 mV | ±100 mV | every corner | extracted | cm |
+| Output common-mode shift | input common mode ±25 mV from the references' | -56.2 to +45.0 mV | ±100 mV | every corner | extracted | cm |
 | Summing-node leak | clock stopped, output 0.9 ± 0.35 V | 0.037 nA, an upper bound set by the simulator's gmin | at most 1.1 nA | ff_hot | extracted | leak |
-| Cs1 sampling error | charge held when phi1e opens, after either reference, nine levels over the input range | 0.0042 % of full scale | at most 0.1 % | ss_cold | extracted | sample |
-| Its part that follows the input level | mean of the readings after either reference at one level | 0.0029 % of full scale | at most 0.005 % | ss_cold | extracted | sample |
+| Cs1 sampling error | charge held when phi1e opens, after either reference, nine levels over the input range | 0.0028 % of full scale | at most 0.1 % | ss_cold | extracted | sample |
+| Its part that follows the input level | mean of the readings after either reference at one level | 0.0028 % of full scale | at most 0.005 % | ss_cold | extracted | sample |
 | Quantizer decision time | 1 mV input, clock edge to output | 13.1 ns | at most 20 ns | ss_cold | schematic | comp |
 
-Each figure was taken from the clean-clone sign-off run of this version (`signoff run` on signoff/prindel.toml and signoff/int1.toml), and you can repeat any of them with `signoff sim signoff/prindel.toml BENCH --corner CORNER`. The worst corner is given, and the other corners where they help. The specification also sets a stretch SNDR of 76 dB, which the model meets at every corner (76.9 dB at ff_hot), and a stretch offset of ±2 mV, which the first integrator misses (-2.26 to +2.85 mV at tt). Restarted every cycle from the transistors' states on the mod_sine record, the model's in-band prediction error lies 6.6 dB under the transistors' noise and distortion at ss_cold and 30.0 dB at ff_hot, against 6 dB (`make model-check`, doc/model-check.md). At ss_cold the input's bottom plates lag a moving input by up to 22.7 ns near mid-scale, which gives the transistor modulator a third harmonic that the model now carries.
+Each figure was taken from the clean-clone sign-off run of this version (`signoff run` on signoff/prindel.toml and signoff/int1.toml), and you can repeat any of them with `signoff sim signoff/prindel.toml BENCH --corner CORNER`. The worst corner is given, and the other corners where they help. The specification also sets a stretch SNDR of 76 dB, which the model meets at every corner (76.5 dB at ff_hot), and a stretch offset of ±2 mV, which the first integrator misses (-2.58 to +2.72 mV at tt). Restarted every cycle from the transistors' states on the mod_sine record, the model's in-band prediction error lies 14.3 dB under the transistors' noise and distortion at ss_cold and 22.7 dB at ff_hot, against 6 dB (`make model-check`, doc/model-check.md). At ss_cold the input's bottom plates lag a moving input by up to 22.7 ns near mid-scale, which gives the transistor modulator a third harmonic that the model now carries.
 
 The noise in the model is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model adds one Gaussian draw a cycle at the first integrator's input, with a fixed seed. Its variance is the sampling-phase kT/C of Cs1 and both Ccm of an input, the amplifier's input noise over 24 Hz to 8 kHz from .noise (flicker included, times (Cs1 + 2 Ccm)/Cs1), and the summing node's noise over 1 kHz to 1 GHz from .noise of the first integrator's integration-phase loop, times (Cs1 + 2 Ccm)/Cs1, because only the charge that Cs1 and the two Ccm top plates carry away when phi2e opens stays in the integrator. A transient with seeded gate sources on the extracted first integrator stored 94.4 uV a cycle at the input at tt and 112.7 uV at ff_hot, where the summing-node referral gives 88.8 and 99.9 uV and the former referral from the output 308.1 and 370.4 uV (`make noise-check`, run before the Ccm top plates were joined to Cs1's and not repeated since). The summing-node leak comes from DC points that converge only through the simulator's gmin stepping, so the leak figure and the model's leak are upper bounds.
 
@@ -86,9 +86,9 @@ Power is drawn from vdd, vdda1 and vdda2 together, phase generator included, wit
 
 | Corner | Power | Run |
 |---|---|---|
-| tt (27 C, 1.8 V) | 271.1 uW, limit 500 uW | mod_dc |
-| ss_cold (-40 C, 1.62 V) | 15.7 uW | mod_dc |
-| ff_hot (125 C, 1.98 V) | 1111.0 uW | mod_dc |
+| tt (27 C, 1.8 V) | 379.4 uW, limit 500 uW | mod_dc |
+| ss_cold (-40 C, 1.62 V) | 20.0 uW | mod_dc |
+| ff_hot (125 C, 1.98 V) | 1589.5 uW | mod_dc |
 
 The spread follows the self-biased inverters, which run in weak inversion when slow and cold and in strong inversion when fast and hot.
 
@@ -135,8 +135,8 @@ The first integrator is drawn (layout/prindel_layout.py, a klayout.db script) an
 
 | Cell | Size | Contents |
 |---|---|---|
-| prindel_int1 | 119.0 x 203.8 um | capacitor array, amp1 and 22 switches |
-| prindel_amp1 | 36.7 x 73.0 um | the first amplifier |
+| prindel_int1 | 119.0 x 226.7 um | capacitor array, amp1 and 22 switches |
+| prindel_amp1 | 32.7 x 96.0 um | the first amplifier |
 | prindel_amp2 | 37.0 x 31.8 um | the second amplifier, drawn so that its gain is judged extracted |
 | prindel_tg | 1.7 x 9.1 um | the transmission gate that every switch repeats |
 
@@ -144,7 +144,7 @@ The 44 unit capacitors of 125 fF (Cs1, Cf1 and the four Ccm of both sides) sit i
 
 ## Chopped mode
 
-prindel_core has no chopped mode. A chopper that exchanges the first amplifier's main inverters between the sides would move their trip-point mismatch out of the band, but each exchange loses a share of y1 that the loop does not shape, and the model loses 2 dB of SQNR at 0.1 % a transition and 8 dB at 0.3 % (`make chop-sqnr`). The best of three neutralised choppers around the extracted amplifier loses 0.112 % at tt, -0.008 % at ss_cold and 0.171 % at ff_hot (chop_step, `make chop-step`), against a budget of 0.1 % at every corner, so the mode is not built and stays on the open list (signoff/pending). doc/chop.md gives the attempts. The offset is to be lowered by a calibration in the controller instead.
+prindel_core has no chopped mode. A chopper that exchanges the first amplifier's main inverters between the sides would move their trip-point mismatch out of the band, but each exchange loses a share of y1 that the loop does not shape, and the model loses 2 dB of SQNR at 0.1 % a transition and 8 dB at 0.3 % (`make chop-sqnr`). The best of three neutralised choppers around the extracted amplifier lost 0.112 % at tt, -0.008 % at ss_cold and 0.171 % at ff_hot (chop_step, `make chop-step`, on the amplifier before its inverters went to L = 1.5), against a budget of 0.1 % at every corner, so the mode is not built and stays on the open list (signoff/pending). doc/chop.md gives the attempts. The offset is to be lowered by a calibration in the controller instead.
 
 ## Main curves
 
@@ -164,7 +164,7 @@ Prindel starts from "A 0.5-V 17-µW Second-Order Delta-Sigma Modulator Based on 
 
 | Change | Published design | Prindel | Figure that forced it |
 |---|---|---|---|
-| Inverter devices | standard devices at 0.5 V | pfet_01v8 100/2 and nfet_01v8_lvt 37.5/2 in each inverter | a first sizing of 16/4 and 8/4 drew 0.11 uA an inverter at ss_cold, about 8 uS against the 55 uS that settling needs (a probe of the amplifier alone, schematic); 80/2.5 and 30/2.5 then settled in 284 ns at ss_cold against 290 ns (settle, schematic) |
+| Inverter devices | standard devices at 0.5 V | pfet_01v8 133.33/1.5 and nfet_01v8_lvt 50/1.5 in each inverter | a first sizing of 16/4 and 8/4 drew 0.11 uA an inverter at ss_cold, about 8 uS against the 55 uS that settling needs (a probe of the amplifier alone, schematic); 80/2.5 and 30/2.5 then settled in 284 ns at ss_cold against 290 ns (settle, schematic), and 100/2 and 37.5/2 in 313.5 ns once the bench stepped from the running common mode (settle, extracted) |
 | Self-bias pair | sized for 0.5 V | M1 240/0.5, M2 120/0.5 | settle read 477 ns at ss_cold with M1 60/1 and M2 30/1, because the pair limited the current of the step (settle, schematic) |
 | Switches | nfet only, on a 0.7 V clock | transmission gates on the 1.8 V phases, four in parallel at each input | one gate a side left 0.64 % of the last reference on Cs1 at ss_cold against 0.1 % (sample, schematic, read as the voltage across Cs1); read as the charge held, two gates left a level part of 0.0275 % and three 0.0058 % at ss_cold against the 0.005 % row, and four leave 0.0029 % (sample, extracted) |
 | Integrator gains | Cs 100 pF, Cf1 0.8 pF and Cf2 0.6 pF | a1 = 0.25 (Cs1 0.5 pF, Cf1 2 pF), a2 = 0.5, b2 = 0.5 on its own Cd2 | with a1 = 0.5 the first integrator swings ±0.54 V a side, out of the inverters' high-gain range, and the loop reads 61 to 64 dB (design review R1); Cs1 is sized for kT/C at 125 C, 18.2 uV in band at ff_hot (model) |

@@ -200,3 +200,16 @@ The offset bench tied both references to the 0.9 V input common mode and held v 
 On the first integrator with its own Ccm top-plate switches, the offset row read -2.15 to +4.17 mV at tt with the real references (mean +1.01 mV, sigma 1.05 mV) and missed its +-4 mV limit. The tied reading on the same samples was -3.05 to +3.36 mV, the figure the row gave before. The references themselves move the offset little: the centred reading less the tied one averaged +0.05 mV with a sigma of 0.10 mV over the samples. The shift comes from the order. From reset, an alternating decision takes y1 to -0.195 V and back to zero twice, so y1 averages -0.1 V after the integrations. The amplifier's finite gain leaves -y1/A on the summing node, which Cs1 and both Ccm top plates carry into Cf1 as an input of (Cs1 + 2 Ccm)/Cs1 times that. It added +0.809 mV to every sample (sigma 0.012 mV), which matches a gain of 45 dB. In the modulator y1 averages b2 times the mean decision, which is zero at zero input, so the same term is a gain error and not an offset. The order +1, -1, -1, +1 returns y1 through zero and read -2.96 to +3.36 mV. At ss_cold and ff_hot the same integrator read -1.85 to +4.40 mV and -2.01 to +4.59 mV, with a bias of +1.044 and +1.061 mV (doc/crossings.md). Without mismatch the bias reads +0.73 mV on the schematic at tt (tests/test_offset_known.py, baseline case).
 
 The bench was not changed for the bias, because the row judges the alternating order. Once the Ccm top plates were joined to Cs1's, which removes eight switches from the summing nodes, the sigma fell to 0.70 mV and the row reads -1.30 to +2.90 mV at tt (mean +0.80 mV), inside its limit with the bias of +0.792 mV included. The centred and tied readings of that run are -2.08 to +2.10 mV and -2.11 to +2.00 mV. These figures come from the offset bench at tt on 30 samples, with int1 extracted and the phases on the schematic. The bias would average out between two alternating runs started with opposite decisions. The model takes its offset from offset_centred_mv, because it applies the amplifier's finite gain itself.
+
+## Settling from the operating state, slow and cold
+
+The settle bench stepped once, half a cycle after the reset release, and only from u = +1 against v = -1. The outputs then still sat at the summing-node level, about 0.5 V at ss_cold, and the bench read 262.6 ns. After 40 cycles at u = 0 with the decision alternating the outputs run at 0.888 to 0.892 V, and from there the same extracted integrator read 313.5 ns for u = -1 against v = +1 (y1 from +0.2 to -0.2 V) and 292.5 ns for the opposite step, against 290 ns (settle, ss_cold, int1 extracted, phases schematic). int1_settle read 313.2 and 292.3 ns. The model's settling table had been read from the same reset state.
+
+In the slower step the DAC's step, coupled through Cf1, first drove y1 0.36 V the wrong way within 3 ns, against 47 mV in the rising step, and VL rose from 0.03 to 0.15 V while the inverters pulled y1 back. The tail then decayed with a time constant of about 40 ns, against 36 ns from the reset state. Why the two directions differ this much was not found. These readings come from variants of the settle deck with the two full-scale steps alone, which are not kept in the project.
+
+The same variants scaled the amplifier's devices in the extracted integrator. The unchanged integrator read 308.6 and 294.2 ns for the falling and rising steps at ss_cold on them, M1 and M2 at twice the width 261.4 and 246.2 ns, the inverters at L = 1.5 with 4/3 of the width 230.0 and 220.0 ns, L = 1 with twice the width 179.3 and 170.0 ns, and L = 1.5 with M1 and M2 doubled 189.4 and 181.8 ns. In weak inversion the transconductance and the current available to the step follow W/L, and a shorter channel at the same gate area keeps the trip-point mismatch. Doubling M1 and M2 alone left 29 ns of margin, about what the drawn integrator had from the reset state, and the rest of the core will add wiring on y1. The inverters were therefore redrawn at L = 1.5 (pfet_01v8 133.33/1.5, nfet_01v8_lvt 50/1.5, 200 and 75 um2 as before), and L = 1 was not simulated further. The amplifier grew from 36.7 x 73.0 um to 32.7 x 96.0 um and the integrator from 203.8 to 226.7 um in height.
+
+The drawn integrator reads 237.6 ns for the falling step and 221.9 ns for the rising one (settle, ss_cold), and int1_settle 237.7 and 221.6 ns. Power at tt rose from 271.1 to 379.4 uW (mod_dc), the lowest gain at 0.9 V fell from 44.5 to 43.6 dB and the lowest over 0.9 +- 0.3 V from 42.0 to 41.3 dB (amp_dc, ff_hot), and the phase margin stays at 81.1 deg (loop_pm, tt). The offset reads -2.58 to +2.72 mV at 3 sigma of 30 samples (offset, tt, was -2.26 to +2.85 mV), new draws on the redrawn fingers. With the table read from the running common mode, the settling table no longer costs the model check anything at ss_cold (doc/model-check.md).
+
+The bench's decision first came from a kit flip-flop toggled by phi1, which lost its alternation at reltol 1e-3 at ss_cold and at 1e-4 at ff_hot, so an event-driven toggle now drives the decision buffers. With `.option klu` the settle deck on the schematic took seven times the time points and thirty times the run time over its first microsecond that it takes with ngspice's default solver, and the extracted deck 28 % longer over three microseconds, so the settle decks use the default solver (variants of the deck, not kept in the project).
+

@@ -6,8 +6,8 @@ The check restarts the model every cycle from the transistors' y1 and y2, gives 
 
 | Corner | Margin (dB) | Step error in band (dBFS) | Transistors' noise and distortion (dBFS) | SNDR, transistors (dB) | SNDR, model, noise off (dB) | SNDR, ideal loop (dB) | Result |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 6.6 | -87.4 | -80.9 | 74.8 | 79.1 | 78.8 | met |
-| ff_hot | 30.0 | -110.8 | -80.8 | 74.7 | 78.7 | 78.8 | met |
+| ss_cold | 14.3 | -98.2 | -83.8 | 77.8 | 84.2 | 78.8 | met |
+| ff_hot | 22.7 | -108.1 | -85.4 | 79.4 | 75.1 | 78.8 | met |
 
 The transistors' SNDR is that of the record's own bitstream (the transistor run below). The model's is its own closed loop on the same record and tone with the same corner's parameters, and the ideal loop's is the difference equation's with the same tone and settling, as mod_sine's post script computes it. One 2048-cycle SNDR spreads by about 2.6 dB (1 sigma), so these three figures are shown beside the margin and do not judge the model.
 
@@ -15,10 +15,10 @@ The transistors' SNDR is that of the record's own bitstream (the transistor run 
 
 | Corner | Transistor run | Model parameters | a1 |
 |---|---|---|---|
-| ss_cold | build/model-check/transistors/spec/model_check/ss_cold | build/model-check/model_ss_cold/spec/model/ss_cold/model/params.txt | 0.24568 |
-| ff_hot | build/model-check/transistors/spec/model_check/ff_hot | build/model-check/model_ff_hot/spec/model/ff_hot/model/params.txt | 0.24386 |
+| ss_cold | build/model-check/transistors/spec/model_check/ss_cold | build/model-check/model_ss_cold/spec/model/ss_cold/model/params.txt | 0.24561 |
+| ff_hot | build/model-check/transistors/spec/model_check/ff_hot | build/model-check/model_ff_hot/spec/model/ff_hot/model/params.txt | 0.24354 |
 
-Run times of the last `make model-check`: model_ss_cold 1.9 min, model_ff_hot 1.9 min, transistors 24.1 min.
+Run times of the last `make model-check`: model_ss_cold 4.3 min, model_ff_hot 3.7 min, transistors 23.2 min.
 
 ## Terms
 
@@ -26,8 +26,8 @@ The margin is computed again with one of the first integrator's tables set to ze
 
 | Corner | Margin (dB) | Sampling table set to zero (dB) | Settling table set to zero (dB) | Step error's tone bins (dBFS) | DC bins (dBFS) |
 |---|---|---|---|---|---|
-| ss_cold | 6.6 | 5.3 | 8.2 | -74.5 | -77.6 |
-| ff_hot | 30.0 | 29.1 | 30.0 | -72.7 | -99.7 |
+| ss_cold | 14.3 | 11.6 | 14.6 | -69.2 | -88.2 |
+| ff_hot | 22.7 | 23.6 | 22.7 | -72.0 | -102.1 |
 
 The tone's and DC bins are left out of the margin, because a gain or offset difference between model and transistors moves only those bins and no SNDR figure counts them.
 
@@ -37,5 +37,5 @@ Each state is read 306.25 ns after the rising clock edge, in phi1 with phi2e low
 
 | Corner | Read ahead of phi1e's fall (ns) | y1 at 0.25 T less y1 at the read, RMS (% of reference) | Margin with states read at 0.25 T (dB) | y2 before phi1e rises less y2 at the read, RMS (% of reference) | y1 step RMS (% of reference) | y2 step RMS (% of reference) |
 |---|---|---|---|---|---|---|
-| ss_cold | 7.7 to 7.9 | 0.0425 | 6.4 | 0.3697 | 0.0290 | 0.7937 |
-| ff_hot | 7.1 to 7.3 | 0.0035 | 30.3 | 0.0100 | 0.0501 | 0.7050 |
+| ss_cold | 7.7 to 7.9 | 0.0202 | 14.2 | 0.3738 | 0.0418 | 0.7989 |
+| ff_hot | 7.1 to 7.3 | 0.0026 | 22.7 | 0.0108 | 0.0291 | 0.7056 |
