@@ -295,3 +295,9 @@ The plan was reviewed against the requirements before design work, and a second 
      - Steps after 40 alternating cycles; inverters at L = 1.5.
      - settle, int1_settle.
      - Built. 237.6 ns, extracted.
+   * - I2
+     - bit was given valid 20 ns after clk rises; for 1 mV it moves 26.3 ns after (ss_cold). ready rises on edge 65, not 64.
+     - Minor
+     - Stable at the falling edge; 26.3 ns input delay.
+     - comp, flow, logic.
+     - Built.

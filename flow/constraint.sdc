@@ -15,8 +15,9 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst bitstream}]
 set_load 0.01 [all_outputs]
 
-# The core bit settles 20 ns after the rising edge and holds until the next one.
-set_input_delay -clock clk -max 20.0 [get_ports bitstream]
+# The core's bit moves 26.3 ns after the rising edge for a 1 mV comparator input at ss_cold,
+# and later as that input nears zero. dout takes it at the falling edge.
+set_input_delay -clock clk -max 26.3 [get_ports bitstream]
 set_input_delay -clock clk -min 0.0 [get_ports bitstream]
 
 # The SoC samples the outputs on the rising edge.

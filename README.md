@@ -77,7 +77,7 @@ The agree bench (benches/agree_bench.py) runs the whole modulator on transistors
 | vrefp, vrefn | analog in | 1.3 V and 0.5 V |
 | clk | digital in | 1.6 MHz, duty 50 +- 1 % |
 | rst | digital in | high: integrators reset |
-| bit | digital out | 1 for v = +1, valid from phi1 rise + 20 ns to the next phi1 rise |
+| bit | digital out | 1 for v = +1; changes after the rising clk edge, later as the comparator's input nears zero, and is stable at the falling clk edge, where prindel_ctrl registers it |
 
 ## Files
 

@@ -20,7 +20,7 @@ Both integrators are built on the self-biased digital inverter amplifier. Two ma
 | vrefp, vrefn | core | analog in | 1.3 V and 0.5 V from an off-IP reference |
 | clk | core, controller | digital in | 1.6 MHz, duty 50 ± 1 % |
 | rst | core, controller | digital in | high: integrators held in reset, controller cleared |
-| bit | core | digital out | 1 for v = +1, valid from 20 ns after the rising clk edge to the next rising edge |
+| bit | core | digital out | 1 for v = +1; changes after the rising clk edge, later as the comparator's input nears zero, and is stable at the falling clk edge, where prindel_ctrl registers it |
 | bitstream | controller | digital in | connect to the core's bit |
 | dout, ready, over | controller | digital out | see Controller |
 
@@ -75,9 +75,9 @@ The phase generator turns clk into two non-overlapping phases with early twins. 
 
 | Signal | Timing |
 |---|---|
-| bit | valid from 20 ns after the rising clk edge to the next rising edge (decision in 13.1 ns for 1 mV at ss_cold, comp, schematic) |
+| bit | changes after the rising clk edge, later as the comparator's input nears zero, and is stable at the falling clk edge, where prindel_ctrl registers it. For a 1 mV input at ss_cold the comparator's output moves 25.4 to 26.3 ns after the clock's edge, of which phi1 takes 13.3 ns and the decision 12.2 to 13.1 ns (comp, schematic, timed from the clock source ahead of clk's buffer to the latch output ahead of bit's buffer) |
 | dout | registered on the falling clk edge, held for one period |
-| ready | rises on the 64th rising clk edge after rst is released, low at once when rst rises (logic) |
+| ready | rises on the 65th rising clk edge after rst is released, counting the first edge after the release as the 1st, low at once when rst rises (logic) |
 | over | held low until 128 bits have entered after the release, then high while the last 128 bits hold 124 or more ones or 4 or fewer (logic) |
 
 ## Power
@@ -102,7 +102,7 @@ prindel_ctrl (rtl/prindel_ctrl.sv, sky130_fd_sc_hd) is clocked by clk and reset 
 | rst | in | 1 | | SoC reset, active high, shared with the core |
 | bitstream | in | 1 | | the core's bit |
 | dout | out | 1 | 0 | bitstream registered on the falling clk edge |
-| ready | out | 1 | 0 | high from the 64th rising edge after the release |
+| ready | out | 1 | 0 | high from the 65th rising edge after the release |
 | over | out | 1 | 0 | over-range of the last 128 bits, as in Timing |
 
 | Register | Width | Reset value | Contents |
@@ -114,7 +114,7 @@ prindel_ctrl (rtl/prindel_ctrl.sv, sky130_fd_sc_hd) is clocked by clk and reset 
 
 The window is preset to alternating bits because a window of zeros reads as under-range, which would raise over at every reset. Every output is known from the first clock edge of reset.
 
-The controller was taken through the kit's stock OpenROAD flow (sky130hd, flow/run_flow.sh) and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate. The constraints (flow/constraint.sdc) take a 625 ns period, bit arriving up to 20 ns after the rising edge, the outputs required 100 ns before the next rising edge, and the reset port bounded at 20 ns.
+The controller was taken through the kit's stock OpenROAD flow (sky130hd, flow/run_flow.sh) and timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate. The constraints (flow/constraint.sdc) take a 625 ns period, bit arriving up to 26.3 ns after the rising edge (the comparator bench's figure for 1 mV at ss_cold) at a register clocked on the falling edge, the outputs required 100 ns before the next rising edge, and the reset port bounded at 20 ns.
 
 | Figure | Result | Run |
 |---|---|---|
