@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -147,6 +148,25 @@ def finish(process, deck, folder, required=(), timeout_s=1800):
 def run(deck, folder, header, netlist, required=(), extra=(), timeout_s=1800):
     """Run one deck in its own folder and return its printed values."""
     return finish(start(deck, folder, header, netlist, extra), deck, folder, required, timeout_s)
+
+
+def run_case(folder, deck, timeout_s):
+    """Write deck as case.sp in folder, run ngspice on it alone and return its output, stderr included.
+
+    Known-answer cases carry their own models and sources, so they get no header, and a start-up
+    file of their own keeps ngspice to one thread.
+    """
+    if not shutil.which("ngspice"):
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    (folder / "case.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, env=env, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, timeout=timeout_s)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode}:\n{done.stdout[-2000:]}")
+    return done.stdout
 
 
 def run_all(jobs, header, netlist, timeout_s=1800):

@@ -3,13 +3,11 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from analysis import capacitors
+from analysis import capacitors, spice_run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "offset_planted.sp"
@@ -91,24 +89,17 @@ def run_failed(log):
 
 def offsets_mv(tmp_path, gate_mv=0, input_mv=0, plates=()):
     """Run the planted case and return its three readings."""
-    if not shutil.which("ngspice"):
-        raise AssertionError("ngspice is not on PATH")
     amp = amp_with_gate_source(tmp_path / "amp1_gate_source.spice")
     int1 = int1_with_plate_capacitance(tmp_path / "int1_planted.spice", plates) if plates else INT1
     deck = CASE.read_text()
     for key, value in {"@ROOT@": ROOT, "@PDK_ROOT@": PDK_ROOT, "@AMP1@": amp, "@INT1@": int1,
                        "@GATE_MV@": gate_mv, "@INPUT_MV@": input_mv}.items():
         deck = deck.replace(key, str(value))
-    (tmp_path / "case.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
     # run the case and read its three figures
     print(f"offset case: gate {gate_mv} mV, input {input_mv} mV, plates {' '.join(plates) or 'none'}")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, env=env,
-                          capture_output=True, text=True, timeout=900)
-    log = done.stdout + done.stderr
-    if done.returncode != 0 or run_failed(log):
+    log = spice_run.run_case(tmp_path, deck, 900)
+    if run_failed(log):
         raise AssertionError(f"ngspice run failed:\n{log[-2000:]}")
     readings = read_readings(log)
     print(f"offset case: {readings}")

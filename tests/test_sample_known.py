@@ -1,9 +1,6 @@
 """Sample bench known answers"""
 
 import math
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -35,8 +32,6 @@ def held_pct(level, after_vrefp, offset_v):
 
 def simulate(tmp_path, offset_v=0.0, kick_v=0.5, edit=lambda text: text, measure_edit=None):
     """Run the case and return ngspice's output, with the measurement file edited when asked."""
-    if not shutil.which("ngspice"):
-        raise AssertionError("ngspice is not on PATH")
     measure = MEASURE
     if measure_edit is not None:
         measure = tmp_path / "sample_measure.spice"
@@ -44,16 +39,9 @@ def simulate(tmp_path, offset_v=0.0, kick_v=0.5, edit=lambda text: text, measure
     deck = CASE.read_text()
     for key, value in {"@MEASURE@": measure, "@OFFSET@": offset_v, "@KICK@": kick_v}.items():
         deck = deck.replace(key, str(value))
-    (tmp_path / "case.sp").write_text(edit(deck))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
     print(f"sample case: offset {offset_v} V, kick {kick_v} V")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, env=env, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, timeout=120)
-    if done.returncode != 0:
-        raise spice_run.SimulationError(f"ngspice exited with {done.returncode}")
-    return done.stdout
+    return spice_run.run_case(tmp_path, edit(deck), 120)
 
 
 def run_case(tmp_path, offset_v=0.0, kick_v=0.5, edit=lambda text: text, measure_edit=None):

@@ -1,9 +1,6 @@
 """Settle bench known answers"""
 
 import math
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,8 +22,6 @@ SIZES = [-2.0, 1.0, 0.5, 0.25, 2.0, -1.0, -0.5, -0.25]   # u - v in the stimulus
 
 def simulate(tmp_path, tau_fall, tau_rise, steps_edit=None):
     """Run the case, with the stimulus edited when asked, and return ngspice's output."""
-    if not shutil.which("ngspice"):
-        raise AssertionError("ngspice is not on PATH")
     steps = STEPS
     if steps_edit is not None:
         steps = tmp_path / "settle_steps.spice"
@@ -35,16 +30,9 @@ def simulate(tmp_path, tau_fall, tau_rise, steps_edit=None):
     for key, value in {"@STEPS@": steps, "@MEASURE@": MEASURE, "@TAUFALL@": tau_fall,
                        "@TAURISE@": tau_rise}.items():
         deck = deck.replace(key, str(value))
-    (tmp_path / "case.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
     print(f"settle case: tau {tau_fall} s falling, {tau_rise} s rising")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, env=env, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, timeout=300)
-    if done.returncode != 0:
-        raise spice_run.SimulationError(f"ngspice exited with {done.returncode}")
-    return done.stdout
+    return spice_run.run_case(tmp_path, deck, 300)
 
 
 def run_case(tmp_path, tau_fall, tau_rise):

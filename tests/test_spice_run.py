@@ -85,3 +85,20 @@ def test_run_all_fails_on_a_broken_deck(tmp_path):
     broken.write_text("* broken\nv1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\nprint v(nowhere)\n.endc\n.end\n")
     with pytest.raises(spice_run.SimulationError):
         spice_run.run_all([(broken, tmp_path / "broken", [])], tmp_path / "h.spice", tmp_path / "n.spice")
+
+
+def test_run_case_returns_the_output(tmp_path):
+    deck = "* case\nv1 a 0 1.5\nr1 a 0 1k\n.control\nop\nlet answer = 2*v(a)\nprint answer\n.endc\n.end\n"
+    assert spice_run.parse(spice_run.run_case(tmp_path, deck, 60), ("answer",))["answer"] == [3.0]
+    assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1")
+
+
+def test_run_case_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice_run.shutil, "which", lambda name: None)
+    with pytest.raises(spice_run.SimulationError, match="not on PATH"):
+        spice_run.run_case(tmp_path, "* case\n.end\n", 60)
+
+
+def test_run_case_that_ngspice_stops_fails(tmp_path):
+    with pytest.raises(spice_run.SimulationError, match="exited"):
+        spice_run.run_case(tmp_path, "* case\n.control\nquit 3\n.endc\n.end\n", 60)
