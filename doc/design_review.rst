@@ -258,7 +258,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - The model and agree benches run their block decks and records at once, one single-thread ngspice each at a lower priority. Both integrators' top-plate switches were merged (24 switches fewer) and the input gates cut to four a side. The drawn configuration runs beside the rows.
      - CI time in the README from a clean-clone run; mod_cost (crossings/prindel_crossings.toml) before and after each change.
-     - Met. The clean-clone `.ci/run` took 25.2 minutes on 8 cores: 20.2 minutes of rows, with mod_sine at 17.9 minutes for 2112 cycles, and 4.8 minutes of faults. mod_cost read 0.590 s a cycle before the merges and 0.493 s after, side by side.
+     - Met when built: the clean-clone `.ci/run` then took 25.2 minutes on 8 cores, with 20.2 minutes of rows, mod_sine at 17.9 minutes for 2112 cycles, and 4.8 minutes of faults. mod_cost read 0.590 s a cycle before the merges and 0.493 s after, side by side. The present CI time is under H5.
    * - G4
      - doc/model-sweep.md predated the five gates, its rerun failed when the overload deck hit its 15 minutes, and `make sweep` ended its model runs with `; true`, so a crash there was hidden.
      - Minor
@@ -288,7 +288,7 @@ The plan was reviewed against the requirements before design work, and a second 
      - Serious
      - The analog configuration runs beside the rows, the faults' model bench runs its decks at once, and mod_sine is cut towards 18 minutes by a smaller netlist.
      - CI time in the README, by term, from a clean-clone run.
-     - Met for this version. The three terms are given in the README (20.2 minutes of rows with signoff/int1.toml beside them, 4.8 minutes of faults), and mod_sine took 17.9 minutes, just under the 18 minutes aimed at, so the whole core's drawing has little room left.
+     - Not met in this version. The clean-clone run took 37.5 minutes: 28.6 minutes of rows, mod_sine at 23.6 minutes, and 8.8 minutes of faults, because the settle deck that steps from the running common mode costs 268 s against 70 s (README, doc/design-notes.md).
    * - I1
      - Settle stepped from reset, outputs at 0.5 V; from the running common mode the slower step took 313.5 ns at ss_cold.
      - Serious

@@ -12,8 +12,8 @@ The table gives each row's figure from the clean-clone `.ci/run` of this version
 
 | Figure | Limit | Result | Corner | Netlist |
 |---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz band, 65536 cycles, lowest of eight seeds (model) | at least 68 dB | 76.5 dB, mean 77.7 dB, spread 1.5 dB (tt 77.7 dB, mean 78.2, spread 1.0; ss_cold 77.8 dB, mean 78.1, spread 0.9) | ff_hot | model, parameters from int1, amp1, amp2 extracted |
-| The same, stretch (model) | at least 76 dB | met at every corner (lowest 76.5 dB at ff_hot) | ff_hot | as above |
+| SNDR, -6 dBFS, 8 kHz band, 65536 cycles, lowest of eight seeds (model) | at least 68 dB | 77.3 dB, mean 77.8 dB, spread 0.7 dB (tt 77.8 dB, mean 78.3, spread 0.9; ss_cold 77.4 dB, mean 78.1, spread 1.1) | ff_hot | model, parameters from int1, amp1, amp2 extracted |
+| The same, stretch (model) | at least 76 dB | met at every corner (lowest 77.3 dB at ff_hot) | ff_hot | as above |
 | Noise estimate from .noise and kT/C, SNR at -6 dBFS (model, printed) | none | 81.2 dB (83.1 dB at tt, 84.5 dB at ss_cold) | ff_hot | as above |
 | Model against transistors, 256-cycle density at u = -0.5, 0, +0.5 (agree) | at most 2 % of full-scale range | 0.39 % | tt | int1, amp1, amp2 extracted |
 | Model's next y1 from the transistors' states and decision, RMS (agree, own) | at most 0.1 % of the reference | 0.027 % | tt | int1, amp1, amp2 extracted |
@@ -29,7 +29,7 @@ The table gives each row's figure from the clean-clone `.ci/run` of this version
 | Integrator loop phase margin, differential and common mode (loop_pm) | at least 60 deg | 81.1 deg | tt | extracted amplifiers |
 | Amplifier start-up from a dead supply (startup) | at most 20 us | 6.95 us | ss_cold | int1, amp1, amp2 extracted |
 | Controller bench and reset test (logic) | 0 failures | 0 | none | RTL with the model |
-| Controller through OpenROAD: violations, setup and hold slack at slow and fast, 5 % derate (flow) | 0, at least 0 ns, at least 0 ns | 0, 19.778 ns, 0.084 ns | slow and fast | sky130hd |
+| Controller through OpenROAD: violations, setup and hold slack at slow and fast, 5 % derate (flow) | 0, at least 0 ns, at least 0 ns | 0, 19.792 ns, 0.085 ns | slow and fast | sky130hd |
 | Non-overlap gap (phases, own) | 4 to 15 ns | 6.5 to 8.2 ns | every corner | schematic |
 | Early-phase lead (phases, own) | 1.5 to 6 ns | 3.0 to 4.0 ns | every corner | schematic |
 | Output common-mode shift, +-25 mV input common mode (cm, own) | +-100 mV | -56.2 to +45.0 mV | every corner | int1, amp1, amp2 extracted |
@@ -39,7 +39,7 @@ The table gives each row's figure from the clean-clone `.ci/run` of this version
 | Quantizer wrong decisions (comp, own) | 0 | 0 | every corner | schematic |
 | Quantizer decision time, 1 mV (comp, own) | at most 20 ns | 13.1 ns | ss_cold | schematic |
 
-Power spreads widely over the corners because the self-biased inverters run in weak inversion when slow and cold and in strong inversion when fast and hot. The specification judges power at typical only. The settle bench runs 40 cycles at u = 0 with the decision alternating, so that both outputs reach their running common mode (0.888 to 0.892 V at ss_cold), then steps by the full scale in both directions and judges the slower step. Stepped from the reset state, where the outputs sit at the summing-node level, the former amplifier read 262.6 ns, while from the running common mode it took 313.5 ns. The main inverters are therefore 133.33/1.5 and 50/1.5, at the same gate area as before (doc/design-notes.md, Settling from the operating state, slow and cold). The sample rows read the charge that Cs1 holds when phi1e opens, and the own row sample_level_pct holds the part of it that follows the input level, which the model turns into distortion, within 0.005 % of full scale. Four transmission gates a side are the fewest that hold it at every corner (doc/design-notes.md, Sample bench read the voltage across Cs1 after its charge was fixed). The model's lowest seed now reads 76.5 dB at ff_hot to 77.8 dB at ss_cold (lowest of eight seeds) over the corners, and the stretch row of 76 dB is met at every corner. `make model-check` restarts the model every cycle from the transistors' states on the mod_sine record. Its in-band prediction error lies 14.3 dB under the transistors' noise and distortion at ss_cold and 22.7 dB at ff_hot, against the 6 dB required (doc/model-check.md). At ss_cold that margin needed a term the block benches at DC could not give: the bottom plates lag a moving input by up to 0.036 of a cycle near mid-scale, and the lag, read from a triangle ramp by benches/sample_track.sp, turns the sine's slope into third-harmonic distortion (doc/design-notes.md, Model against transistors on the sine record, slow and cold). The offset row reads the mean of the two alternating decision orders with the real references. `make offset-mc` reads -2.61 to +2.80 mV over 100 samples, and -2.63 to +2.68 mV on the same samples with the references tied to the common mode, so the stretch offset of +-2 mV is missed (doc/crossings.md). The chopped first integrator that would lower the offset is not built. Its best chopper lost 0.171 % of y1 a transition at ff_hot against a budget of 0.1 %, after three recorded attempts on the amplifier before its inverters went to L = 1.5 (doc/chop.md), and it stands in signoff/pending. doc/model-sweep.md holds the model's level sweeps at every corner and the overload record from the last `make sweep`. doc/crossings.md records the single runs outside the sign-off corners. doc/datasheet.md gives the figures for a user of the block.
+Power spreads widely over the corners because the self-biased inverters run in weak inversion when slow and cold and in strong inversion when fast and hot. The specification judges power at typical only. The settle bench runs 40 cycles at u = 0 with the decision alternating, so that both outputs reach their running common mode (0.888 to 0.892 V at ss_cold), then steps by the full scale in both directions and judges the slower step. Stepped from the reset state, where the outputs sit at the summing-node level, the former amplifier read 262.6 ns, while from the running common mode it took 313.5 ns. The main inverters are therefore 133.33/1.5 and 50/1.5, at the same gate area as before (doc/design-notes.md, Settling from the operating state, slow and cold). The sample rows read the charge that Cs1 holds when phi1e opens, and the own row sample_level_pct holds the part of it that follows the input level, which the model turns into distortion, within 0.005 % of full scale. Four transmission gates a side are the fewest that hold it at every corner (doc/design-notes.md, Sample bench read the voltage across Cs1 after its charge was fixed). The model's lowest seed now reads 77.3 dB at ff_hot to 77.8 dB at tt (lowest of eight seeds) over the corners, and the stretch row of 76 dB is met at every corner. `make model-check` restarts the model every cycle from the transistors' states on the mod_sine record. Its in-band prediction error lies 14.3 dB under the transistors' noise and distortion at ss_cold and 22.7 dB at ff_hot, against the 6 dB required (doc/model-check.md). At ss_cold that margin needed a term the block benches at DC could not give: the bottom plates lag a moving input by up to 0.036 of a cycle near mid-scale, and the lag, read from a triangle ramp by benches/sample_track.sp, turns the sine's slope into third-harmonic distortion (doc/design-notes.md, Model against transistors on the sine record, slow and cold). The offset row reads the mean of the two alternating decision orders with the real references. `make offset-mc` reads -2.61 to +2.80 mV over 100 samples, and -2.63 to +2.68 mV on the same samples with the references tied to the common mode, so the stretch offset of +-2 mV is missed (doc/crossings.md). The chopped first integrator that would lower the offset is not built. Its best chopper lost 0.171 % of y1 a transition at ff_hot against a budget of 0.1 %, after three recorded attempts on the amplifier before its inverters went to L = 1.5 (doc/chop.md), and it stands in signoff/pending. doc/model-sweep.md holds the model's level sweeps at every corner and the overload record from the last `make sweep`. doc/crossings.md records the single runs outside the sign-off corners. doc/datasheet.md gives the figures for a user of the block.
 
 ![Drawn first integrator](doc/int1_layout.png)
 
@@ -131,7 +131,7 @@ With the extracted first integrator and amplifiers, the whole modulator's cost a
 
 The last pair differs by less than the spread of such pairs, so the gate count does not set the cost. The modulator decks use KLU and ngspice's default tolerances, because looser ones moved the model's one-step residual (doc/design-notes.md, Sign-off run over its aim after the input switches and the model's seeds). The extracted first integrator holds 22 switches and 352 wiring capacitors.
 
-`.ci/run` on a fresh clone with an empty HOME took 25.2 minutes on 8 cores. Its terms are serial: the rows of signoff/prindel.toml took 20.2 minutes, with signoff/int1.toml (under a minute) and the unit tests (5.5 minutes) beside them, and its three planted faults 4.8 minutes, because the model fault's three model benches now run their decks at once. Installing the packages and drawing the layout took a few seconds. mod_sine, the longest row, took 17.9 minutes for 2112 cycles beside the other rows (16.4 and 16.9 minutes in the two clean-clone runs before it, on the same netlist) (23.4 minutes in the clean-clone run before the netlist changes), against the 18 minutes it is aimed at and the 30 minutes its bench is allowed. The model bench starts its seven block decks and its eight records at once, one single-thread process each at a lower priority than signoff's own runs, and the agree bench does the same with its block decks and three transistor records.
+`.ci/run` on a fresh clone with an empty HOME took 37.5 minutes on 8 cores, over the 30 minutes aimed at. Its terms are serial: the rows of signoff/prindel.toml took 28.6 minutes, with signoff/int1.toml (about 6 minutes) and the unit tests (6.9 minutes) beside them, and its three planted faults 8.8 minutes. Installing the packages and drawing the layout took a few seconds. mod_sine took 23.6 minutes for 2112 cycles beside the other rows, against the 18 minutes it is aimed at and the 30 minutes its bench is allowed, and the comparator's three runs, which could start only at 22 minutes, ended the rows. In the run before the settle bench stepped from the running common mode the same terms were 25.2, 20.2, 4.8 and 17.9 minutes. The settle deck now runs 92 cycles instead of four short transients, and the model benches and the agree bench each run it beside their other decks. Side by side, the model bench at tt took 281 s against 184 s before, with the settle deck at 268 s against 70 s and every other deck within 4 % of its time before, so the added time is the settle deck's and not the amplifier's (doc/design-notes.md, Sign-off run over its aim after the settle bench stepped from the running common mode). The model bench starts its seven block decks and its eight records at once, one single-thread process each at a lower priority than signoff's own runs, and the agree bench does the same with its block decks and three transistor records.
 
 ## Tests and planted faults
 

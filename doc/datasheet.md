@@ -44,7 +44,7 @@ Every figure below was simulated in ngspice on the SKY130 kit, at the corners tt
 
 | Parameter | Conditions | Result | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|---|
-| SNDR | -6 dBFS, 1 kHz, 8 kHz band, 65536 cycles, lowest of eight seeds | 76.5 dB, mean 77.7, spread 1.5 (77.7 at tt, 77.8 at ss_cold) | at least 68 dB | ff_hot | model, parameters from the extracted first integrator and amplifiers | model |
+| SNDR | -6 dBFS, 1 kHz, 8 kHz band, 65536 cycles, lowest of eight seeds | 77.3 dB, mean 77.8, spread 0.7 (77.8 at tt, 77.4 at ss_cold) | at least 68 dB | ff_hot | model, parameters from the extracted first integrator and amplifiers | model |
 | Peak SNDR | -2 dBFS, as above | 79.7 dB | none | tt | model | `make sweep` |
 | SNDR of 0 dB | as above | below -80 dBFS (6.8 dB at -80 dBFS) | none | tt | model | `make sweep` |
 | Noise, SNR at -6 dBFS | kT/C of Cs1 and both Ccm, amplifier in-band and folded wideband noise | 81.2 dB (83.1 at tt, 84.5 at ss_cold), an estimate from .noise and kT/C | none | ff_hot | .noise on the extracted amplifiers, kT/C | model |
@@ -65,7 +65,7 @@ Every figure below was simulated in ngspice on the SKY130 kit, at the corners tt
 | Its part that follows the input level | mean of the readings after either reference at one level | 0.0028 % of full scale | at most 0.005 % | ss_cold | extracted | sample |
 | Quantizer decision time | 1 mV input, clock edge to output | 13.1 ns | at most 20 ns | ss_cold | schematic | comp |
 
-Each figure was taken from the clean-clone sign-off run of this version (`signoff run` on signoff/prindel.toml and signoff/int1.toml), and you can repeat any of them with `signoff sim signoff/prindel.toml BENCH --corner CORNER`. The worst corner is given, and the other corners where they help. The specification also sets a stretch SNDR of 76 dB, which the model meets at every corner (76.5 dB at ff_hot), and a stretch offset of ±2 mV, which the first integrator misses (-2.58 to +2.72 mV at tt). Restarted every cycle from the transistors' states on the mod_sine record, the model's in-band prediction error lies 14.3 dB under the transistors' noise and distortion at ss_cold and 22.7 dB at ff_hot, against 6 dB (`make model-check`, doc/model-check.md). At ss_cold the input's bottom plates lag a moving input by up to 22.7 ns near mid-scale, which gives the transistor modulator a third harmonic that the model now carries.
+Each figure was taken from the clean-clone sign-off run of this version (`signoff run` on signoff/prindel.toml and signoff/int1.toml), and you can repeat any of them with `signoff sim signoff/prindel.toml BENCH --corner CORNER`. The worst corner is given, and the other corners where they help. The specification also sets a stretch SNDR of 76 dB, which the model meets at every corner (77.3 dB at ff_hot), and a stretch offset of ±2 mV, which the first integrator misses (-2.58 to +2.72 mV at tt). Restarted every cycle from the transistors' states on the mod_sine record, the model's in-band prediction error lies 14.3 dB under the transistors' noise and distortion at ss_cold and 22.7 dB at ff_hot, against 6 dB (`make model-check`, doc/model-check.md). At ss_cold the input's bottom plates lag a moving input by up to 22.7 ns near mid-scale, which gives the transistor modulator a third harmonic that the model now carries.
 
 The noise in the model is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model adds one Gaussian draw a cycle at the first integrator's input, with a fixed seed. Its variance is the sampling-phase kT/C of Cs1 and both Ccm of an input, the amplifier's input noise over 24 Hz to 8 kHz from .noise (flicker included, times (Cs1 + 2 Ccm)/Cs1), and the summing node's noise over 1 kHz to 1 GHz from .noise of the first integrator's integration-phase loop, times (Cs1 + 2 Ccm)/Cs1, because only the charge that Cs1 and the two Ccm top plates carry away when phi2e opens stays in the integrator. A transient with seeded gate sources on the extracted first integrator stored 94.4 uV a cycle at the input at tt and 112.7 uV at ff_hot, where the summing-node referral gives 88.8 and 99.9 uV and the former referral from the output 308.1 and 370.4 uV (`make noise-check`, run before the Ccm top plates were joined to Cs1's and not repeated since). The summing-node leak comes from DC points that converge only through the simulator's gmin stepping, so the leak figure and the model's leak are upper bounds.
 
@@ -121,8 +121,8 @@ The controller was taken through the kit's stock OpenROAD flow (sky130hd, flow/r
 | Cells after synthesis | 215, 4354 um2 | flow |
 | Die at 40 % utilisation | 106.3 x 106.3 um | flow |
 | Routing, DRC and antenna violations | 0 | flow |
-| Worst setup slack | 19.778 ns (slow) | flow |
-| Worst hold slack | 0.084 ns (fast) | flow |
+| Worst setup slack | 19.792 ns (slow) | flow |
+| Worst hold slack | 0.085 ns (fast) | flow |
 | Failures of the self-checking bench and the reset test | 0 | logic |
 
 The self-checking bench drives the controller from the real-number model at 0 and ±0.9 of full scale, at ±1.05 of full scale, with a -1 dBFS sine and with slow ramps, and resets both in the middle of a stream. The reset test applies 400 random resets to the controller alone in Icarus and fails on any unknown output.

@@ -209,7 +209,11 @@ In the slower step the DAC's step, coupled through Cf1, first drove y1 0.36 V th
 
 The same variants scaled the amplifier's devices in the extracted integrator. The unchanged integrator read 308.6 and 294.2 ns for the falling and rising steps at ss_cold on them, M1 and M2 at twice the width 261.4 and 246.2 ns, the inverters at L = 1.5 with 4/3 of the width 230.0 and 220.0 ns, L = 1 with twice the width 179.3 and 170.0 ns, and L = 1.5 with M1 and M2 doubled 189.4 and 181.8 ns. In weak inversion the transconductance and the current available to the step follow W/L, and a shorter channel at the same gate area keeps the trip-point mismatch. Doubling M1 and M2 alone left 29 ns of margin, about what the drawn integrator had from the reset state, and the rest of the core will add wiring on y1. The inverters were therefore redrawn at L = 1.5 (pfet_01v8 133.33/1.5, nfet_01v8_lvt 50/1.5, 200 and 75 um2 as before), and L = 1 was not simulated further. The amplifier grew from 36.7 x 73.0 um to 32.7 x 96.0 um and the integrator from 203.8 to 226.7 um in height.
 
-The drawn integrator reads 237.6 ns for the falling step and 221.9 ns for the rising one (settle, ss_cold), and int1_settle 237.7 and 221.6 ns. Power at tt rose from 271.1 to 379.4 uW (mod_dc), the lowest gain at 0.9 V fell from 44.5 to 43.6 dB and the lowest over 0.9 +- 0.3 V from 42.0 to 41.3 dB (amp_dc, ff_hot), and the phase margin stays at 81.1 deg (loop_pm, tt). The offset reads -2.58 to +2.72 mV at 3 sigma of 30 samples (offset, tt, was -2.26 to +2.85 mV), new draws on the redrawn fingers. With the table read from the running common mode, the settling table no longer costs the model check anything at ss_cold (doc/model-check.md).
+The drawn integrator reads 237.6 ns for the falling step and 221.9 ns for the rising one (settle, ss_cold), and int1_settle 237.7 and 221.5 ns. Power at tt rose from 271.1 to 379.4 uW (mod_dc), the lowest gain at 0.9 V fell from 44.5 to 43.6 dB and the lowest over 0.9 +- 0.3 V from 42.0 to 41.3 dB (amp_dc, ff_hot), and the phase margin stays at 81.1 deg (loop_pm, tt). The offset reads -2.58 to +2.72 mV at 3 sigma of 30 samples (offset, tt, was -2.26 to +2.85 mV), new draws on the redrawn fingers. With the table read from the running common mode, the settling table no longer costs the model check anything at ss_cold (doc/model-check.md).
 
 The bench's decision first came from a kit flip-flop toggled by phi1, which lost its alternation at reltol 1e-3 at ss_cold and at 1e-4 at ff_hot, so an event-driven toggle now drives the decision buffers. With `.option klu` the settle deck on the schematic took seven times the time points and thirty times the run time over its first microsecond that it takes with ngspice's default solver, and the extracted deck 28 % longer over three microseconds, so the settle decks use the default solver (variants of the deck, not kept in the project).
+
+## Sign-off run over its aim after the settle bench stepped from the running common mode
+
+The clean-clone `.ci/run` of this version took 37.5 minutes on 8 cores, against the 30 minutes aimed at and 25.2 minutes in the run before it. The rows took 28.6 minutes (20.2 before), with mod_sine at 23.6 minutes (17.9 before), and the three faults 8.8 minutes (4.8 before). The settle deck now runs 92 cycles, 40 of them before the first step, with eight held phases, where it ran four short transients from reset. Run beside the version before, the model bench at tt took 281 s against 184 s, with its settle deck at 268 s against 70 s and every other deck within 4 % of its old time (model bench at tt, both versions side by side), so the amplifier's wider inverters do not cost simulation time. The settle deck runs five times among the rows (the row, the three model benches and the agree bench) and three times among the faults (the model fault at every corner). In the clean-clone run each model bench and the agree bench took about 20 minutes, with the settle deck the last of their decks to end, and the rows that could start only after them (the comparator's three runs) ended the row term. This is not mended in this version. Its next steps are fewer normal cycles between the steps of the settle deck (about 21 % fewer with no recovery cycles) and measuring whether a shorter run-in before the table's steps moves the table.
 
