@@ -22,9 +22,10 @@ xocpb db cb yp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps
 
 * neutralisers, each main inverter's gate to the other main inverter's drain
 * Sized for the amplifier's former 100/2 and 37.5/2 inverters, whose gate-drain coupling
-* was 17.5 fF of device overlap and 12.5 fF of wiring, and the gate term follows neither. A MIM capacitor takes the part
-* that does not move with the corners, a device of each kind at about half the
-* overlap takes the part that does. Source and drain of the devices are tied.
+* was 17.5 fF of device overlap and 12.5 fF of wiring, and the gate term follows neither.
+* A MIM capacitor takes the part that does not move with the corners, a device of each
+* kind at about half the overlap takes the part that does. Source and drain of the
+* devices are tied.
 xnca ga db sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19
 xnpa db ga db vdd sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 ad=7.4 as=7.4 pd=51.58 ps=51.58
 xnna db ga db vss sky130_fd_pr__nfet_01v8_lvt w=9.56 l=0.15 ad=2.77 as=2.77 pd=19.7 ps=19.7
